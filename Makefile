@@ -1,0 +1,58 @@
+# PRESCO: untrimmed 1 MHz OTA-C frequency reference on IHP SG13G2 (sg13_hv, 3.3 V).
+#   make            the osc bench at typical, 27 C (netlists built first); prints its figures
+#   make schematics xschem/*.sch and *.sym from their descriptions in xschem/gen/
+#   make netlists   xschem leaf netlists into build/netlist/
+#   make junction  the junction-area check of doc/notes/junction-areas.md
+#   make test       pytest (measurement code and ACM equations)
+#   make check      everything CI runs: netlists, pytest, signoff run on each configuration,
+#                   then prints signoff/pending
+# Tools: xschem, ngspice, signoff, python3 with requirements.txt. Only the last line
+# SIGNOFF PASS of `signoff run` is a sign-off.
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := presco_sce_core presco_sce_amp presco_mirror presco_interp \
+            presco_ota_lin presco_ota_nl presco_mcap presco_comp
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# xschem wants a ~/.xschem folder; CI runs with an empty HOME, so it gets its own.
+XHOME    := $(CURDIR)/build/xhome
+JOBS     ?= $(shell nproc)
+
+.PHONY: all osc netlists schematics test check signoff pending junction clean
+
+all: osc
+
+osc: netlists
+	signoff sim signoff/presco.toml osc --corner tt --samples 0 --at temp=27
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(XHOME)/.xschem
+	HOME=$(XHOME) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+junction: netlists
+	signoff sim signoff/presco.toml junction --corner tt --samples 0 --at temp=85
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $(JOBS) || exit 1; done
+
+pending:
+	@echo "== signoff/pending (rows not met yet and parts not built yet)"
+	@cat signoff/pending
+
+check: netlists test signoff pending
+
+clean:
+	rm -rf build
+
+# The leaf schematics are generated from their descriptions in xschem/gen/ (committed with them).
+schematics:
+	cd xschem/gen && for f in presco_sce_core.py presco_sce_amp.py presco_mirror.py osc_cells.py; do python3 $$f || exit 1; done

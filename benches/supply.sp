@@ -1,0 +1,28 @@
+PRESCO supply: settled frequency at 3.0, 3.3 and 3.6 V, typical process, 27 C
+* Three runs of the osc stimulus (supply ramp from 0 V in 10 us, EN tied to VDD through
+* 10 kOhm, 200 fF load), one per supply; presco.measure supply prints f30_mhz, f33_mhz,
+* f36_mhz and fchange_pct = 100 * (max - min) / f(3.3 V). The middle run uses the corner's {vdd}.
+.param vsup = {vdd}
+VDD vdd 0 PWL(0 0 10u {vsup})
+REN vdd en 10k
+.include $ROOT/benches/inputs.inc
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd clk
+alterparam vsup = 3.0
+reset
+tran 2n 85u 0 10n uic
+wrdata supply_30.dat vdd clk
+destroy all
+alterparam vsup = 3.6
+reset
+tran 2n 85u 0 10n uic
+wrdata supply_36.dat vdd clk
+destroy all
+alterparam vsup = {vdd}
+reset
+tran 2n 85u 0 10n uic
+wrdata supply_33.dat vdd clk
+.endc
+.end

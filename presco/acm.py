@@ -1,0 +1,143 @@
+"""ACM relations of the specific-current extractor, and the check of the simulated one.
+
+Equations from "OTA-C oscillator with low frequency variations for on-chip clock generation
+in serial LVDS-AER links" (Zamarreno-Ramos, Serrano-Gotarredona, Linares-Barranco), sections
+II and IV-A (eq. 2, 10, 11, 12, 13). Inversion levels are forward levels i_f = I_F / I_S.
+
+  h(i)  = sqrt(1 + i) + ln(sqrt(1 + i) - 1) - 2                               (eq. 2)
+  V_ch  = phit * (h(i_f) - h(i_f / (1 + S2/S1)))       tapped transistor       (eq. 10)
+  V_chw = phit * ln((1 + S5/S4) (1 + 2 S5/S4))           weak stacked pair     (eq. 12)
+  i_f   = (1 + r1) / (sqrt(1 + r1) - 1)^2 * ln^2((1 + r2)(1 + 2 r2))            (eq. 13)
+
+Eq. 13 uses the strong-inversion asymptote of h (eq. 11); the exact balance eq. 10 = eq. 12
+solved with h() is lower (35 against 57 for r1 = 4, r2 = 5), and is the prediction that the
+simulation is held to.
+
+CLI:  python3 -m presco.acm sce   reads $SIGNOFF_DIR/sce.dat (written by benches/sce.sp) and
+prints if_pred, if_eq13, if_sim (eq. 10 inverted at the simulated VCHS) and if_ratio.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from presco.wave import InputError, read_table
+
+K_B = 1.380649e-23
+Q_E = 1.602176634e-19
+
+# Sizes, as unit counts of one unit size per branch, from xschem/presco_sce_core.sch:
+STRONG_S1_UNITS = 2    # MS1[1:0]: ohmic bottom of the strong tapped transistor, in parallel
+STRONG_S2_UNITS = 8    # MS2[7:0]: saturated top, in parallel
+WEAK_S4_UNITS = 4      # MW4A[3:0], MW4B[3:0]: ohmic bottoms of the weak tapped pair
+WEAK_S5_UNITS = 20     # MW5A[19:0], MW5B[19:0]: saturated tops
+R_STRONG = STRONG_S2_UNITS / STRONG_S1_UNITS   # S2/S1 = 4
+R_WEAK = WEAK_S5_UNITS / WEAK_S4_UNITS         # S5/S4 = 5
+
+
+def phit(temp_c):
+    """Thermal voltage kT/q in volts at temp_c degrees Celsius."""
+    return K_B * (temp_c + 273.15) / Q_E
+
+
+def h(i):
+    """ACM h(i) of eq. 2, for i > 0 (written so that small i keeps its precision)."""
+    if i <= 0:
+        raise ValueError(f"inversion level must be positive, got {i}")
+    s = math.sqrt(1.0 + i)
+    return s + math.log(i / (s + 1.0)) - 2.0      # sqrt(1+i) - 1 = i / (sqrt(1+i) + 1)
+
+
+def vch_tapped(i_f, r, vt):
+    """Channel (tap) voltage of a tapped transistor at forward level i_f, S2/S1 = r (eq. 10)."""
+    return vt * (h(i_f) - h(i_f / (1.0 + r)))
+
+
+def vch_tapped_weak(r, vt):
+    """Weak-inversion asymptote of eq. 10: phit ln(1 + S2/S1) (eq. 11)."""
+    return vt * math.log(1.0 + r)
+
+
+def vch_weak_pair(r, vt):
+    """Channel voltage of the two stacked weak tapped transistors, S5/S4 = r (eq. 12)."""
+    return vt * math.log((1.0 + r) * (1.0 + 2.0 * r))
+
+
+def if_eq13(r1, r2):
+    """Strong-branch inversion level from the size ratios, strong asymptote (eq. 13)."""
+    return (1.0 + r1) / (math.sqrt(1.0 + r1) - 1.0) ** 2 * math.log((1.0 + r2) * (1.0 + 2.0 * r2)) ** 2
+
+
+def if_from_vch(vch, r, vt):
+    """Invert eq. 10: the forward level at which a tapped transistor (S2/S1 = r) shows vch."""
+    floor = vch_tapped_weak(r, vt)
+    if not vch > floor:
+        raise ValueError(f"channel voltage {vch} V is not above the weak limit {floor} V")
+    lo, hi = 1e-9, 1.0
+    while vch_tapped(hi, r, vt) < vch:
+        hi *= 4.0
+        if hi > 1e9:
+            raise ValueError(f"channel voltage {vch} V out of range")
+    return brentq(lambda i: vch_tapped(i, r, vt) - vch, lo, hi, xtol=1e-12, rtol=1e-12)
+
+
+def if_exact(r1, r2):
+    """Strong-branch level where eq. 10 (exact h) equals eq. 12: independent of phit."""
+    return if_from_vch(math.log((1.0 + r2) * (1.0 + 2.0 * r2)), r1, 1.0)
+
+
+def sce_figures(path):
+    """Figures of a sce.dat: settled means over its last 10 % of time."""
+    d = read_table(path, ["vchs", "vchw", "ix", "tk"])
+    t = d["time"]
+    win = t >= t[0] + 0.9 * (t[-1] - t[0])
+    if win.sum() < 2:
+        raise InputError(f"{path}: too few points to average the settled window")
+    vchs = float(d["vchs"][win].mean())
+    vchw = float(d["vchw"][win].mean())
+    temp_c = float(d["tk"][win].mean())
+    vt = phit(temp_c)
+    pred = if_exact(R_STRONG, R_WEAK)
+    try:
+        sim = if_from_vch(vchs, R_STRONG, vt)
+    except ValueError as err:
+        raise InputError(f"{path}: VCHS = {vchs} V cannot be inverted ({err}): dead extractor?")
+    return {
+        "if_pred": pred,
+        "if_eq13": if_eq13(R_STRONG, R_WEAK),
+        "if_sim": sim,
+        "if_ratio": sim / pred,
+        "vchw_pred_mv": 1e3 * vch_weak_pair(R_WEAK, vt),
+        "vchw_sim_mv": 1e3 * vchw,
+        "ix_ua": 1e6 * float(d["ix"][win].mean()),
+    }
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] != "sce":
+        print("usage: python3 -m presco.acm sce", file=sys.stderr)
+        return 2
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "sce.dat"
+    try:
+        fig = sce_figures(path)
+    except InputError as err:
+        print(f"acm: {err}", file=sys.stderr)
+        return 1
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    # Why if_sim and if_pred differ: if_pred assumes VCHW = eq. 12 (weak branch at i_f -> 0)
+    # and an ideal ACM device. The weak branch runs at i_f ~ 0.05-0.1 and its saturated S5
+    # sees drain-induced barrier lowering, so VCHW is ~1 mV off eq. 12; the amplifier's offset
+    # adds to that; the strong S2 carries VREF - VCHS of drain voltage (channel-length
+    # modulation) and the kit's mobility degradation bends h() at i_f ~ 35. A few percent in
+    # VCHS is ~2x that in i_f (i_f ~ VCH^2 in strong inversion).
+    print("# if_pred: eq. 10 = eq. 12 solved with h(); if_eq13 is the paper's strong-inversion "
+          "asymptote (eq. 13), higher by design; if_sim: eq. 10 inverted at the simulated VCHS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,243 @@
+"""Waveform reading and the few primitives the PRESCO figures are built from.
+
+Input files are written by ngspice `wrdata` with `set wr_singlescale` and `set wr_vecnames`:
+one header line of column names (the first is `time` or `frequency`), then rows of floats,
+one row per simulator point (unevenly spaced in a transient). Anything else is an error:
+a figure is never made from a file that cannot be read completely.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class InputError(Exception):
+    """The bench's output cannot be read honestly (missing, empty, truncated, garbled)."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Reading
+
+
+def read_table(path, columns, axis="time"):
+    """Read a wrdata file; return {name: float array} for `axis` and each name in `columns`.
+
+    Column names match case-insensitively; a name `x` also matches a vector written as `v(x)`.
+    Raises InputError for a missing or empty file, a header without the axis first, a missing
+    or twice-written column, a row with the wrong number of fields, a field that is not a
+    finite number, fewer than two rows, or an axis that runs backwards (a frequency axis must
+    also be positive and strictly increasing).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: file not found")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise InputError(f"{path}: cannot read: {err}") from err
+    lines = [(n, ln) for n, ln in enumerate(text.splitlines(), 1) if ln.strip()]
+    # Generated test inputs may open with comment lines; wrdata writes none.
+    while lines and lines[0][1].lstrip().startswith("#"):
+        lines.pop(0)
+    if not lines:
+        raise InputError(f"{path}: empty file")
+    header = lines[0][1].split()
+    names = [h.lower() for h in header]
+    if names[0] != axis:
+        raise InputError(f"{path}: first column is '{header[0]}', expected '{axis}'")
+
+    def find(name):
+        want = name.lower()
+        hits = [i for i, h in enumerate(names) if h == want]
+        if not hits:
+            hits = [i for i, h in enumerate(names) if h == f"v({want})"]
+        if not hits:
+            raise InputError(f"{path}: no column '{name}' (columns: {' '.join(header)})")
+        if len(hits) > 1:
+            raise InputError(f"{path}: column '{name}' appears {len(hits)} times")
+        return hits[0]
+
+    index = {name: find(name) for name in [axis, *columns]}
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise InputError(f"{path}: {len(rows)} data rows (header only or truncated)")
+    width = len(header)
+    data = np.empty((len(rows), width))
+    for k, (lineno, line) in enumerate(rows):
+        fields = line.split()
+        if len(fields) != width:
+            raise InputError(
+                f"{path}:{lineno}: {len(fields)} fields, header has {width} (truncated row?)")
+        try:
+            data[k] = [float(f) for f in fields]
+        except ValueError as err:
+            raise InputError(f"{path}:{lineno}: not a number: {err}") from err
+    bad = ~np.isfinite(data)
+    if bad.any():
+        k, j = np.argwhere(bad)[0]
+        raise InputError(f"{path}:{rows[k][0]}: column '{header[j]}' is {data[k, j]}")
+    out = {name: data[:, i].copy() for name, i in index.items()}
+    x = out[axis]
+    step = np.diff(x)
+    if axis == "frequency":
+        if (x <= 0).any() or (step <= 0).any():
+            raise InputError(f"{path}: frequency axis not positive and strictly increasing")
+    else:
+        if (step < 0).any():
+            k = int(np.argmax(step < 0)) + 1
+            raise InputError(f"{path}:{rows[k][0]}: time runs backwards ({x[k - 1]} -> {x[k]})")
+        if x[-1] <= x[0]:
+            raise InputError(f"{path}: time axis spans no time")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Levels and edges
+
+
+def edges(t, y, level, hyst):
+    """Rising and falling crossings of `level`, as interpolated times (two arrays).
+
+    A Schmitt rule decides that an edge happened: y must go from below level - hyst to above
+    level + hyst (or back). The edge's time is the last crossing of `level` itself inside that
+    transition, linearly interpolated between the two samples around it. Edges alternate; a
+    glitch that does not traverse the band is no edge. The signal's state before its first
+    excursion out of the band is taken as given, so it makes no edge.
+    """
+    y = np.asarray(y, float)
+    out = np.flatnonzero((y > level + hyst) | (y < level - hyst))
+    rises, falls = [], []
+    if out.size < 2:
+        return np.array(rises), np.array(falls)
+    state = y[out] > level
+    change = np.flatnonzero(state[1:] != state[:-1])
+    for c in change:
+        a, b = out[c], out[c + 1]  # last sample of the old state, first of the new one
+        seg = y[a:b + 1] >= level
+        if state[c + 1]:
+            k = a + int(np.flatnonzero(~seg[:-1] & seg[1:])[-1])
+        else:
+            k = a + int(np.flatnonzero(seg[:-1] & ~seg[1:])[-1])
+        tc = cross_time(t, y, k, level)
+        (rises if state[c + 1] else falls).append(tc)
+    return np.array(rises), np.array(falls)
+
+
+def cross_time(t, y, k, level):
+    """Time at which the segment from sample k to k+1 meets `level` (linear interpolation)."""
+    dy = y[k + 1] - y[k]
+    if dy == 0:
+        return float(t[k])
+    return float(t[k] + (level - y[k]) * (t[k + 1] - t[k]) / dy)
+
+
+def first_reach(t, y, level):
+    """First time y >= level (interpolated), or None if it never does."""
+    hit = np.flatnonzero(np.asarray(y) >= level)
+    if hit.size == 0:
+        return None
+    k = int(hit[0])
+    if k == 0:
+        return float(t[0])
+    return cross_time(t, y, k - 1, level)
+
+
+def last_entry(t, y, lo, hi=math.inf):
+    """Start of the last stretch of y within [lo, hi] that lasts to the end of the record.
+
+    Returns the interpolated time at which y last entered the band and never left it, t[0]
+    if it was in the band throughout, or None if it is outside the band at the end.
+    """
+    y = np.asarray(y, float)
+    inside = (y >= lo) & (y <= hi)
+    if not inside[-1]:
+        return None
+    outside = np.flatnonzero(~inside)
+    if outside.size == 0:
+        return float(t[0])
+    j = int(outside[-1])
+    bound = lo if y[j] < lo else hi
+    return cross_time(t, y, j, bound)
+
+
+# ---------------------------------------------------------------------------------------------
+# Windows
+
+
+def window(t, y, a, b):
+    """Samples of y over [a, b], with the end points interpolated in (a <= b inside the record)."""
+    if not (t[0] <= a <= b <= t[-1]):
+        raise InputError(f"window [{a}, {b}] lies outside the record [{t[0]}, {t[-1]}]")
+    inner = (t > a) & (t < b)
+    tw = np.concatenate(([a], t[inner], [b]))
+    yw = np.concatenate(([np.interp(a, t, y)], y[inner], [np.interp(b, t, y)]))
+    return tw, yw
+
+
+def mean_over(t, y, a, b):
+    """Time average of y over [a, b] (trapezoid rule on the samples, ends interpolated)."""
+    tw, yw = window(t, y, a, b)
+    if b <= a:
+        raise InputError(f"empty averaging window [{a}, {b}]")
+    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)) / (b - a))
+
+
+def ptp_over(t, y, a, b):
+    """Peak-to-peak of y over [a, b]."""
+    return float(np.ptp(window(t, y, a, b)[1]))
+
+
+def max_abs_over(t, y, a, b):
+    """Largest |y| over [a, b]."""
+    return float(np.max(np.abs(window(t, y, a, b)[1])))
+
+
+# ---------------------------------------------------------------------------------------------
+# Oscillation envelope
+
+
+def half_cycle_peaks(t, x, hyst):
+    """Peaks of |x| over each complete half-cycle of x about zero.
+
+    Half-cycles are delimited by the zero crossings of `edges` (band +-hyst). Returns the times
+    and values of the largest |x| sample of each half-cycle that lies wholly in the record.
+    """
+    rises, falls = edges(t, x, 0.0, hyst)
+    c = np.sort(np.concatenate((rises, falls)))
+    tp, ap = [], []
+    for c0, c1 in zip(c[:-1], c[1:]):
+        i0 = int(np.searchsorted(t, c0, "right"))
+        i1 = int(np.searchsorted(t, c1, "left"))
+        if i1 <= i0:
+            continue
+        k = i0 + int(np.argmax(np.abs(x[i0:i1])))
+        tp.append(float(t[k]))
+        ap.append(float(abs(x[k])))
+    return np.array(tp), np.array(ap)
+
+
+def envelope_mean(tp, ap, a, b):
+    """Time average over [a, b] of the envelope through the peaks (tp, ap).
+
+    The envelope is linear between peaks, zero before the first peak (no oscillation seen yet)
+    and held at the last peak after it.
+    """
+    lo = max(a, float(tp[0]))
+    if lo >= b:
+        return 0.0
+    grid = np.concatenate(([lo], tp[(tp > lo) & (tp < b)], [b]))
+    env = np.interp(grid, tp, ap)
+    return float(np.sum(0.5 * (env[1:] + env[:-1]) * np.diff(grid)) / (b - a))
+
+
+def toggle_entry(edge_times, t_end, gap_max):
+    """Start of the last run of CLK edges, none further apart than gap_max, that reaches t_end.
+
+    Returns None when the last edge lies more than gap_max before t_end (CLK stopped).
+    """
+    e = np.sort(np.asarray(edge_times, float))
+    if e.size == 0 or t_end - e[-1] > gap_max:
+        return None
+    gaps = np.flatnonzero(np.diff(e) > gap_max)
+    return float(e[gaps[-1] + 1]) if gaps.size else float(e[0])

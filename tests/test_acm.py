@@ -1,0 +1,131 @@
+"""Tests of presco.acm: known values of the ACM relations and the sce.dat reader."""
+
+import math
+
+import pytest
+
+from presco import acm
+from presco.wave import InputError
+
+PHIT27 = 0.02586493    # kT/q at 300.15 K, volts
+
+
+def test_phit():
+    assert acm.phit(27.0) == pytest.approx(PHIT27, rel=1e-6)
+
+
+def test_h_exact_points():
+    # h(3) = 2 + ln(1) - 2 = 0; h(8) = 3 + ln(2) - 2
+    assert acm.h(3.0) == pytest.approx(0.0, abs=1e-12)
+    assert acm.h(8.0) == pytest.approx(1.0 + math.log(2.0), rel=1e-12)
+
+
+def test_h_limits():
+    # weak inversion: h(i) -> ln(i/2) - 1 (+ i/2); strong: sqrt(i) dominates
+    assert acm.h(1e-6) == pytest.approx(math.log(5e-7) - 1.0, abs=1e-5)
+    assert acm.h(1e6) == pytest.approx(1004.9073, abs=1e-3)
+    with pytest.raises(ValueError):
+        acm.h(0.0)
+
+
+def test_tapped_weak_asymptote():
+    # eq. 11, i_f << 1: phit ln(1 + S2/S1); r = 4 -> ln 5, not ln(1 + 1/4)
+    v = acm.vch_tapped(1e-7, 4.0, PHIT27)
+    assert v == pytest.approx(PHIT27 * math.log(5.0), rel=1e-5)
+    assert acm.vch_tapped_weak(4.0, PHIT27) == pytest.approx(0.041627, rel=1e-4)
+
+
+def test_tapped_strong_asymptote():
+    # eq. 11, i_f >> 1: sqrt(i_f) (1 - 1/sqrt(1 + r)) = 552.79 at i_f = 1e6, r = 4 (0.15 % off)
+    v = acm.vch_tapped(1e6, 4.0, 1.0)
+    assert v == pytest.approx(552.79, rel=0.01)
+
+
+def test_weak_pair_eq12():
+    # r = 5: phit ln(6 * 11) = 108.37 mV at 27 C; the swapped ratio 1/5 gives ln(1.2 * 1.4): 13.4 mV
+    assert acm.vch_weak_pair(5.0, PHIT27) == pytest.approx(0.108365, rel=1e-4)
+    assert acm.vch_weak_pair(0.2, PHIT27) == pytest.approx(0.013418, rel=1e-3)
+
+
+def test_eq13_typed():
+    # (1 + 4) / (sqrt(5) - 1)^2 * ln(66)^2 = 3.27254 * 17.5532 = 57.444
+    assert acm.if_eq13(4.0, 5.0) == pytest.approx(57.444, rel=1e-4)
+    # swapped ratios: 6 / (sqrt(6) - 1)^2 * ln(45)^2 = 41.4, not 57.4
+    assert acm.if_eq13(5.0, 4.0) == pytest.approx(41.39, rel=2e-3)
+
+
+def test_exact_balance():
+    # eq. 10 = eq. 12 with h(): 35.27 for r1 = 4, r2 = 5, below eq. 13's 57.4
+    i = acm.if_exact(4.0, 5.0)
+    assert i == pytest.approx(35.27, abs=0.05)
+    assert acm.vch_tapped(i, 4.0, PHIT27) == pytest.approx(acm.vch_weak_pair(5.0, PHIT27), rel=1e-9)
+
+
+def test_inversion_round_trip():
+    for i in (0.5, 10.0, 35.0, 400.0):
+        v = acm.vch_tapped(i, 4.0, PHIT27)
+        assert acm.if_from_vch(v, 4.0, PHIT27) == pytest.approx(i, rel=1e-8)
+
+
+def test_inversion_below_weak_floor_fails():
+    with pytest.raises(ValueError):
+        acm.if_from_vch(0.030, 4.0, PHIT27)     # below phit ln 5 = 41.6 mV
+
+
+def _write(path, vchs, rows=50, temp=27.0, header="time vchs vchw ix tk"):
+    lines = [header]
+    for k in range(rows):
+        lines.append(f"{k * 1e-6:.6e} {vchs:.9e} {0.1084:.6e} {1.0e-6:.6e} {temp:.3f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sce_file_known(tmp_path):
+    i_true = 30.0
+    _write(tmp_path / "sce.dat", acm.vch_tapped(i_true, acm.R_STRONG, acm.phit(27.0)))
+    fig = acm.sce_figures(tmp_path / "sce.dat")
+    assert fig["if_sim"] == pytest.approx(i_true, rel=1e-6)
+    assert fig["if_pred"] == pytest.approx(35.27, abs=0.05)
+    assert fig["if_ratio"] == pytest.approx(30.0 / fig["if_pred"], rel=1e-9)
+    assert fig["ix_ua"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_sce_file_temperature_used(tmp_path):
+    # the same VCHS read at 85 C (larger phit) is a lower inversion level
+    v = acm.vch_tapped(30.0, acm.R_STRONG, acm.phit(27.0))
+    _write(tmp_path / "sce.dat", v, temp=85.0)
+    assert acm.sce_figures(tmp_path / "sce.dat")["if_sim"] < 25.0
+
+
+def test_sce_file_missing(tmp_path):
+    with pytest.raises(InputError):
+        acm.sce_figures(tmp_path / "sce.dat")
+
+
+def test_sce_file_garbled(tmp_path):
+    p = tmp_path / "sce.dat"
+    _write(p, 0.109)
+    text = p.read_text().splitlines()
+    text[10] = "1.0e-5 0.109 garbage 1e-6 27"
+    p.write_text("\n".join(text) + "\n")
+    with pytest.raises(InputError):
+        acm.sce_figures(p)
+
+
+def test_sce_file_missing_column(tmp_path):
+    p = tmp_path / "sce.dat"
+    _write(p, 0.109, header="time vchs vchw ix temp")
+    with pytest.raises(InputError):
+        acm.sce_figures(p)
+
+
+def test_sce_file_dead_extractor(tmp_path):
+    p = tmp_path / "sce.dat"
+    _write(p, 0.0)
+    with pytest.raises(InputError):
+        acm.sce_figures(p)
+
+
+def test_cli_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert acm.main(["sce"]) == 1
+    assert acm.main([]) == 2

@@ -1,0 +1,40 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+
+B 4 -120 -10 120 200 {}
+B 5 -142.5 7.5 -137.5 12.5 {name=VDD dir=inout}
+L 4 -140 10 -120 10 {}
+T {VDD} -115 4 0 0 0 0.15 0.15 {}
+B 5 -142.5 27.5 -137.5 32.5 {name=VSS dir=inout}
+L 4 -140 30 -120 30 {}
+T {VSS} -115 24 0 0 0 0.15 0.15 {}
+B 5 -142.5 47.5 -137.5 52.5 {name=EN dir=inout}
+L 4 -140 50 -120 50 {}
+T {EN} -115 44 0 0 0 0.15 0.15 {}
+B 5 -142.5 67.5 -137.5 72.5 {name=PB dir=inout}
+L 4 -140 70 -120 70 {}
+T {PB} -115 64 0 0 0 0.15 0.15 {}
+B 5 -142.5 87.5 -137.5 92.5 {name=PBC dir=inout}
+L 4 -140 90 -120 90 {}
+T {PBC} -115 84 0 0 0 0.15 0.15 {}
+B 5 -142.5 107.5 -137.5 112.5 {name=VCHS dir=inout}
+L 4 -140 110 -120 110 {}
+T {VCHS} -115 104 0 0 0 0.15 0.15 {}
+B 5 -142.5 127.5 -137.5 132.5 {name=VCHW dir=inout}
+L 4 -140 130 -120 130 {}
+T {VCHW} -115 124 0 0 0 0.15 0.15 {}
+B 5 -142.5 147.5 -137.5 152.5 {name=VREF dir=inout}
+L 4 -140 150 -120 150 {}
+T {VREF} -115 144 0 0 0 0.15 0.15 {}
+B 5 -142.5 167.5 -137.5 172.5 {name=VREFF dir=inout}
+L 4 -140 170 -120 170 {}
+T {VREFF} -115 164 0 0 0 0.15 0.15 {}
+T {@symname} -60 205 0 0 0 0.2 0.2 {}
+T {@name} -60 -30 0 0 0 0.2 0.2 {}
