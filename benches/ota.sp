@@ -5,7 +5,7 @@ ota: DC transfer of presco_ota_lin and presco_ota_nl at their tails (interpolato
 * G = dIout/dvd at 0; Gh, vL from a least-squares odd cubic fit I = Gh x (1-(x/(2 vL))^2)
 * over |x| <= 140 mV (2x the ~70 mV peak of V1-V2).
 VDD vdd 0 {vdd}
-VREF vref 0 0.92
+VREF vref 0 0.773
 VD vd 0 0
 BP inp_s 0 V=v(vref)+v(vd)/2
 BN inn_s 0 V=v(vref)-v(vd)/2
@@ -22,9 +22,9 @@ I0 vdd ti0 2u
 I80 vdd ti80 2u
 XI vdd 0 vptat vt0 vt80 ti0 ti80 tla tlb tnl presco_interp
 * mirror stand-ins
-ILA vdd tla 3u
-ILB vdd tlb 3u
-INL vdd tnl 2.5u
+ILA vdd tla 6u
+ILB vdd tlb 6u
+INL vdd tnl 2u
 * lin (tail tla) and nl (tail tnl); lin B's tail tlb (3 uA + DIB) is held at 2.1 V to read DIB
 VTLB tlb 0 2.1
 XL vdd 0 inp inn ol tla presco_ota_lin
@@ -34,7 +34,7 @@ VON on 0 0.92
 .save i(VOL) i(VON) i(VTLB) v(tla) v(tnl) v(vd)
 .control
 op
-let dib_ua = i(VTLB)*1e6 - 3
+let dib_ua = i(VTLB)*1e6 - 6
 let vtail_lin = v(tla)
 let vtail_nl = v(tnl)
 print dib_ua vtail_lin vtail_nl

@@ -4,17 +4,17 @@ CELL = "presco_sce_core"
 PORTS = "VDD VSS EN PB PBC VCHS VCHW VREF VREFF".split()
 PU = dict(w="3u", l="4u")       # PMOS mirror unit, 0.5 uA (same as presco_mirror)
 NU = dict(w="2u", l="5u")       # NMOS mirror unit
-SU = dict(w="3.3u", l="10u")    # strong-branch unit, S = 0.33
+SU = dict(w="5u", l="10u")      # strong-branch unit, S = 0.5
 WU = dict(w="18u", l="3u")      # weak-branch unit, S = 6
 SW = dict(w="1u", l="0.5u")
-N_S1, N_S2 = 2, 8               # strong tapped transistor: S2/S1 = 4
+N_S1, N_S2 = 1, 3               # strong tapped transistor: S2/S1 = 3
 N_S4, N_S5 = 4, 20              # each weak tapped transistor: S5/S4 = 5
 K_W = 8                          # weak leg PMOS: 8 units in series = 0.5 uA / 8 = I_X / 16
 
 s = Sch(PORTS, CELL, "presco_sce_core.py")
 s.text(-400, -200, "presco_sce_core: specific-current extractor branches (Heim-style tapped transistors), start-up, VREF filter. "
        "Sizes: 'OTA-C oscillator with low frequency variations...' section IV-A, eq. 10-13.", 0.3)
-s.text(-400, -150, "Strong tapped transistor S2/S1 = 4 at I_X = 1 uA: if = 35 (exact eq. 10), 57 (eq. 13); "
+s.text(-400, -150, "Strong tapped transistor S2/S1 = 3 at I_X = 1 uA: if = 47 (exact eq. 10 = eq. 12), 70 (eq. 13); "
        "weak pair S5/S4 = 5 at I_X/16: VCHW = phit ln(6*11) = 108 mV, if <= 0.1.", 0.3)
 
 # strong branch
@@ -23,9 +23,9 @@ s.text(x, y - 120, "Strong branch, I_X = 2 PMOS units = 1.0 uA")
 s.mos("p", vec("MXP", 2), x, y, **PU, d="xs_a", g="PB", s="VDD", b="VDD", note="2 units: I_X = 1.0 uA")
 s.mos("p", vec("MXC", 2), x, y + 120, **PU, d="VREF", g="PBC", s="xs_a", b="VDD", note="2 cascode units")
 s.mos("n", vec("MS2", N_S2), x, y + 240, **SU, d="VREF", g="VREF", s="VCHS", b="VSS",
-      note=f"S2 = {N_S2} units in parallel (2.4), saturated, diode at VREF")
+      note=f"S2 = {N_S2} units in parallel (S = 1.5), saturated, diode at VREF")
 s.mos("n", vec("MS1", N_S1), x, y + 360, **SU, d="VCHS", g="VREF", s="VSS", b="VSS",
-      note=f"S1 = {N_S1} units in parallel (0.6), ohmic; unit 3u/10u long L for ACM validity")
+      note=f"S1 = {N_S1} unit (S = 0.5), ohmic; unit 5u/10u: long L for ACM validity, W sets I_X = if * S1 * Isq ~ 1 uA at if = 47")
 
 # weak branch: two stacked tapped transistors
 x = 700
