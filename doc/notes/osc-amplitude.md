@@ -1,19 +1,22 @@
-# osc: V1 swings ~150 mV, above the 100 mV target (open)
+# osc: V1 swings 80-200 mV, above the 100 mV target, and grows with temperature (open)
 
-Symptom: benches/core.sp at tt, 27 C, 3.3 V gives V1 peaks of +148 / -164 mV and V1-V2 peaks
-of +111 / -116 mV, against V1 <= 100 mV (DR3).
+**Symptom.** Whole circuit, `signoff sim signoff/presco.toml osc --corner tt --at temp=-20,27,85`
+(schematic): V1 peak about VREFF 80 / 143 / 199 mV and V1 - V2 54 / 98 / 139 mV at -20 / 27 /
+85 C, against V1 <= 100 mV (DR3, project row `amp`). The frequency follows the amplitude.
 
-Cause: the swing is set by the limiter alone: V1-V2 ~ 4 vL sqrt(eps/(3(eps+2))) (ref. eq. 8),
-V1 ~ sqrt(2) (V1-V2). presco_ota_nl is already near weak inversion (80/0.5 per side, 1.45 uA),
-where vL cannot fall below ~sqrt(3) n phit (~69 mV, n = 1.54); the least-squares cubic fit over
-+-140 mV that the model uses gives vL = 112 mV, and with eps(fit) = 0.38 that predicts 103 mV of
-V1-V2, close to the 111 mV simulated. With eps in 0.35..0.55, V1 <= 100 mV is out of reach for a
-plain PMOS pair limiter.
+**Cause.** The swing is set by the limiter: V1 - V2 ~ 4 vL sqrt(eps/(3(eps+2))) (reference eq. 8),
+and a plain PMOS pair in or near weak inversion has vL ~ sqrt(3) n phit (69 mV with n = 1.54 at
+27 C), so with eps 0.35..0.55 V1 - V2 is 60-110 mV and V1 is about 1.45 times that. The swing
+also follows phit (x1.41 over -20..85 C, as the second review's case 1 says), and eps rises with
+temperature in the whole circuit. Over the swing presco_mcap leaves strong inversion on the low
+half-cycle (scratch C-V at tt, 27 C: 1.72 pF at VREFF = 0.81 V, 1.52 pF at 0.65 V, 1.37 pF at
+0.60 V), so the effective C falls and f rises with the amplitude.
 
-Effect seen: the MOS capacitor is still in inversion over the swing (benches/mcap.sp: C = 1.74 pF at
-0.82 V, 1.79 pF at 0.92 V, 1.82 pF at 1.02 V, swing-averaged 1.79 pF), so f moves little.
+**Tried.** (1) A wider limiter pair (8 x 10u/0.5u a side, if ~ 0.35): small-signal eps rose to
+~0.65 and V1 stayed at 165 mV (27 C); reverted to 3 units a side with the tail retuned. (2) A
+higher strong-branch inversion level (S2/S1 from 4 to 3: if 35 -> 47, VREFF 773 -> 814 mV), which
+moves the MOS capacitor's knee further below the swing; kept.
 
-Fix (not done): either accept ~150 mV and keep the amplitude line in the budget (mcap bench gives
-the C(V) spread), or sharpen the limiter (subtract a linear OTA from a larger plain pair, so that Gh
-stays while the cubic term grows, vL x ~0.85 for one extra G of current), or run eps at the low
-end (0.35).
+**Left to do.** Hold eps flat over temperature (the nl tail's share of Delta-I), run eps at the
+low end (0.35), or sharpen the limiter (a larger plain pair less a linear OTA, so that Gh stays
+while the cubic term grows). Until then the row `amp` is pending with its figure.
