@@ -17,10 +17,20 @@ vi ao pb dc 0 ac 0
 ii 0 pb dc 0 ac 0
 xmir vdd 0 en pb pbc nb nbc pbl t_amp vtl vtl vtl vtl vtl vtl vtl presco_mirror
 
+* The loop has more than one DC solution: besides the balanced one, the dead one and, at
+* ff_hot, one that ngspice's default operating-point transient (10 us) ends on before the loop
+* has settled (VCHS 10 mV below VCHW). The operating point is therefore found by a 300 us
+* operating-point transient alone (optran), long against the loop's settling, and the
+* bench prints vchs_mv and vchw_mv so that a run off the balance shows.
 .save v(ao) v(pb) i(vi) v(vchs) v(vchw) v(vref)
 
 .control
+optran 0 0 0 100n 300u 0
 op
+let vchs_mv = 1e3*v(vchs)
+let vchw_mv = 1e3*v(vchw)
+echo "vchs_mv = $&vchs_mv"
+echo "vchw_mv = $&vchw_mv"
 print v(pb) v(vchs) v(vchw) v(vref)
 alter @vi[acmag]=1
 alter @ii[acmag]=0

@@ -2,8 +2,8 @@
 * section III, eq. 4), voltages from VREFF:
 *   C1 dV1/dt = -G V1 + Gh (V1-V2)(1-((V1-V2)/(2 vL))^2),   C2 dV2/dt = G (V1-V2)
 *   f = G/(2 pi sqrt(C1 C2)),  eps = Gh/G - 2
-* Tails are sourced by presco_mirror (T_LINA, T_LINB: 6.5 uA; T_NL: 2.5 uA at tt) plus the
-* interpolator's currents (DIA, DIB = 1.5*S, DIN = S/4), joined on these ports one level up.
+* Tails are sourced by presco_mirror (T_LINA, T_LINB: 6 uA; T_NL: 3 uA at tt) plus the
+* interpolator's currents (DIA, DIB = 1.5*S, DIN = S/8), joined on these ports one level up.
 .subckt presco_osc VDD VSS VREFF V1 V2 T_LINA T_LINB T_NL
 * lin A: INP = VREFF, INN = OUT = V1: the -G*V1 term (sets the DC of V1 to VREFF)
 XLA VDD VSS VREFF V1 V1 T_LINA presco_ota_lin

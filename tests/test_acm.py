@@ -1,6 +1,8 @@
 """Tests of presco.acm: known values of the ACM relations and the sce.dat reader."""
 
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -84,7 +86,8 @@ def test_sce_file_known(tmp_path):
     _write(tmp_path / "sce.dat", acm.vch_tapped(i_true, acm.R_STRONG, acm.phit(27.0)))
     fig = acm.sce_figures(tmp_path / "sce.dat")
     assert fig["if_sim"] == pytest.approx(i_true, rel=1e-6)
-    assert fig["if_pred"] == pytest.approx(35.27, abs=0.05)
+    # the schematic's ratios, S2/S1 = 3 and S5/S4 = 5: eq. 10 = eq. 12 balance at 46.91
+    assert fig["if_pred"] == pytest.approx(46.91, abs=0.05)
     assert fig["if_ratio"] == pytest.approx(30.0 / fig["if_pred"], rel=1e-9)
     assert fig["ix_ua"] == pytest.approx(1.0, rel=1e-6)
 
@@ -129,3 +132,19 @@ def test_cli_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert acm.main(["sce"]) == 1
     assert acm.main([]) == 2
+
+
+def _units(sch_text, name):
+    """Unit count of instance NAME or NAME[k-1:0] in an xschem schematic's text."""
+    m = re.search(r"name=" + name + r"(\[(\d+):0\])?[ }]", sch_text)
+    assert m, f"{name} not in the schematic"
+    return int(m.group(2)) + 1 if m.group(1) else 1
+
+
+def test_sizes_follow_the_schematic():
+    # acm's unit counts must be those of xschem/presco_sce_core.sch, which CI netlists
+    sch = (Path(__file__).resolve().parents[1] / "xschem" / "presco_sce_core.sch").read_text()
+    assert _units(sch, "MS1") == acm.STRONG_S1_UNITS
+    assert _units(sch, "MS2") == acm.STRONG_S2_UNITS
+    assert _units(sch, "MW4A") == _units(sch, "MW4B") == acm.WEAK_S4_UNITS
+    assert _units(sch, "MW5A") == _units(sch, "MW5B") == acm.WEAK_S5_UNITS

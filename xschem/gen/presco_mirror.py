@@ -55,8 +55,8 @@ s.mos("n", "MPBLNC", x, y + 240, **NU, d="PBL", g="NBC", s="pbl_b", b="VSS", not
 s.mos("n", "MPBLN", x, y + 360, **NU, d="pbl_b", g="NB", s="VSS", b="VSS", note="NMOS unit sink, 0.5 uA")
 
 # tail copies: N units + N cascode units
-tails = [("T_AMP", 2, "1 uA: extractor amplifier tail"), ("T_LINA", 13, "6.5 uA: lin OTA A tail (plus DIA)"),
-         ("T_LINB", 13, "6.5 uA: lin OTA B tail (plus DIB)"), ("T_NL", 5, "2.5 uA: limiter tail (plus DIN)"),
+tails = [("T_AMP", 2, "1 uA: extractor amplifier tail"), ("T_LINA", 12, "6 uA: lin OTA A tail (plus DIA)"),
+         ("T_LINB", 12, "6 uA: lin OTA B tail (plus DIB)"), ("T_NL", 6, "3 uA: limiter tail (plus DIN)"),
          ("T_I0", 4, "2 uA: interpolator pair 0 C"), ("T_I80", 4, "2 uA: interpolator pair 80 C")]
 y = 1200
 for i, (port, n, why) in enumerate(tails):

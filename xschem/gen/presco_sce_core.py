@@ -56,6 +56,9 @@ s.mos("n", "MPASS", x, y, w="0.6u", l="30u", d="VREF", g="VDD", s="VREFF", b="VS
 s.mos("n", vec("MCF", 16), x, y + 200, w="10u", l="10u", d="VSS", g="VREFF", s="VSS", b="VSS",
       note="16 x 10u/10u NMOS capacitor in inversion: ~6 pF")
 
+s.mos("n", vec("MCW", 16), x, y + 480, w="10u", l="10u", d="VSS", g="VCHW", s="VSS", b="VSS",
+      note="16 x 10u/10u NMOS in depletion on VCHW (~2 pF): slows the weak branch's positive-feedback path through INN (xloop PM at ff_hot 28 -> see doc/notes/sce-loop-phase.md)")
+
 # start-up
 x, y = 0, 900
 s.text(x, y - 120, "Start-up: pulls PB down while the sensed copy of the branch current is below ~20 % of its final value; "
