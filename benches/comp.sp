@@ -1,17 +1,17 @@
 comp: presco_comp squaring two 1 MHz sines in quadrature (the V1, V2 of the core), 200 fF load
-* INP = 0.92 V + 50 mV sin(wt), INN = 0.92 V + 50 mV sin(wt - 90 deg), through 10 kOhm: INP-INN is a
-* 70.7 mV-peak sine. EN from VDD through 10 kOhm. T_C1, T_C2: 2 uA stand-ins for the PBL leg of
+* INP = 0.815 V + 50 mV sin(wt), INN = 0.815 V + 50 mV sin(wt - 90 deg), through 10 kOhm: INP-INN is a
+* 70.7 mV-peak sine. EN from VDD through 10 kOhm. T_C1, T_C2: 4 uA stand-ins for the PBL leg of
 * presco_mirror. duty_pct = high time of CLK / period; tpd_ns = mean delay from the INP-INN zero
 * crossing to CLK at VDD/2 (rise and fall also printed); idd_comp_ua = mean VDD current with the tails.
 VDD vdd 0 {vdd}
 VEN en_s 0 {vdd}
 REN en_s en 10k
-VP inp_s 0 SIN(0.92 0.05 1meg 0 0 0)
-VN inn_s 0 SIN(0.92 0.05 1meg 0 0 -90)
+VP inp_s 0 SIN(0.815 0.05 1meg 0 0 0)
+VN inn_s 0 SIN(0.815 0.05 1meg 0 0 -90)
 RP inp_s inp 10k
 RN inn_s inn 10k
-IC1 vdd tc1 2u
-IC2 vdd tc2 2u
+IC1 vdd tc1 4u
+IC2 vdd tc2 4u
 XC vdd 0 en inp inn clk tc1 tc2 presco_comp
 CL clk 0 200f
 .save v(inp) v(inn) v(clk) v(vdd) i(VDD)

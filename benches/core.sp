@@ -1,10 +1,10 @@
 core: presco_osc with presco_interp, ideal tail stand-ins, kicked by the supply ramp
 * VDD ramps 0 -> {vdd} in 10 us (uic, no .ic or .nodeset): the ramp is the oscillation's only kick.
-* Stand-ins for presco_mirror, ramped with VDD: 3 uA into each lin tail, 2.5 uA into the nl tail,
-* 2 uA into each interpolator pair; presco_interp adds DIA, DIB, DIN. VREFF: bench source 0.92 V
+* Stand-ins for presco_mirror, ramped with VDD: 6 uA into each lin tail, 3 uA into the nl tail,
+* 2 uA into each interpolator pair; presco_interp adds DIA, DIB, DIN. VREFF: bench source 0.815 V (the extractor's VREFF at tt, 27 C)
 * (ramped with VDD) through 10 kOhm. Figures over 20 settled periods from 24 us on.
 VDD vdd 0 PWL(0 0 10u {vdd})
-VRF vref_s 0 PWL(0 0 10u 0.92)
+VRF vref_s 0 PWL(0 0 10u 0.815)
 RRF vref_s vreff 10k
 BPT vptat_s 0 V={kptat}*(temper+273.15)*min(time/10u,1)
 RPT vptat_s vptat 10k
@@ -14,9 +14,9 @@ V80 vt80_s 0 PWL(0 0 10u {vt80})
 R80 vt80_s vt80 10k
 BI0 vdd ti0 I=2u*min(time/10u,1)
 BI80 vdd ti80 I=2u*min(time/10u,1)
-BLA vdd tla I=3u*min(time/10u,1)
-BLB vdd tlb I=3u*min(time/10u,1)
-BNL vdd tnl I=2.5u*min(time/10u,1)
+BLA vdd tla I=6u*min(time/10u,1)
+BLB vdd tlb I=6u*min(time/10u,1)
+BNL vdd tnl I=3u*min(time/10u,1)
 XI vdd 0 vptat vt0 vt80 ti0 ti80 tla tlb tnl presco_interp
 .include $ROOT/spice/presco_osc.spice
 XO vdd 0 vreff v1 v2 tla tlb tnl presco_osc

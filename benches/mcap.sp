@@ -1,8 +1,8 @@
 mcap: small-signal C of presco_mcap against its gate voltage, and the value averaged over the swing
 * TOP is biased by VT and driven by a 1 MHz AC source; C = Im(I)/omega. The swing-averaged value is
-* the first-harmonic (describing-function) capacitance for TOP = 0.92 V + 100 mV * sin(theta):
+* the first-harmonic (describing-function) capacitance for TOP = 0.815 V + 100 mV * sin(theta):
 * C_sw = sum C(V(theta_k)) cos^2(theta_k) / sum cos^2(theta_k), theta_k = -80..80 deg in 20 deg steps.
-VT top 0 DC 0.92 AC 1
+VT top 0 DC 0.815 AC 1
 XC top 0 presco_mcap
 .control
 set ac_c = ( )
@@ -11,7 +11,7 @@ let wv = vector(9)
 let cg = vector(31)
 let k = 0
 foreach th -80 -60 -40 -20 0 20 40 60 80
-  let vv = 0.92 + 0.1*sin($th*pi/180)
+  let vv = 0.815 + 0.1*sin($th*pi/180)
   alter VT dc = vv
   ac lin 1 1e6 1e6
   let cv[k] = -imag(i(VT))/(2*pi*1e6)

@@ -1,11 +1,11 @@
 ota: DC transfer of presco_ota_lin and presco_ota_nl at their tails (interpolator current included)
 * Each OTA's output is held at VREFF by a source that measures its current; the differential input
-* vd is swept around VREFF = 0.92 V (inputs through 10 kOhm). Tails: ideal stand-ins for
-* presco_mirror (3 uA lin, 2.5 uA nl, 2 uA per interpolator pair) plus presco_interp's DIA / DIN.
+* vd is swept around VREFF = 0.815 V (inputs through 10 kOhm). Tails: ideal stand-ins for
+* presco_mirror (6 uA lin, 3 uA nl, 2 uA per interpolator pair) plus presco_interp's DIA / DIN.
 * G = dIout/dvd at 0; Gh, vL from a least-squares odd cubic fit I = Gh x (1-(x/(2 vL))^2)
 * over |x| <= 140 mV (2x the ~70 mV peak of V1-V2).
 VDD vdd 0 {vdd}
-VREF vref 0 0.773
+VREF vref 0 0.815
 VD vd 0 0
 BP inp_s 0 V=v(vref)+v(vd)/2
 BN inn_s 0 V=v(vref)-v(vd)/2
@@ -24,13 +24,13 @@ XI vdd 0 vptat vt0 vt80 ti0 ti80 tla tlb tnl presco_interp
 * mirror stand-ins
 ILA vdd tla 6u
 ILB vdd tlb 6u
-INL vdd tnl 2u
-* lin (tail tla) and nl (tail tnl); lin B's tail tlb (3 uA + DIB) is held at 2.1 V to read DIB
+INL vdd tnl 3u
+* lin (tail tla) and nl (tail tnl); lin B's tail tlb (6 uA + DIB) is held at 2.1 V to read DIB
 VTLB tlb 0 2.1
 XL vdd 0 inp inn ol tla presco_ota_lin
 XN vdd 0 inp inn on tnl presco_ota_nl
-VOL ol 0 0.92
-VON on 0 0.92
+VOL ol 0 0.815
+VON on 0 0.815
 .save i(VOL) i(VON) i(VTLB) v(tla) v(tnl) v(vd)
 .control
 op

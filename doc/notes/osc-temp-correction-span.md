@@ -18,5 +18,7 @@ nearly off at -20 C where VPTAT = 1.013 V lies below VT0 = 1.093 V.
 **Fix (first cut).** Tails set from the in-circuit S and the G(I) sweep: lin tails 6.5 uA + 1.5 S
 (13 mirror units, DIA = DIB = 6 units on the 4-unit diode), limiter 2.5 uA + S/4. Re-run, same
 command: 0.962 / 1.024 / 1.061 MHz at -20 / 27 / 85 C (-6.0 % / +3.6 % against 27 C), schematic.
+Then, with the limiter's share changed (osc-amplitude.md) and the lin tails at 6 uA + 1.5 S (12
+units) to bring f(27 C) back towards 1.00 MHz: 0.945 / 1.014 / 1.057 MHz (-6.8 % / +4.2 %).
 The residual now follows the core amplitude (80 / 143 / 199 mV of V1), which grows with
 temperature (doc/notes/osc-amplitude.md); the corners are not closed.

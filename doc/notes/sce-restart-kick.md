@@ -20,3 +20,9 @@ out: the restart completes in 6.5 us (architecture budget 15 us, project row 50 
 do: keep the amplifier's inner nodes near their running levels while EN is low (a switch that
 holds TAIL and the folding nodes low needs the PG pull-up and the cascode paths opened at the
 same time, or the EN-low current rises), then put the VCHW capacitor back for PM >= 60 deg.
+
+**Since.** The VCHW capacitor is now in (sce-loop-phase.md), with the strong 1u/1u start-up
+device. `benches/enable.sp` (EN low 200 ns and 100 us, restart to 90 % amplitude with CLK
+toggling), `signoff sim signoff/presco.toml enable --corner ss_cold`: 8.7 us and 24.8 us, the
+slower after the 100 us pulse (21.0 us before the capacitor); EN-low current 5.6 nA. The other
+corners are run by CI (row `enable_restart`, 50 us).
