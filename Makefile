@@ -4,7 +4,8 @@
 #   make netlists   xschem leaf netlists into build/netlist/
 #   make junction  the junction-area check of doc/notes/junction-areas.md
 #   make test       pytest (measurement code and ACM equations)
-#   make check      everything CI runs: netlists, pytest, signoff run on each configuration,
+#   make check      everything CI runs: schematics regenerated and compared, netlists, pytest,
+#                   signoff run on each configuration,
 #                   then prints signoff/pending
 # Tools: xschem, ngspice, signoff, python3 with requirements.txt. Only the last line
 # SIGNOFF PASS of `signoff run` is a sign-off.
@@ -20,7 +21,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists schematics test check signoff pending junction clean
+.PHONY: all osc netlists schematics schematics-current test check signoff pending junction clean
 
 all: osc
 
@@ -48,7 +49,7 @@ pending:
 	@echo "== signoff/pending (rows not met yet and parts not built yet)"
 	@cat signoff/pending
 
-check: netlists test signoff pending
+check: schematics-current netlists test signoff pending
 
 clean:
 	rm -rf build
@@ -56,3 +57,7 @@ clean:
 # The leaf schematics are generated from their descriptions in xschem/gen/ (committed with them).
 schematics:
 	cd xschem/gen && for f in presco_sce_core.py presco_sce_amp.py presco_mirror.py osc_cells.py; do python3 $$f || exit 1; done
+
+# The committed schematics must be what their descriptions generate.
+schematics-current: schematics
+	@git diff --quiet -- xschem || { echo "xschem/ differs from what xschem/gen/ generates:"; git diff --stat -- xschem; exit 1; }

@@ -3,7 +3,7 @@ P6 = [("VDD","inout"),("VSS","inout"),("INP","in"),("INN","in"),("OUT","inout"),
 
 def ota_lin(wd="2u"):
     s = Sch(P6, "presco_ota_lin", "osc_cells.py")
-    s.text(0, -260, "presco_ota_lin: source-degenerated PMOS transconductor, G = gm1/(1+gm1*Rd) ~ 12.6 uS at 8.2 uA tail at 27 C (6 uA mirror + DIA = 1.5*S from presco_interp)", 0.25)
+    s.text(0, -260, "presco_ota_lin: source-degenerated PMOS transconductor, G = gm1/(1+gm1*Rd) ~ 12.8 uS at 8.8 uA tail at 27 C (6 uA mirror + DIA = 1.5*S from presco_interp)", 0.25)
     s.text(0, -230, "Iout into OUT = G*(INP-INN); diode side of the load on the INP branch. All n-wells on TAIL (DR11).", 0.25)
     s.mos("p", "MDA", 0, 0, wd, "2u", "SA", "VSS", "TAIL", "TAIL", "degeneration, ohmic (gate at VSS, |Vgs| ~ 2 V): Rd ~ 30 kOhm, gm1*Rd ~ 0.6; W trims G")
     s.mos("p", "MDB", 600, 0, wd, "2u", "SB", "VSS", "TAIL", "TAIL", "same unit as MDA (matched Rd)")
@@ -43,7 +43,7 @@ def interp():
     s.mos("p", "MB2[3:0]", 1800, 0, "4u", "2u", "b3,SUM,b4,SUM", "VT80", "T_I80,b3,T_I80,b4", "T_I80", "same unit as MB1")
     s.mos("n", "MND[1:0]", 0, 300, "4u", "4u", "SUM", "SUM", "VSS", "VSS", "NMOS diode, 2 units 4u/4u in parallel, Vgs ~ 0.9 V at S = 3 uA")
     s.mos("n", "MNO[1:0]", 600, 300, "4u", "4u", "PD", "SUM", "VSS", "VSS", "NMOS output 1:1, same unit")
-    s.mos("p", "MPD[3:0]", 0, 600, "4u", "4u", "PD", "PD", "VDD", "VDD", "PMOS diode, 4 units 4u/4u in parallel (<= 0.8 uA per unit at 85 C)")
+    s.mos("p", "MPD[3:0]", 0, 600, "4u", "4u", "PD", "PD", "VDD", "VDD", "PMOS diode, 4 units 4u/4u in parallel (about 1.1 uA per unit at 85 C in the whole circuit)")
     s.mos("p", "MPA[5:0]", 600, 600, "4u", "4u", "DIA", "PD", "VDD", "VDD", "6 units: DIA = 1.5*S into the lin A tail (6 uA + 1.5 S: 6.2 / 8.8 / 12.4 uA at -20 / 27 / 85 C in the whole circuit; G ~ I^0.36 there, so G holds within 1-2 %)")
     s.mos("p", "MPB[5:0]", 1200, 600, "4u", "4u", "DIB", "PD", "VDD", "VDD", "6 units: DIB = 1.5*S into the lin B tail")
     s.mos("p", "MPN", 1800, 600, "2u", "4u", "DIN", "PD", "VDD", "VDD", "half-width unit 2u/4u: DIN = S/8 into the nl tail (3 uA + S/8: a small share, since eps rose with temperature at S/4)")

@@ -114,6 +114,6 @@ failed stands in `signoff/pending`, which CI prints.
 | `spice/` | the SPICE levels above the leaves |
 | `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap`, `core`, `interp`, `comp`, `junction` (block benches) |
 | `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up by DR1, phase margin by DR8, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference) |
-| `tests/` | pytest for `presco` (inputs generated in the tests; `tests/cases/`, `tests/fixtures/`, `tests/faults/` hold none yet) |
+| `tests/` | pytest for `presco`; the tests generate their inputs at run time, so `tests/cases/`, `tests/fixtures/` and `tests/faults/` are not used yet |
 | `signoff/` | `presco.toml` (cells, benches, the project's rows), `presco.limits.toml` (the locked limits, an equal copy), `pending` |
 | `doc/` | `review.md` (design review DR1-DR12), `design_review.rst` (second review), `notes/` (design failures, each with cause and fix) |
