@@ -10,7 +10,7 @@ row). An input that cannot be read (missing, empty, truncated, garbled, a missin
 time running backwards) is an error: a message on stderr and exit status 1 (2 for a usage
 error, such as no --dir and no $SIGNOFF_DIR).
 
-Kinds (architecture.md section 7; the start-up rule is review finding DR1, the loop rule DR8):
+Kinds (the start-up rule is design review finding DR1, the loop rule DR8; doc/review.md):
   osc      osc.dat        time vdd clk v1 v2 vreff pb idd istart
   supply   supply_30.dat supply_33.dat supply_36.dat     time vdd clk
   startup  startup.dat    time vdd v1 v2 vreff clk istart          [--istart-max A]

@@ -1,6 +1,6 @@
 # osc: the temperature correction over- and under-shot before it was set in the whole circuit
 
-**Symptom 1 (block bench).** The plan (architecture.md section 5, DR9) budgets about 5 uA of
+**Symptom 1 (block bench).** The plan's budget (design review DR9) allows about 5 uA of
 Delta-I for about 23 % of G. Sweeping presco_ota_lin (degenerated, gm1*Rd ~ 0.6) at fixed tails
 gives G ~ I^0.29..0.36 (scratch sweep at VREFF = 0.815 V, tt: 10.4 / 12.5 / 16.0 uS at 5 / 8 /
 16 uA, 27 C), so the linear tails must span about 2x over -20..85 C, not 23 %.

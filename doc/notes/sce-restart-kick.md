@@ -1,6 +1,6 @@
 # Extractor: restart after EN low kicks VCHW below ground
 
-**Symptom.** Scratch run of the reviewer's case (tt, 27 C, 3.3 V: VDD up, EN low from 40 us
+**Symptom.** Scratch run of the second review's case 2 (doc/design_review.rst; tt, 27 C, 3.3 V: VDD up, EN low from 40 us
 to 140 us, then high): the start-up pulled PB and let go within 0.3 us, but I_X overshot to
 17 uA, VCHW went to -163 mV while VCHS was +314 mV, and I_X reached 90 % of its final value
 only 6.5 us after EN rose. With a 2 pF capacitor on VCHW and a weak start-up device
@@ -16,7 +16,7 @@ microseconds to climb back, during which the amplifier sees INP > INN and holds 
 low.
 
 **Fix (first cut).** The start-up device was kept strong (1u/1u) and the VCHW capacitor left
-out: the restart completes in 6.5 us (architecture budget 15 us, project row 50 us). Left to
+out: the restart completes in 6.5 us (plan budget 15 us, project row 50 us). Left to
 do: keep the amplifier's inner nodes near their running levels while EN is low (a switch that
 holds TAIL and the folding nodes low needs the PG pull-up and the cascode paths opened at the
 same time, or the EN-low current rises), then put the VCHW capacitor back for PM >= 60 deg.
