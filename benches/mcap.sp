@@ -2,6 +2,7 @@ mcap: small-signal C of presco_mcap against its gate voltage, and the value aver
 * TOP is biased by VT and driven by a 1 MHz AC source; C = Im(I)/omega. The swing-averaged value is
 * the first-harmonic (describing-function) capacitance for TOP = 0.815 V + 100 mV * sin(theta):
 * C_sw = sum C(V(theta_k)) cos^2(theta_k) / sum cos^2(theta_k), theta_k = -80..80 deg in 20 deg steps.
+* c_mcap_m100_pf and c_mcap_p100_pf: C at 0.815 V -+ 98 mV (theta = -+80 deg); lines "cv V C" give the C-V curve.
 VT top 0 DC 0.815 AC 1
 XC top 0 presco_mcap
 .control
@@ -20,18 +21,18 @@ foreach th -80 -60 -40 -20 0 20 40 60 80
 end
 let c_mcap_sw_pf = 1e12*mean(cv*wv)/mean(wv)
 let c_mcap_pf = 1e12*cv[4]
-let c_mcap_820_pf = 1e12*cv[0]
-let c_mcap_1020_pf = 1e12*cv[8]
-print c_mcap_pf c_mcap_sw_pf c_mcap_820_pf c_mcap_1020_pf
+let c_mcap_m100_pf = 1e12*cv[0]
+let c_mcap_p100_pf = 1e12*cv[8]
+print c_mcap_pf c_mcap_sw_pf c_mcap_m100_pf c_mcap_p100_pf
 * C-V curve 0 .. 1.5 V for the datasheet
 let k = 0
 foreach vv 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5
   alter VT dc = $vv
   ac lin 1 1e6 1e6
   let cg[k] = -imag(i(VT))/(2*pi*1e6)
+  let cpf = cg[k]*1e12
+  echo "cv $vv V $&cpf pF"
   let k = k + 1
 end
-let vg = vector(31)*0.05
-wrdata $SIGNOFF_DIR/mcap_cv.dat const.cg
 .endc
 .end

@@ -17,9 +17,9 @@ vi ao pb dc 0 ac 0
 ii 0 pb dc 0 ac 0
 xmir vdd 0 en pb pbc nb nbc pbl t_amp vtl vtl vtl vtl vtl vtl vtl presco_mirror
 
-* The loop has more than one DC solution: besides the balanced one, the dead one and, at
-* ff_hot, one that ngspice's default operating-point transient (10 us) ends on before the loop
-* has settled (VCHS 10 mV below VCHW). The operating point is therefore found by a 300 us
+* ngspice's Newton, gmin and source stepping fail on this loop (it also has a dead DC
+* solution), and at ff_hot its default operating-point transient (10 us) stopped before the
+* loop had settled (VCHS 10 mV below VCHW). The operating point is therefore found by a 300 us
 * operating-point transient alone (optran), long against the loop's settling, and the
 * bench prints vchs_mv and vchw_mv so that a run off the balance shows.
 .save v(ao) v(pb) i(vi) v(vchs) v(vchw) v(vref)

@@ -44,7 +44,7 @@ def interp():
     s.mos("n", "MND[1:0]", 0, 300, "4u", "4u", "SUM", "SUM", "VSS", "VSS", "NMOS diode, 2 units 4u/4u in parallel, Vgs ~ 0.9 V at S = 3 uA")
     s.mos("n", "MNO[1:0]", 600, 300, "4u", "4u", "PD", "SUM", "VSS", "VSS", "NMOS output 1:1, same unit")
     s.mos("p", "MPD[3:0]", 0, 600, "4u", "4u", "PD", "PD", "VDD", "VDD", "PMOS diode, 4 units 4u/4u in parallel (about 1.1 uA per unit at 85 C in the whole circuit)")
-    s.mos("p", "MPA[5:0]", 600, 600, "4u", "4u", "DIA", "PD", "VDD", "VDD", "6 units: DIA = 1.5*S into the lin A tail (6 uA + 1.5 S: 6.2 / 8.8 / 12.4 uA at -20 / 27 / 85 C in the whole circuit; G ~ I^0.36 there, so G holds within 1-2 %)")
+    s.mos("p", "MPA[5:0]", 600, 600, "4u", "4u", "DIA", "PD", "VDD", "VDD", "6 units: DIA = 1.5*S into the lin A tail (6 uA + 1.5 S, S read from an operating point of the whole circuit; G ~ I^0.36 in a sweep of presco_ota_lin, doc/notes/osc-temp-correction-span.md)")
     s.mos("p", "MPB[5:0]", 1200, 600, "4u", "4u", "DIB", "PD", "VDD", "VDD", "6 units: DIB = 1.5*S into the lin B tail")
     s.mos("p", "MPN", 1800, 600, "2u", "4u", "DIN", "PD", "VDD", "VDD", "half-width unit 2u/4u: DIN = S/8 into the nl tail (3 uA + S/8: a small share, since eps rose with temperature at S/4)")
     for i,n in enumerate(["SUM","PD"]): s.cpar(f"C{i+1}", 2400, i*120, n)

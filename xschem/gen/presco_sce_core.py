@@ -57,7 +57,7 @@ s.mos("n", vec("MCF", 16), x, y + 200, w="10u", l="10u", d="VSS", g="VREFF", s="
       note="16 x 10u/10u NMOS capacitor in inversion: ~6 pF")
 
 s.mos("n", vec("MCW", 16), x, y + 480, w="10u", l="10u", d="VSS", g="VCHW", s="VSS", b="VSS",
-      note="16 x 10u/10u NMOS in depletion on VCHW (~2 pF): slows the weak branch's positive-feedback path through INN (xloop PM at ff_hot 28 -> see doc/notes/sce-loop-phase.md)")
+      note="16 x 10u/10u NMOS in depletion on VCHW (~2 pF): slows the weak branch's positive-feedback path through INN (xloop PM 68.9-69.6 deg with it, doc/notes/sce-loop-phase.md)")
 
 # start-up
 x, y = 0, 900
