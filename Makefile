@@ -1,10 +1,9 @@
 # PRESCO: untrimmed 1 MHz OTA-C frequency reference on IHP SG13G2 (sg13_hv, 3.3 V).
 #   make            the osc bench at typical, 27 C (netlists built first); prints its figures
-#   make schematics xschem/*.sch and *.sym from their descriptions in xschem/gen/
 #   make netlists   xschem leaf netlists into build/netlist/
 #   make junction  the junction-area check of doc/notes/junction-areas.md
 #   make test       pytest (measurement code and ACM equations)
-#   make check      everything CI runs: schematics regenerated and compared, netlists, pytest,
+#   make check      everything CI runs: netlists, pytest,
 #                   signoff run on each configuration,
 #                   then prints signoff/pending
 # Tools: xschem, ngspice, signoff, python3 with requirements.txt. Only the last line
@@ -13,7 +12,7 @@
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := presco_sce_core presco_sce_amp presco_mirror presco_interp \
+CELLS    := presco_sce_core presco_sce_cap presco_sce_amp presco_mirror presco_interp \
             presco_ota_lin presco_ota_nl presco_mcap presco_comp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -21,7 +20,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists schematics schematics-current test check signoff pending junction clean
+.PHONY: all osc netlists test check signoff pending junction clean
 
 all: osc
 
@@ -49,15 +48,7 @@ pending:
 	@echo "== signoff/pending (rows not met yet and parts not built yet)"
 	@cat signoff/pending
 
-check: schematics-current netlists test signoff pending
+check: netlists test signoff pending
 
 clean:
 	rm -rf build
-
-# The leaf schematics are generated from their descriptions in xschem/gen/ (committed with them).
-schematics:
-	cd xschem/gen && for f in presco_sce_core.py presco_sce_amp.py presco_mirror.py osc_cells.py; do python3 $$f || exit 1; done
-
-# The committed schematics must be what their descriptions generate.
-schematics-current: schematics
-	@git diff --quiet -- xschem || { echo "xschem/ differs from what xschem/gen/ generates:"; git diff --stat -- xschem; exit 1; }

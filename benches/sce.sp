@@ -10,7 +10,7 @@ ven  en_s 0 pwl(0 0 10u {vdd})
 ren  en_s en 10k
 vtl  vtl 0 1.8
 btk  tk 0 v=temper
-xdut vdd 0 en pb pbc nb nbc t_amp_s vref vreff presco_sce
+xdut vdd 0 en pb pb pbc nb nbc t_amp_s vref vreff presco_sce
 vpamp t_amp t_amp_s 0
 xmir vdd 0 en pb pbc nb nbc pbl t_amp t_lina t_linb t_nl t_i0 t_i80 t_c1 t_c2 presco_mirror
 vplina t_lina vtl 0

@@ -11,8 +11,7 @@
 vdd  vdd 0 {vdd}
 ven  en 0 {vdd}
 vtl  vtl 0 1.8
-xcore vdd 0 en pb pbc vchs vchw vref vreff presco_sce_core
-xamp  vdd 0 en vchs vchw ao t_amp nb nbc pbc presco_sce_amp
+xdut vdd 0 en pb ao pbc nb nbc t_amp vref vreff presco_sce
 vi ao pb dc 0 ac 0
 ii 0 pb dc 0 ac 0
 xmir vdd 0 en pb pbc nb nbc pbl t_amp vtl vtl vtl vtl vtl vtl vtl presco_mirror
@@ -22,16 +21,16 @@ xmir vdd 0 en pb pbc nb nbc pbl t_amp vtl vtl vtl vtl vtl vtl vtl presco_mirror
 * loop had settled (VCHS 10 mV below VCHW). The operating point is therefore found by a 300 us
 * operating-point transient alone (optran), long against the loop's settling, and the
 * bench prints vchs_mv and vchw_mv so that a run off the balance shows.
-.save v(ao) v(pb) i(vi) v(vchs) v(vchw) v(vref)
+.save v(ao) v(pb) i(vi) v(xdut.vchs) v(xdut.vchw) v(vref)
 
 .control
 optran 0 0 0 100n 300u 0
 op
-let vchs_mv = 1e3*v(vchs)
-let vchw_mv = 1e3*v(vchw)
+let vchs_mv = 1e3*v(xdut.vchs)
+let vchw_mv = 1e3*v(xdut.vchw)
 echo "vchs_mv = $&vchs_mv"
 echo "vchw_mv = $&vchw_mv"
-print v(pb) v(vchs) v(vchw) v(vref)
+print v(pb) v(xdut.vchs) v(xdut.vchw) v(vref)
 alter @vi[acmag]=1
 alter @ii[acmag]=0
 ac dec 20 0.1 100meg

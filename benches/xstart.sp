@@ -9,7 +9,7 @@
 vdd  vdd 0 pwl(0 0 {tramp} {vdd})
 ren  vdd en 10k
 vtl  vtl 0 1.8
-xdut vdd 0 en pb pbc nb nbc t_amp_s vref vreff presco_sce
+xdut vdd 0 en pb pb pbc nb nbc t_amp_s vref vreff presco_sce
 vpamp t_amp t_amp_s 0
 xmir vdd 0 en pb pbc nb nbc pbl t_amp vtl vtl vtl vtl vtl vtl vtl presco_mirror
 

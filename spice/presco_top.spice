@@ -10,7 +10,7 @@
 * gate voltage of the strong tapped transistor, so that the MOS capacitors sit at its inversion
 * level; presco_comp squares V1 - V2 into CLK. Its tails come from the separate PBL leg.
 .subckt presco_top VDD VSS EN VPTAT VT0 VT80 CLK
-xsce VDD VSS EN PB PBC NB NBC T_AMP VREF VREFF presco_sce
+xsce VDD VSS EN PB PB PBC NB NBC T_AMP VREF VREFF presco_sce
 xmir VDD VSS EN PB PBC NB NBC PBL T_AMP T_LINA T_LINB T_NL T_I0 T_I80 T_C1 T_C2 presco_mirror
 xint VDD VSS VPTAT VT0 VT80 T_I0 T_I80 T_LINA T_LINB T_NL presco_interp
 xosc VDD VSS VREFF V1 V2 T_LINA T_LINB T_NL presco_osc
