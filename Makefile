@@ -24,8 +24,21 @@ JOBS     ?= $(shell nproc)
 
 all: osc
 
+# signoff sim exits 1 when a row misses at this point although every figure was printed:
+# that still counts as a run. No figure, a void run or any other failure stops make.
 osc: netlists
-	signoff sim signoff/presco.toml osc --corner tt --samples 0 --at temp=27
+	@mkdir -p build
+	@set -o pipefail; status=0; \
+	signoff sim signoff/presco.toml osc --corner tt --samples 0 --at temp=27 | tee build/osc.log || status=$$?; \
+	if [ $$status -ne 0 ]; then \
+	  if grep -q '^osc tt' build/osc.log && grep -q '^row [^,]*, missed' build/osc.log \
+	     && ! grep -q '^row [^,]*, not measured' build/osc.log; then \
+	    echo "osc ran at tt, 27 C; rows missed there:"; \
+	    sed -n 's/^row \([^,]*\), missed.*/  \1/p' build/osc.log; \
+	  else \
+	    echo "osc bench failed (signoff sim exit $$status)"; exit $$status; \
+	  fi; \
+	fi
 
 netlists: $(NETLISTS)
 

@@ -1,25 +1,27 @@
-* sce: extractor with its mirror at the corner; VDD ramp from 0, EN high; settled figures
-* VDD 0 -> {vdd} in 10 us (uic, no .ic): the extractor starts unaided. Each T_* tail drives
-* a 1.8 V bench source (the drain level its real load holds) through a 0 V probe. ix_ua is
-* the extracted current's copy into the amplifier tail (ratio 1); tk carries the temperature.
-* post: python3 -m presco.acm sce (if_pred, if_sim, if_ratio from sce.dat)
+sce: extractor with its mirror at the corner, settled figures
+* ============================================================================
+* sce.sp   extracted current, channel voltages and tail currents
+* ============================================================================
+* The supply ramps from 0 V (uic, no .ic), so the extractor starts unaided.
+* Each tail reaches its real next stage (loads.inc) through a 0 V probe.
 .include $ROOT/spice/presco_sce.spice
 
-vdd  vdd 0 pwl(0 0 10u {vdd})
-ven  en_s 0 pwl(0 0 10u {vdd})
+.param tramp = 10u
+vdd  vdd 0 pwl(0 0 {tramp} {vdd})
+ven  en_s 0 pwl(0 0 {tramp} {vdd})
 ren  en_s en 10k
-vtl  vtl 0 1.8
 btk  tk 0 v=temper
 xdut vdd 0 en pb pb pbc nb nbc t_amp_s vref vreff presco_sce
 vpamp t_amp t_amp_s 0
-xmir vdd 0 en pb pbc nb nbc pbl t_amp t_lina t_linb t_nl t_i0 t_i80 t_c1 t_c2 presco_mirror
-vplina t_lina vtl 0
-vplinb t_linb vtl 0
-vpnl   t_nl   vtl 0
-vpi0   t_i0   vtl 0
-vpi80  t_i80  vtl 0
-vpc1   t_c1   vtl 0
-vpc2   t_c2   vtl 0
+xmir vdd 0 en pb pbc nb nbc pbl t_amp m_lina m_linb m_nl m_i0 m_i80 m_c1 m_c2 presco_mirror
+vplina m_lina t_lina 0
+vplinb m_linb t_linb 0
+vpnl   m_nl   t_nl   0
+vpi0   m_i0   t_i0   0
+vpi80  m_i80  t_i80  0
+vpc1   m_c1   t_c1   0
+vpc2   m_c2   t_c2   0
+.include $ROOT/benches/loads.inc
 
 .save v(tk) v(vdd) v(pb) v(pbc) v(nb) v(nbc) v(pbl) v(vref) v(vreff) v(xdut.vchs) v(xdut.vchw)
 + i(vpamp) i(vplina) i(vplinb) i(vpnl) i(vpi0) i(vpi80) i(vpc1) i(vpc2) i(vdd)

@@ -1,27 +1,31 @@
-* xstart: the extractor, its amplifier and its mirror start unaided on a VDD ramp
-* VDD 0 -> {vdd} in {tramp} from 0 V everywhere (uic, no .ic, no .nodeset); EN tied to VDD
-* through 10 kOhm. Each T_* tail drives a 1.8 V bench source (the drain level of its real
-* load); ix is the extracted current's copy into the amplifier tail T_AMP (ratio 1, 2 units),
-* istart the start-up device's drain current (xcore.MST, pulls PB). The run goes on 40 us
-* after the ramp's end, so that the settled value is on record.
+xstart: extractor, amplifier and mirror start unaided on a supply ramp
+* ============================================================================
+* xstart.sp   extractor start-up on a supply ramp of {tramp}
+* ============================================================================
+* No .ic and no .nodeset. The tails feed their real next stages (loads.inc),
+* because a bench source on a PMOS drain back-drives VDD through the drain's
+* junction while the supply is low.
 .include $ROOT/spice/presco_sce.spice
 
 vdd  vdd 0 pwl(0 0 {tramp} {vdd})
 ren  vdd en 10k
-vtl  vtl 0 1.8
 xdut vdd 0 en pb pb pbc nb nbc t_amp_s vref vreff presco_sce
 vpamp t_amp t_amp_s 0
-xmir vdd 0 en pb pbc nb nbc pbl t_amp vtl vtl vtl vtl vtl vtl vtl presco_mirror
+xmir vdd 0 en pb pbc nb nbc pbl t_amp t_lina t_linb t_nl t_i0 t_i80 t_c1 t_c2 presco_mirror
+.include $ROOT/benches/loads.inc
 
-.save v(vdd) i(vpamp) @n.xdut.xcore.xmst.nsg13_hv_nmos[ids]
+.save v(vdd) i(vpamp) v(xdut.xcore.su) i(vdd)
 .tran 20n {tramp + 40u} uic
 
 .control
 run
+meas tran backflow_a MAX i(vdd)
+let vdd_backflow_ua = 1e6*backflow_a
+echo "vdd_backflow_ua = $&vdd_backflow_ua"
 let ix = i(vpamp)
-let istart = @n.xdut.xcore.xmst.nsg13_hv_nmos[ids]
+let su = v(xdut.xcore.su)
 set wr_singlescale
 set wr_vecnames
-wrdata xstart.dat vdd ix istart
+wrdata xstart.dat vdd ix su
 .endc
 .end

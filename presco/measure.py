@@ -11,10 +11,10 @@ time running backwards) is an error: a message on stderr and exit status 1 (2 fo
 error, such as no --dir and no $SIGNOFF_DIR).
 
 Kinds (the start-up rule is design review finding DR1, the loop rule DR8; doc/review.md):
-  osc      osc.dat        time vdd clk v1 v2 vreff pb idd istart
+  osc      osc.dat        time vdd clk v1 v2 vreff pb idd su
   supply   supply_30.dat supply_33.dat supply_36.dat     time vdd clk
-  startup  startup.dat    time vdd v1 v2 vreff clk istart          [--istart-max A]
-  xstart   xstart.dat     time vdd ix istart   --imin A --imax A   [--istart-max A]
+  startup  startup.dat    time vdd v1 v2 vreff clk su              [--su-max V]
+  xstart   xstart.dat     time vdd ix su       --imin A --imax A   [--su-max V]
   xloop    xloop.dat      frequency t_re t_im
   enable   enable.dat     time vdd en v1 vreff clk idd
 """
@@ -43,6 +43,11 @@ DEAD_AMP = 10e-3       # V; a final core amplitude below this is a dead core
 MIN_HALF_CYCLES = 4    # complete half-cycles of v1 - vreff in a window to call it oscillating
 LOOP_DC_ANGLE = 10.0   # deg; T(f_min) must lie this close to the positive real axis
 LOOP_MAX_STEP = 90.0   # deg; a larger phase step between points cannot be unwrapped honestly
+SETTLED = 0.1          # osc: every half-cycle peak of the window within 10 % of the final envelope
+N_FINAL_PEAKS = 4      # osc: the final envelope is the mean of the record's last 4 half-cycle peaks
+# The start-up device MST passes 0.74 nA at ff, 85 C with 250 mV on its gate SU (1u/1u,
+# sg13_hv_nmos): below this the start-up has let go (0.1 % of the 1 uA extracted current).
+SU_OFF = 0.25          # V
 
 
 class Report:
@@ -106,20 +111,44 @@ def frequency(t, vdd, clk):
     return N_PERIODS / (r[-1] - r[0])
 
 
+def settled_envelope(t, core, window):
+    """The clock window, or a reason string when the core was still growing or decaying.
+
+    Every half-cycle peak of `core` (v1 - vreff) inside the window must lie within 10 % of the
+    final envelope, the mean of the record's last four half-cycle peaks.
+    """
+    r = window[0]
+    tp, ap = half_cycle_peaks(t, core, CORE_HYST)
+    if tp.size < N_FINAL_PEAKS:
+        return f"{tp.size} half-cycles of v1 - vreff in the record, {N_FINAL_PEAKS} needed"
+    final = float(np.mean(ap[-N_FINAL_PEAKS:]))
+    inside = ap[(tp >= r[0]) & (tp <= r[-1])]
+    if inside.size < 2 * N_PERIODS - 2:
+        return f"{inside.size} half-cycles of v1 - vreff in the clock window"
+    off = np.max(np.abs(inside / final - 1))
+    if off > SETTLED:
+        return (f"core envelope {100 * off:.1f} % from its final {final * 1e3:.4g} mV in the "
+                f"window, more than {100 * SETTLED:g} %: not settled")
+    return window
+
+
 def measure_osc(folder):
     """Settled clock over the last 20 whole CLK periods.
 
     freq_mhz = 20 / (last rise - first rise); duty_pct = sum of high times / that span;
     swing_pct = p-p of CLK / mean VDD; idd_ua = trapezoid mean of idd over the span;
     amp_mv, v12_mv = half p-p of v1 - vreff and of v1 - v2; pb_ripple_mv, vreff_ripple_mv =
-    p-p of pb and vreff; istart_na = largest |istart|, all over the same span.
+    p-p of pb and vreff; su_mv = highest |su| (the start-up device's gate), all over the same
+    span. No figure unless the core envelope is settled over the span (settled_envelope).
     """
-    d = read_table(folder / "osc.dat", ["vdd", "clk", "v1", "v2", "vreff", "pb", "idd", "istart"])
+    d = read_table(folder / "osc.dat", ["vdd", "clk", "v1", "v2", "vreff", "pb", "idd", "su"])
     t = d["time"]
     rep = Report()
     w = settled_clock(t, d["vdd"], d["clk"])
     names = ["freq_mhz", "duty_pct", "swing_pct", "idd_ua", "amp_mv", "v12_mv", "pb_ripple_mv",
-             "vreff_ripple_mv", "istart_na"]
+             "vreff_ripple_mv", "su_mv"]
+    if not isinstance(w, str):
+        w = settled_envelope(t, d["v1"] - d["vreff"], w)
     if isinstance(w, str):
         for name in names:
             rep.no(name, f"no settled window: {w}")
@@ -134,7 +163,7 @@ def measure_osc(folder):
     rep.put("v12_mv", ptp_over(t, d["v1"] - d["v2"], a, b) / 2 * 1e3)
     rep.put("pb_ripple_mv", ptp_over(t, d["pb"], a, b) * 1e3)
     rep.put("vreff_ripple_mv", ptp_over(t, d["vreff"], a, b) * 1e3)
-    rep.put("istart_na", max_abs_over(t, d["istart"], a, b) * 1e9)
+    rep.put("su_mv", max_abs_over(t, d["su"], a, b) * 1e3)
     return rep
 
 
@@ -161,7 +190,17 @@ def measure_supply(folder):
 # Start-up (DR1)
 
 
-def measure_startup(folder, istart_max):
+def released(t, su, a, b, su_max, rep):
+    """Prints su_end_mv, the start-up gate's highest level over [a, b]; a reason if above su_max."""
+    v = max_abs_over(t, su, a, b)
+    rep.put("su_end_mv", v * 1e3)
+    if v > su_max:
+        return [f"start-up gate at {v * 1e3:.4g} mV in the last {(b - a) * 1e6:g} us, "
+                f"above {su_max * 1e3:g} mV: start-up has not let go"]
+    return []
+
+
+def measure_startup(folder, su_max):
     """DR1: t_start = max(0, t_ready - t3).
 
     t3: the VDD pin first at 2.999 V. t_ready: start of the last stretch, lasting to the end,
@@ -169,9 +208,9 @@ def measure_startup(folder, istart_max):
     its final value (mean over the last 5 us) and CLK toggles (no two edges further apart than
     two final periods). No t_start_us when VDD never reaches 2.999 V, the core is dead (final
     amplitude < 10 mV or not oscillating), CLK does not toggle in the last 5 us, or the
-    start-up current there exceeds istart_max.
+    start-up gate su there exceeds su_max.
     """
-    d = read_table(folder / "startup.dat", ["vdd", "v1", "v2", "vreff", "clk", "istart"])
+    d = read_table(folder / "startup.dat", ["vdd", "v1", "v2", "vreff", "clk", "su"])
     t, vdd = d["time"], d["vdd"]
     t_end = float(t[-1])
     if t_end - t[0] < 2 * T_FINAL:
@@ -220,11 +259,7 @@ def measure_startup(folder, istart_max):
         if t_tog is None:
             why.append("CLK stops before the end of the record")
 
-    i_end = max_abs_over(t, d["istart"], a, t_end)
-    rep.put("istart_end_na", i_end * 1e9)
-    if i_end > istart_max:
-        why.append(f"start-up current {i_end * 1e9:.4g} nA in the last {T_FINAL * 1e6:g} us, "
-                   f"above {istart_max * 1e9:g} nA: start-up has not let go")
+    why += released(t, d["su"], a, t_end, su_max, rep)
 
     if t_amp is not None and t_tog is not None:
         t_ready = max(t_amp, t_tog)
@@ -236,15 +271,15 @@ def measure_startup(folder, istart_max):
     return rep
 
 
-def measure_xstart(folder, imin, imax, istart_max):
+def measure_xstart(folder, imin, imax, su_max):
     """DR1 on the extractor: t_ready is the last entry of ix into 10 % of its final value
     (mean over the last 2 us). No t_start_us when the final current lies outside [imin, imax]
-    (eq. 13), the start-up current over the last 2 us exceeds istart_max, or VDD never
+    (eq. 13), the start-up gate su over the last 2 us exceeds su_max, or VDD never
     reaches 2.999 V.
     """
     if not imin < imax:
         raise InputError(f"--imin {imin:g} A is not below --imax {imax:g} A")
-    d = read_table(folder / "xstart.dat", ["vdd", "ix", "istart"])
+    d = read_table(folder / "xstart.dat", ["vdd", "ix", "su"])
     t, ix = d["time"], d["ix"]
     t_end = float(t[-1])
     if t_end - t[0] < 2 * T_FINAL_X:
@@ -265,11 +300,7 @@ def measure_xstart(folder, imin, imax, istart_max):
     if not imin <= i_fin <= imax:
         why.append(f"final current {i_fin * 1e6:.4g} uA outside the eq. 13 window "
                    f"[{imin * 1e6:g}, {imax * 1e6:g}] uA")
-    i_st = max_abs_over(t, d["istart"], a, t_end)
-    rep.put("istart_end_na", i_st * 1e9)
-    if i_st > istart_max:
-        why.append(f"start-up current {i_st * 1e9:.4g} nA in the last {T_FINAL_X * 1e6:g} us, "
-                   f"above {istart_max * 1e9:g} nA: start-up has not let go")
+    why += released(t, d["su"], a, t_end, su_max, rep)
 
     span = XBAND * abs(i_fin)
     t_ready = last_entry(t, ix, i_fin - span, i_fin + span)
@@ -425,15 +456,15 @@ def parser():
     kind("osc", "settled clock: freq, duty, swing, idd, amplitudes, ripples")
     kind("supply", "frequency at 3.0, 3.3 and 3.6 V and its largest change")
     s = kind("startup", "DR1 start-up time of the whole circuit")
-    s.add_argument("--istart-max", type=float, default=10e-9, metavar="A",
-                   help="start-up current allowed at the end (default 10e-9 A)")
+    s.add_argument("--su-max", type=float, default=SU_OFF, metavar="V",
+                   help=f"start-up gate voltage allowed at the end (default {SU_OFF} V)")
     s = kind("xstart", "DR1 start-up time of the extractor")
     s.add_argument("--imin", type=float, required=True, metavar="A",
                    help="lowest final extracted current that eq. 13 allows")
     s.add_argument("--imax", type=float, required=True, metavar="A",
                    help="highest final extracted current that eq. 13 allows")
-    s.add_argument("--istart-max", type=float, default=1e-9, metavar="A",
-                   help="start-up current allowed at the end (default 1e-9 A)")
+    s.add_argument("--su-max", type=float, default=SU_OFF, metavar="V",
+                   help=f"start-up gate voltage allowed at the end (default {SU_OFF} V)")
     kind("xloop", "DR8 phase margin of the extractor's loop")
     kind("enable", "restart after EN-low pulses, and the off current")
     return p
@@ -447,9 +478,9 @@ def run(kind, folder, **opt):
     if kind == "supply":
         return measure_supply(folder)
     if kind == "startup":
-        return measure_startup(folder, opt.get("istart_max", 10e-9))
+        return measure_startup(folder, opt.get("su_max", SU_OFF))
     if kind == "xstart":
-        return measure_xstart(folder, opt["imin"], opt["imax"], opt.get("istart_max", 1e-9))
+        return measure_xstart(folder, opt["imin"], opt["imax"], opt.get("su_max", SU_OFF))
     if kind == "xloop":
         return measure_xloop(folder)
     if kind == "enable":

@@ -73,13 +73,14 @@ def ramp(t, top, t_ramp):
 
 
 def make_osc(folder, period=T0, duty=0.45, n=30, vdd=3.3, amp=0.08, amp2=0.06, idd_base=30e-6,
-             seed=1, noise=0.0):
-    """A settled oscillator record: n CLK periods after a 2 us supply ramp."""
+             seed=1, noise=0.0, envelope=None):
+    """An oscillator record: n CLK periods after a 2 us supply ramp, settled unless `envelope`
+    (a function of time) scales the core's amplitude."""
     rises = 1.5e-6 + period * np.arange(n)
     t_end = rises[-1] + 0.7 * period
     corners, falls = square_corners(rises, duty, period)
     theta0 = 0.3
-    k = np.arange(-1, 4 * n * period / T0 + 8)
+    k = np.arange(-1, 4 * t_end / period + 8)               # quarter points over the record
     w = 2 * np.pi / period
     peaks = (k * np.pi / 2 - theta0) / w                        # all quarter points
     p12 = (np.arctan2(amp, amp2) + k * np.pi / 2 - theta0) / w  # peaks of v1 - v2
@@ -90,9 +91,10 @@ def make_osc(folder, period=T0, duty=0.45, n=30, vdd=3.3, amp=0.08, amp2=0.06, i
     if noise:
         clk = clk + np.random.default_rng(seed + 1).normal(0, noise, t.size)
     th = w * t + theta0
+    g = np.ones_like(t) if envelope is None else envelope(t)
     vreff = 1.0 + 0.5e-3 * np.sin(th)
-    v1 = vreff + amp * np.sin(th)
-    v2 = vreff - amp2 * np.cos(th)          # v1 - v2 = amp sin + amp2 cos
+    v1 = vreff + g * amp * np.sin(th)
+    v2 = vreff - g * amp2 * np.cos(th)      # v1 - v2 = amp sin + amp2 cos
     pb = 2.5 + 1.5e-3 * np.sin(th)
     # idd: base plus a triangle of 20 uA, 4 ns base, on each rising edge (40 fC a period);
     # 100 uA during the first microsecond (outside the window).
@@ -100,9 +102,9 @@ def make_osc(folder, period=T0, duty=0.45, n=30, vdd=3.3, amp=0.08, amp2=0.06, i
     for r in rises:
         idd += 20e-6 * np.clip(1 - np.abs(t - r) / EDGE, 0, None)
     idd[t < 1e-6] = 100e-6
-    istart = np.where(t < 2e-6, 500e-9, 2e-9)
+    su = np.where(t < 2e-6, 2.5, 2e-3)
     write_dat(folder / "osc.dat", dict(time=t, vdd=vs, clk=clk, v1=v1, v2=v2, vreff=vreff, pb=pb,
-                                       idd=idd, istart=istart))
+                                       idd=idd, su=su))
 
 
 def limits(row):
@@ -126,7 +128,7 @@ def test_osc_exact_figures(tmp_path):
     assert v["v12_mv"] == pytest.approx(100.0, rel=1e-6)   # hypot(80, 60)
     assert v["pb_ripple_mv"] == pytest.approx(3.0, rel=1e-5)
     assert v["vreff_ripple_mv"] == pytest.approx(1.0, rel=1e-5)
-    assert v["istart_na"] == pytest.approx(2.0, rel=1e-7)
+    assert v["su_mv"] == pytest.approx(2.0, rel=1e-7)
     assert passes("freq_typ", v["freq_mhz"]) and passes("duty", v["duty_pct"])
     assert passes("swing", v["swing_pct"]) and passes("idd", v["idd_ua"])
 
@@ -168,6 +170,26 @@ def test_osc_half_swing(tmp_path):
     v = run("osc", tmp_path).values
     assert v["swing_pct"] == pytest.approx(60.0, abs=1e-4)
     assert not passes("swing", v["swing_pct"])
+
+
+def test_osc_growing_core_gives_no_figure(tmp_path):
+    """Amplitude still rising 25 % over the last 20 periods: a short record read too early."""
+    make_osc(tmp_path, envelope=lambda t: 0.75 + 0.25 * np.clip(t / 31e-6, 0, 1))
+    rep = run("osc", tmp_path)
+    assert rep.values == {}
+    assert "not settled" in rep.missing["freq_mhz"] and "not settled" in rep.missing["amp_mv"]
+
+
+def test_osc_decaying_core_gives_no_figure(tmp_path):
+    make_osc(tmp_path, envelope=lambda t: 1.3 - 0.3 * np.clip(t / 31e-6, 0, 1))
+    assert "not settled" in run("osc", tmp_path).missing["duty_pct"]
+
+
+def test_osc_envelope_within_band_is_settled(tmp_path):
+    """6 % of growth across the window is inside the 10 % band: figures are given."""
+    make_osc(tmp_path, envelope=lambda t: 0.94 + 0.06 * np.clip(t / 31e-6, 0, 1))
+    v = run("osc", tmp_path).values
+    assert v["freq_mhz"] == pytest.approx(1.0, rel=1e-7)
 
 
 def test_osc_too_few_periods(tmp_path):
@@ -225,7 +247,7 @@ def test_supply_missing_file_raises(tmp_path):
 
 
 def make_startup(folder, vdd=3.3, t_ramp=10e-6, t_end=60e-6, t_grow=5e-6, tau=5e-6, amp=0.08,
-                 clk="ok", istart_end=0.0, dip=None, seed=3):
+                 clk="ok", su_end=0.0, dip=None, seed=3):
     """Core amplitude amp*(1 - exp(-(t - t_grow)/tau)), optionally times a Gaussian dip."""
     k = np.arange(0, 2 * t_end * F0 + 2)
     peaks = (k + 0.5) / (2 * F0)
@@ -248,9 +270,9 @@ def make_startup(folder, vdd=3.3, t_ramp=10e-6, t_end=60e-6, t_grow=5e-6, tau=5e
     elif clk == "stops":  # last edge 3 us before the end: more than two periods of silence
         keep = rises < t_end - 3.5e-6
         c = square(t, rises[keep], falls[keep], 1.0) * vs
-    istart = 2e-6 * np.exp(-t / 3e-6) + istart_end
+    su = 2.5 * np.exp(-t / 3e-6) + su_end
     write_dat(folder / "startup.dat",
-              dict(time=t, vdd=vs, v1=v1, v2=v2, vreff=vreff, clk=c, istart=istart))
+              dict(time=t, vdd=vs, v1=v1, v2=v2, vreff=vreff, clk=c, su=su))
     return t_grow + tau * math.log(10)  # time of 90 % amplitude
 
 
@@ -311,13 +333,18 @@ def test_startup_dead_flat(tmp_path):
     assert "CLK not toggling" in rep.missing["t_start_us"]
 
 
-def test_startup_stuck_startup_current(tmp_path):
-    make_startup(tmp_path, istart_end=50e-9)
+def test_startup_stuck_startup_gate(tmp_path):
+    make_startup(tmp_path, su_end=0.4)
     rep = run("startup", tmp_path)
     assert "t_start_us" not in rep.values and "has not let go" in rep.missing["t_start_us"]
-    assert rep.values["istart_end_na"] == pytest.approx(50, rel=1e-3)
-    # the same circuit passes when the start-up is allowed that much current
-    assert "t_start_us" in run("startup", tmp_path, istart_max=60e-9).values
+    assert rep.values["su_end_mv"] == pytest.approx(400, rel=1e-3)
+    # the same circuit passes when the start-up gate is allowed that high
+    assert "t_start_us" in run("startup", tmp_path, su_max=0.45).values
+
+
+def test_startup_gate_just_below_release(tmp_path):
+    make_startup(tmp_path, su_end=0.24)
+    assert "t_start_us" in run("startup", tmp_path).values
 
 
 def test_startup_clock_not_toggling(tmp_path):
@@ -337,7 +364,7 @@ def test_startup_clock_stops(tmp_path):
 
 
 def make_xstart(folder, t_ramp=10e-6, t_end=40e-6, i_f=1e-6, t_grow=8e-6, tau=3e-6,
-                istart_end=0.0, vdd=3.3, ring=False, seed=4):
+                su_end=0.0, vdd=3.3, ring=False, seed=4):
     t = sample_times(t_end, 20 if t_end < 1e-4 else 0.1, [t_ramp], seed)
     if t_end >= 1e-4:
         t = np.unique(np.concatenate((t, np.linspace(0, 60e-6, 3001))))
@@ -345,9 +372,9 @@ def make_xstart(folder, t_ramp=10e-6, t_end=40e-6, i_f=1e-6, t_grow=8e-6, tau=3e
     ix = i_f * (1 - np.exp(-x))
     if ring:
         ix = i_f * (1 - np.exp(-x / 2) * np.cos(2 * np.pi * x / 4))
-    istart = 3e-6 * np.exp(-t / 2e-6) + istart_end
+    su = 3.0 * np.exp(-t / 2e-6) + su_end
     write_dat(folder / "xstart.dat",
-              dict(time=t, vdd=ramp(t, vdd, t_ramp), ix=ix, istart=istart))
+              dict(time=t, vdd=ramp(t, vdd, t_ramp), ix=ix, su=su))
     return t_grow + tau * math.log(10)
 
 
@@ -361,7 +388,7 @@ def test_xstart_normal(tmp_path):
     assert v["ix_final_ua"] == pytest.approx(1.0, rel=1e-4)
     assert v["t_ready_us"] == pytest.approx(t90 * 1e6, abs=0.02)
     assert v["t_start_us"] == pytest.approx((t90 - t3) * 1e6, abs=0.02)
-    assert v["istart_end_na"] < 1
+    assert v["su_end_mv"] < 1
 
 
 def test_xstart_settled_before_3v_gives_zero(tmp_path):
@@ -391,7 +418,7 @@ def test_xstart_dead_extractor(tmp_path):
 
 
 def test_xstart_stuck_startup(tmp_path):
-    make_xstart(tmp_path, istart_end=20e-9)
+    make_xstart(tmp_path, su_end=0.3)
     rep = run("xstart", tmp_path, **WIN)
     assert "t_start_us" not in rep.values and "has not let go" in rep.missing["t_start_us"]
 
