@@ -1,13 +1,7 @@
-# PRESCO: untrimmed 1 MHz OTA-C frequency reference on IHP SG13G2 (sg13_hv, 3.3 V).
-#   make            the osc bench at typical, 27 C (netlists built first); prints its figures
-#   make netlists   xschem leaf netlists into build/netlist/
-#   make junction  the junction-area check of doc/notes/junction-areas.md
-#   make test       pytest (measurement code and ACM equations)
-#   make check      everything CI runs: netlists, pytest,
-#                   signoff run on each configuration,
-#                   then prints signoff/pending
-# Tools: xschem, ngspice, signoff, python3 with requirements.txt. Only the last line
-# SIGNOFF PASS of `signoff run` is a sign-off.
+# ==============================================================================
+# Makefile   PRESCO netlists, benches, tests and sign-off
+# ==============================================================================
+# Only a last line SIGNOFF PASS from signoff run is a sign-off.
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -20,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists test check signoff pending junction clean
+.PHONY: all osc netlists test check signoff pending junction crossings clean
 
 all: osc
 
@@ -47,6 +41,17 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	HOME=$(XHOME) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Crossings, run once outside CI: each block's shortest bench at every crossing, at the
+# crossing's own temperature (doc/crossings.md).
+CROSSINGS := ss_hot:85 ff_cold:-20 ff_hot_3v0:85 ss_bcs:-20 ff_wcs:85
+crossings: netlists
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do corner=$${c%%:*}; temp=$${c##*:}; \
+	  signoff sim signoff/crossings/presco_crossings.toml sce xloop ota mcap interp comp core osc \
+	    --corner $$corner --samples 0 --at temp=$$temp -j $(JOBS) --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1; echo "$$corner at $$temp C: signoff sim exit $$?"; \
+	done
 
 junction: netlists
 	signoff sim signoff/presco.toml junction --corner tt --samples 0 --at temp=85

@@ -1,8 +1,8 @@
-comp: presco_comp squaring two 1 MHz sines in quadrature (the V1, V2 of the core), 200 fF load
-* INP = 0.815 V + 50 mV sin(wt), INN = 0.815 V + 50 mV sin(wt - 90 deg), through 10 kOhm: INP-INN is a
-* 70.7 mV-peak sine. EN from VDD through 10 kOhm. T_C1, T_C2: 4 uA stand-ins for the PBL leg of
-* presco_mirror. duty_pct = high time of CLK / period; tpd_ns = mean delay from the INP-INN zero
-* crossing to CLK at VDD/2 (rise and fall also printed); idd_comp_ua = mean VDD current with the tails.
+comp: presco_comp squaring two 1 MHz sines in quadrature, 200 fF load
+* ============================================================================
+* comp.sp   comparator duty, delays and supply current
+* ============================================================================
+* T_C1 and T_C2 are 4 uA bench stand-ins for the PBL leg.
 VDD vdd 0 {vdd}
 VEN en_s 0 {vdd}
 REN en_s en 10k

@@ -1,8 +1,8 @@
-core: presco_osc with presco_interp, ideal tail stand-ins, kicked by the supply ramp
-* VDD ramps 0 -> {vdd} in 10 us (uic, no .ic or .nodeset): the ramp is the oscillation's only kick.
-* Stand-ins for presco_mirror, ramped with VDD: 6 uA into each lin tail, 3 uA into the nl tail,
-* 2 uA into each interpolator pair; presco_interp adds DIA, DIB, DIN. VREFF: bench source 0.815 V (the extractor's VREFF at tt, 27 C)
-* (ramped with VDD) through 10 kOhm. Figures over 20 settled periods from 24 us on.
+core: presco_osc with presco_interp, tails from bench sources
+* ============================================================================
+* core.sp   Van der Pol core alone, kicked by the supply ramp
+* ============================================================================
+* Tails and VREFF are bench stand-ins (VREFF 0.815 V, its value at tt, 27 C), ramped with VDD.
 VDD vdd 0 PWL(0 0 10u {vdd})
 VRF vref_s 0 PWL(0 0 10u 0.815)
 RRF vref_s vreff 10k

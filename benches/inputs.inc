@@ -1,9 +1,8 @@
-* Bench inputs shared by the whole-circuit benches (osc, supply, startup, enable).
-* The sensor's PTAT channel follows the simulator's temperature: VPTAT = kptat * T[K]
-* (1.013 V at -20 C, 1.201 V at 27 C, 1.433 V at 85 C with kptat = 4 mV/K); the two crossover
-* voltages are the corner's params vt0, vt80. Each pin is fed through 10 kOhm. CLK drives the
-* 200 fF clock load that the specification sets. The deck that includes this defines the
-* nodes vdd and en.
+* ============================================================================
+* inputs.inc   bench inputs and load of the whole-circuit testbenches
+* ============================================================================
+* VPTAT follows the simulator temperature (kptat * T[K]); every pin is fed
+* through 10 kOhm.
 BPTAT vptat_s 0 V = {kptat} * (temper + 273.15)
 RPTAT vptat_s vptat 10k
 VT0 vt0_s 0 {vt0}

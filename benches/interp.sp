@@ -1,8 +1,9 @@
-interp: presco_interp output currents against VPTAT (the temperature input)
-* VPTAT is swept over kptat*T for T = -20 .. 85 C at the bench temperature; DIA, DIB, DIN flow into
-* sources held at the tails' operating voltages (2.1 V lin, 1.5 V nl). Pair tails: 2 uA stand-ins.
-* Prints the currents at VPTAT(-20 C), VPTAT(27 C), VPTAT(85 C); for the currents at the three real
-* temperatures, run the bench at .temp -20, 27 and 85 (dia_ua_at_temp reads VPTAT = kptat*T there).
+interp: presco_interp output currents against VPTAT
+* ============================================================================
+* interp.sp   interpolator currents over the VPTAT range
+* ============================================================================
+* Outputs sit on sources at the tails' operating voltages (2.1 V lin, 1.5 V nl).
+* Pair tails are 2 uA bench stand-ins.
 VDD vdd 0 {vdd}
 VPT vptat_s 0 1.2
 RPT vptat_s vptat 10k

@@ -1,13 +1,10 @@
-PRESCO junction: the kit's sg13_hv subcircuits compute junction areas from w and ng when as = 0
-* Three identical off NMOS (gate and source at 0, drain at {vdd}) and three PMOS: one with as = ad = 0
-* (the kit computes them), one with the areas written out by hand for w = 10u, ng = 1
-* (as = ad = w * z1 = 10u * 0.34u = 3.4p, ps = pd = 2 * (w + z1) = 20.68u, z1 from the kit's
-* subcircuit), one with areas far too small (1e-15 m^2, 1e-9 m). Run it at 85 C. The drain leakage
-* (mostly the channel's, with a small junction part) and the drain capacitance at 1 MHz (from
-* Im(I)/omega: junction plus overlap) are equal in the first two and differ in the third when the
-* kit computes the areas.
-* Figures: in0_pa, inhand_pa, insmall_pa, ip0_pa, iphand_pa, ipsmall_pa (|drain current|, pA);
-* cn0_ff, cnhand_ff, cnsmall_ff, cp0_ff, cphand_ff, cpsmall_ff (drain capacitance, fF).
+junction: kit junction areas computed from w and ng when as = 0
+* ============================================================================
+* junction.sp   junction-area check of the sg13_hv subcircuits
+* ============================================================================
+* Device 1 computes its areas, device 2 has them written out for w = 10u, ng = 1
+* (as = ad = 3.4p, ps = pd = 20.68u), device 3 has them far too small. Run at 85 C:
+* leakage and drain C agree in 1 and 2 and differ in 3 when the kit computes them.
 VD d 0 {vdd} ac 1
 VDN0 d dn0 0
 VDN1 d dn1 0

@@ -1,8 +1,8 @@
-mcap: small-signal C of presco_mcap against its gate voltage, and the value averaged over the swing
-* TOP is biased by VT and driven by a 1 MHz AC source; C = Im(I)/omega. The swing-averaged value is
-* the first-harmonic (describing-function) capacitance for TOP = 0.815 V + 100 mV * sin(theta):
-* C_sw = sum C(V(theta_k)) cos^2(theta_k) / sum cos^2(theta_k), theta_k = -80..80 deg in 20 deg steps.
-* c_mcap_m100_pf and c_mcap_p100_pf: C at 0.815 V -+ 98 mV (theta = -+80 deg); lines "cv V C" give the C-V curve.
+mcap: small-signal C of presco_mcap against its gate voltage
+* ============================================================================
+* mcap.sp   MOS capacitor C-V and its swing-averaged value
+* ============================================================================
+* The swing average is the first-harmonic C for TOP = 0.815 V + 100 mV sin(theta).
 VT top 0 DC 0.815 AC 1
 XC top 0 presco_mcap
 .control

@@ -1,9 +1,9 @@
-ota: DC transfer of presco_ota_lin and presco_ota_nl at their tails (interpolator current included)
-* Each OTA's output is held at VREFF by a source that measures its current; the differential input
-* vd is swept around VREFF = 0.815 V (inputs through 10 kOhm). Tails: ideal stand-ins for
-* presco_mirror (6 uA lin, 3 uA nl, 2 uA per interpolator pair) plus presco_interp's DIA / DIN.
-* G = dIout/dvd at 0; Gh, vL from a least-squares odd cubic fit I = Gh x (1-(x/(2 vL))^2)
-* over |x| <= 140 mV (2x the ~70 mV peak of V1-V2).
+ota: DC transfer of presco_ota_lin and presco_ota_nl at their tails
+* ============================================================================
+* ota.sp   G, Gh, vL and offsets of the core transconductors
+* ============================================================================
+* Tails are bench stand-ins (6 uA lin, 3 uA nl, 2 uA per interpolator pair) plus the
+* interpolator's own currents. Gh and vL come from an odd cubic fit over |vd| <= 140 mV.
 VDD vdd 0 {vdd}
 VREF vref 0 0.815
 VD vd 0 0

@@ -1,7 +1,7 @@
-PRESCO supply: settled frequency at 3.0, 3.3 and 3.6 V, typical process, 27 C
-* Three runs of the osc stimulus (supply ramp from 0 V in 10 us, EN tied to VDD through
-* 10 kOhm, 200 fF load), one per supply; presco.measure supply prints f30_mhz, f33_mhz,
-* f36_mhz and fchange_pct = 100 * (max - min) / f(3.3 V). The middle run uses the corner's {vdd}.
+supply: settled frequency at 3.0, 3.3 and 3.6 V, typical process, 27 C
+* ============================================================================
+* supply.sp   frequency change over the supply range
+* ============================================================================
 .param vsup = {vdd}
 VDD vdd 0 PWL(0 0 10u {vsup})
 REN vdd en 10k

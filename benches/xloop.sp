@@ -1,11 +1,10 @@
-* xloop: extractor loop gain, broken at the amplifier's OUT -> PB with a Tian probe
-* PB carries the whole presco_mirror (every tail copy, bias legs) and the core's sources;
-* VREF carries the strong branch and the VREFF filter. The operating point is the closed
-* loop's (probe at 0 V DC). Two .ac runs: voltage injection, then current injection.
-*   vi: + at the amplifier output (ao), - at the PB line;  ii: AC current into the PB line
-*   Tv = -v(ao)/v(pb)  Ti = -i(vi)/(1 + i(vi))  T = (Tv*Ti - 1)/(Tv + Ti + 2)
-* checked on an inverting one-pole amplifier in feedback: T(0) real and positive there.
-* T > 0 at low frequency means negative feedback.
+xloop: extractor loop gain, opened at the amplifier output with a Tian probe
+* ============================================================================
+* xloop.sp   phase margin of the extractor loop
+* ============================================================================
+* PB carries the whole mirror, VREF the strong branch and its filter.
+* T = (Tv*Ti - 1)/(Tv + Ti + 2) from one voltage and one current injection;
+* T(0) real and positive is negative feedback.
 .include $ROOT/spice/presco_sce.spice
 
 vdd  vdd 0 {vdd}
@@ -16,11 +15,9 @@ vi ao pb dc 0 ac 0
 ii 0 pb dc 0 ac 0
 xmir vdd 0 en pb pbc nb nbc pbl t_amp vtl vtl vtl vtl vtl vtl vtl presco_mirror
 
-* ngspice's Newton, gmin and source stepping fail on this loop (it also has a dead DC
-* solution), and at ff_hot its default operating-point transient (10 us) stopped before the
-* loop had settled (VCHS 10 mV below VCHW). The operating point is therefore found by a 300 us
-* operating-point transient alone (optran), long against the loop's settling, and the
-* bench prints vchs_mv and vchw_mv so that a run off the balance shows.
+* Newton, gmin and source stepping fail on this loop, which also has a dead DC
+* solution, so the operating point comes from a 300 us operating-point transient.
+* VCHS and VCHW are printed to show a run that stopped off the balance.
 .save v(ao) v(pb) i(vi) v(xdut.vchs) v(xdut.vchw) v(vref)
 
 .control

@@ -1,5 +1,4 @@
-"""PRESCO: 1 MHz untrimmed OTA-C Van der Pol frequency reference (IHP SG13G2, sg13_hv).
+# ==============================================================================
+# __init__.py   PRESCO bench figures and ACM equations
+# ==============================================================================
 
-Python side of the project: bench figures (`presco.measure`, on `presco.wave`) and the ACM
-design equations (`presco.acm`).
-"""

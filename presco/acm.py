@@ -1,20 +1,16 @@
-"""ACM relations of the specific-current extractor, and the check of the simulated one.
-
-Equations from "OTA-C oscillator with low frequency variations for on-chip clock generation
-in serial LVDS-AER links" (Zamarreno-Ramos, Serrano-Gotarredona, Linares-Barranco), sections
-II and IV-A (eq. 2, 10, 11, 12, 13). Inversion levels are forward levels i_f = I_F / I_S.
+# ==============================================================================
+# acm.py   ACM equations of the specific-current extractor
+# ==============================================================================
+"""ACM relations of the extractor ("OTA-C oscillator with low frequency variations for on-chip
+clock generation in serial LVDS-AER links", sections II and IV-A).
 
   h(i)  = sqrt(1 + i) + ln(sqrt(1 + i) - 1) - 2                               (eq. 2)
   V_ch  = phit * (h(i_f) - h(i_f / (1 + S2/S1)))       tapped transistor       (eq. 10)
   V_chw = phit * ln((1 + S5/S4) (1 + 2 S5/S4))           weak stacked pair     (eq. 12)
   i_f   = (1 + r1) / (sqrt(1 + r1) - 1)^2 * ln^2((1 + r2)(1 + 2 r2))            (eq. 13)
 
-Eq. 13 uses the strong-inversion asymptote of h (eq. 11); the exact balance eq. 10 = eq. 12
-solved with h() is lower (35 against 57 for r1 = 4, r2 = 5), and is the prediction that the
-simulation is held to.
-
-CLI:  python3 -m presco.acm sce   reads $SIGNOFF_DIR/sce.dat (written by benches/sce.sp) and
-prints if_pred, if_eq13, if_sim (eq. 10 inverted at the simulated VCHS) and if_ratio.
+Eq. 13 takes the strong-inversion asymptote of h; the simulation is held to the exact balance
+eq. 10 = eq. 12, which gives a lower level.
 """
 
 import math

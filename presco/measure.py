@@ -1,22 +1,10 @@
-"""PRESCO bench figures: the post of every bench deck.
+# ==============================================================================
+# measure.py   bench figures from the testbenches' waveform files
+# ==============================================================================
+"""Post of every PRESCO bench: `python3 -m presco.measure KIND [--dir DIR]`.
 
-    python3 -m presco.measure KIND [--dir DIR] [kind options]
-
-The sign-off tool runs each deck in its own folder, sets $SIGNOFF_DIR to it and runs this
-module from the project root; `--dir` overrides $SIGNOFF_DIR. Figures are printed as lines
-`name = number`, the unit in the name. A figure that cannot honestly be given is not printed;
-a line `# no NAME: reason` says why and the exit status stays 0 (the missing figure fails its
-row). An input that cannot be read (missing, empty, truncated, garbled, a missing column, NaN,
-time running backwards) is an error: a message on stderr and exit status 1 (2 for a usage
-error, such as no --dir and no $SIGNOFF_DIR).
-
-Kinds (the start-up rule is design review finding DR1, the loop rule DR8; doc/review.md):
-  osc      osc.dat        time vdd clk v1 v2 vreff pb idd su
-  supply   supply_30.dat supply_33.dat supply_36.dat     time vdd clk
-  startup  startup.dat    time vdd v1 v2 vreff clk su              [--su-max V]
-  xstart   xstart.dat     time vdd ix su       --imin A --imax A   [--su-max V]
-  xloop    xloop.dat      frequency t_re t_im
-  enable   enable.dat     time vdd en v1 vreff clk idd
+A figure that cannot be given honestly is left out, with a line `# no NAME: reason`, and the
+exit status stays 0. An input that cannot be read is an error (exit 1).
 """
 
 import argparse

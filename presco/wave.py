@@ -1,10 +1,7 @@
-"""Waveform reading and the few primitives the PRESCO figures are built from.
-
-Input files are written by ngspice `wrdata` with `set wr_singlescale` and `set wr_vecnames`:
-one header line of column names (the first is `time` or `frequency`), then rows of floats,
-one row per simulator point (unevenly spaced in a transient). Anything else is an error:
-a figure is never made from a file that cannot be read completely.
-"""
+# ==============================================================================
+# wave.py   strict wrdata reader and waveform primitives
+# ==============================================================================
+"""Readers refuse anything but complete ngspice `wrdata` tables with vector names."""
 
 import math
 from pathlib import Path

@@ -1,4 +1,6 @@
-"""Tests of presco.acm: known values of the ACM relations and the sce.dat reader."""
+# ==============================================================================
+# test_acm.py   ACM equations and the sce.dat reader
+# ==============================================================================
 
 import math
 import re

@@ -1,9 +1,6 @@
-"""Tests of presco.measure on synthetic bench outputs with exact answers.
-
-Every input is generated here, in pytest's tmp_path, in ngspice's `wrdata` format. Signals are
-piecewise linear or sine-shaped with their corners and peaks among the (otherwise random,
-seeded) sample times, so that the expected figures follow exactly from the construction.
-"""
+# ==============================================================================
+# test_measure.py   presco.measure on records with known answers
+# ==============================================================================
 
 import math
 import os
