@@ -100,7 +100,8 @@ def frequency(t, vdd, clk):
 
 
 def settled_envelope(t, core, window):
-    """The clock window, or a reason string when the core was still growing or decaying.
+    """The clock window and the envelope's last entry into the settled band, or a reason string
+    when the core was still growing or decaying.
 
     Every half-cycle peak of `core` (v1 - vreff) inside the window must lie within 10 % of the
     final envelope, the mean of the record's last four half-cycle peaks.
@@ -117,7 +118,8 @@ def settled_envelope(t, core, window):
     if off > SETTLED:
         return (f"core envelope {100 * off:.1f} % from its final {final * 1e3:.4g} mV in the "
                 f"window, more than {100 * SETTLED:g} %: not settled")
-    return window
+    t_in = last_entry(tp, ap, (1 - SETTLED) * final, (1 + SETTLED) * final)
+    return (*window, t_in)
 
 
 def measure_osc(folder):
@@ -128,6 +130,7 @@ def measure_osc(folder):
     amp_mv, v12_mv = half p-p of v1 - vreff and of v1 - v2; pb_ripple_mv, vreff_ripple_mv =
     p-p of pb and vreff; su_mv = highest |su| (the start-up device's gate), all over the same
     span. No figure unless the core envelope is settled over the span (settled_envelope).
+    t_settle_us: the envelope's last entry into 10 % of its final value, from t = 0.
     """
     d = read_table(folder / "osc.dat", ["vdd", "clk", "v1", "v2", "vreff", "pb", "idd", "su"])
     t = d["time"]
@@ -141,7 +144,7 @@ def measure_osc(folder):
         for name in names:
             rep.no(name, f"no settled window: {w}")
         return rep
-    r, f, vdd = w
+    r, f, vdd, t_in = w
     a, b = r[0], r[-1]
     rep.put("freq_mhz", N_PERIODS / (b - a) / 1e6)
     rep.put("duty_pct", 100 * np.sum(f - r[:-1]) / (b - a))
@@ -152,6 +155,7 @@ def measure_osc(folder):
     rep.put("pb_ripple_mv", ptp_over(t, d["pb"], a, b) * 1e3)
     rep.put("vreff_ripple_mv", ptp_over(t, d["vreff"], a, b) * 1e3)
     rep.put("su_mv", max_abs_over(t, d["su"], a, b) * 1e3)
+    rep.put("t_settle_us", t_in * 1e6)
     return rep
 
 

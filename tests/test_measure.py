@@ -182,6 +182,14 @@ def test_osc_decaying_core_gives_no_figure(tmp_path):
     assert "not settled" in run("osc", tmp_path).missing["duty_pct"]
 
 
+def test_osc_settle_time_of_a_growing_core(tmp_path):
+    """Envelope 1 - exp(-t/tau) enters the 10 % band at tau ln 10 (peaks every half period)."""
+    tau = 2e-6
+    make_osc(tmp_path, envelope=lambda t: 1 - np.exp(-t / tau))
+    v = run("osc", tmp_path).values
+    assert v["t_settle_us"] == pytest.approx(tau * math.log(10) * 1e6, abs=0.05)
+
+
 def test_osc_envelope_within_band_is_settled(tmp_path):
     """6 % of growth across the window is inside the 10 % band: figures are given."""
     make_osc(tmp_path, envelope=lambda t: 0.94 + 0.06 * np.clip(t / 31e-6, 0, 1))
