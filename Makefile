@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists test check signoff pending junction crossings clean
+.PHONY: all osc netlists layout test check signoff pending junction crossings clean
 
 all: osc
 
@@ -59,14 +59,22 @@ junction: netlists
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $(JOBS) || exit 1; done
 
 pending:
 	@echo "== signoff/pending (rows not met yet and parts not built yet)"
 	@cat signoff/pending
 
-check: netlists test signoff pending
+check: netlists layout test signoff pending
 
 clean:
 	rm -rf build
+
+# Magic runs every time (two seconds), so a patched script always rebuilds.
+layout:
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  ../../layout/presco_sce.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/presco_sce_core.gds -a -s build/layout/presco_sce_amp.gds || \
+	  { echo "magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }

@@ -4,91 +4,144 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=EN}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=INP}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=INN}
-C {opin.sym} -400 200 0 0 {name=p6 lab=CLK}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=T_C1}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=T_C2}
-T {presco_comp: PMOS pair (tail T_C1, 4 uA) -> NMOS mirror -> NMOS CS (drain = T_C2, loaded by the 4 uA source) -> NOR(T_C2, ENB) -> CLK; CLK = (INP > INN) and EN} 0 -260 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPA[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=T_C1}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=CD}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=INP}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=T_C1}
-T {input unit 8u/2u, 2 parallel: W/L = 8, moderate inversion at 2 uA; 32 um2 per side, sigma(dVT) ~ 1.1 mV; wells on tail} 60 -40 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MPB[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=T_C1}
-C {lab_pin.sym} 620 30 0 1 {name=l6 lab=Y1}
-C {lab_pin.sym} 580 0 0 0 {name=l7 lab=INN}
-C {lab_pin.sym} 620 0 0 1 {name=l8 lab=T_C1}
-T {same unit as MPA} 660 -40 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=MNA l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l9 lab=CD}
-C {lab_pin.sym} 20 280 0 1 {name=l10 lab=VSS}
-C {lab_pin.sym} -20 250 0 0 {name=l11 lab=CD}
-C {lab_pin.sym} 20 250 0 1 {name=l12 lab=VSS}
-T {load unit 2u/4u: W/L = 1/2 at 2 uA, 8 um2 (sigma(dVT) ~ 2.5 mV, x gm_load/gm_in ~ 0.4 at the input)} 60 210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 250 0 0 {name=MNB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l13 lab=Y1}
-C {lab_pin.sym} 620 280 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 580 250 0 0 {name=l15 lab=CD}
-C {lab_pin.sym} 620 250 0 1 {name=l16 lab=VSS}
-T {mirror output, same unit} 660 210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 250 0 0 {name=MNC[1:0] l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=l17 lab=T_C2}
-C {lab_pin.sym} 1220 280 0 1 {name=l18 lab=VSS}
-C {lab_pin.sym} 1180 250 0 0 {name=l19 lab=Y1}
-C {lab_pin.sym} 1220 250 0 1 {name=l20 lab=VSS}
-T {CS stage: 2 load units in parallel = 2x the mirror, balanced at T_C2 = 4 uA (no systematic offset); 16 um2 of gate on Y1 keeps the first stage fast} 1260 210 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 550 0 0 {name=MPE l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 520 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 20 580 0 1 {name=l22 lab=ENB}
-C {lab_pin.sym} -20 550 0 0 {name=l23 lab=EN}
-C {lab_pin.sym} 20 550 0 1 {name=l24 lab=VDD}
-T {ENB inverter, minimum-ish hv} 60 510 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MNE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=l25 lab=ENB}
-C {lab_pin.sym} 20 780 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} -20 750 0 0 {name=l27 lab=EN}
-C {lab_pin.sym} 20 750 0 1 {name=l28 lab=VSS}
-T {ENB inverter} 60 710 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 550 0 0 {name=MPO1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 520 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 620 580 0 1 {name=l30 lab=no}
-C {lab_pin.sym} 580 550 0 0 {name=l31 lab=ENB}
-C {lab_pin.sym} 620 550 0 1 {name=l32 lab=VDD}
-T {NOR pull-up (series pair), drives 200 fF in a few ns; small so that T_C2 carries little capacitance} 660 510 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 700 0 0 {name=MPO2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 670 0 1 {name=l33 lab=no}
-C {lab_pin.sym} 620 730 0 1 {name=l34 lab=CLK}
-C {lab_pin.sym} 580 700 0 0 {name=l35 lab=T_C2}
-C {lab_pin.sym} 620 700 0 1 {name=l36 lab=VDD}
-T {NOR pull-up, input from T_C2 (~5 fF of gate)} 660 660 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 700 0 0 {name=MNO1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 670 0 1 {name=l37 lab=CLK}
-C {lab_pin.sym} 1220 730 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 1180 700 0 0 {name=l39 lab=T_C2}
-C {lab_pin.sym} 1220 700 0 1 {name=l40 lab=VSS}
-T {NOR pull-down, input T_C2} 1260 660 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 700 0 0 {name=MNO2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 670 0 1 {name=l41 lab=CLK}
-C {lab_pin.sym} 1520 730 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 1480 700 0 0 {name=l43 lab=ENB}
-C {lab_pin.sym} 1520 700 0 1 {name=l44 lab=VSS}
-T {NOR pull-down: CLK held low while EN is low} 1560 660 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=l45 lab=CD}
-C {lab_pin.sym} 2100 30 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 120 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 90 0 1 {name=l47 lab=Y1}
-C {lab_pin.sym} 2100 150 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 240 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 210 0 1 {name=l49 lab=ENB}
-C {lab_pin.sym} 2100 270 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 360 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 330 0 1 {name=l51 lab=no}
-C {lab_pin.sym} 2100 390 0 1 {name=l52 lab=VSS}
-T {wire loads 5 fF on internal nets} 2050 -60 0 0 0 0.25 0.25 {}
+T {presco_comp: V1 - V2 comparator, rail-to-rail CLK} -200 -560 0 0 0 0.3 0.3 {}
+T {PMOS pair (T_C1, 6 uA) into an NMOS mirror, NMOS CS loaded by T_C2 (6 uA), NOR with ENB: CLK = (INP > INN) and EN} -200 -520 0 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -460 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -420 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -380 0 0 {name=p3 lab=EN}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=INP}
+C {ipin.sym} -400 -300 0 0 {name=p5 lab=INN}
+C {opin.sym} -400 -260 0 0 {name=p6 lab=CLK}
+C {iopin.sym} -400 -220 0 0 {name=p7 lab=T_C1}
+C {iopin.sym} -400 -180 0 0 {name=p8 lab=T_C2}
+N -100 -300 920 -300 {lab=VDD}
+N 920 -300 960 -300 {lab=VDD}
+N 960 -300 1420 -300 {lab=VDD}
+N 1420 -300 1500 -300 {lab=VDD}
+C {lab_pin.sym} -100 -300 0 0 {name=l1 sig_type=std_logic lab=VDD}
+N -100 400 120 400 {lab=VSS}
+N 120 400 200 400 {lab=VSS}
+N 200 400 320 400 {lab=VSS}
+N 320 400 400 400 {lab=VSS}
+N 400 400 620 400 {lab=VSS}
+N 620 400 920 400 {lab=VSS}
+N 920 400 1000 400 {lab=VSS}
+N 1000 400 1120 400 {lab=VSS}
+N 1120 400 1420 400 {lab=VSS}
+N 1420 400 1500 400 {lab=VSS}
+C {lab_pin.sym} -100 400 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=MPA[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MPB[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input units 8u/2u, 2 a side: W/L = 8 at 3 uA a side,
+32 um2 a side (sigma dVT ~ 1.1 mV); wells on the tail} -60 -260 0 0 0 0.2 0.2 {}
+N 120 -160 220 -160 {lab=T_C1}
+N 220 -160 320 -160 {lab=T_C1}
+N 220 -160 220 -200 {lab=T_C1}
+C {lab_pin.sym} 220 -200 3 1 {name=l3 sig_type=std_logic lab=T_C1}
+N 120 -160 120 -130 {lab=T_C1}
+N 120 -130 120 -100 {lab=T_C1}
+N 320 -160 320 -130 {lab=T_C1}
+N 320 -130 320 -100 {lab=T_C1}
+N 80 -100 40 -100 {lab=INP}
+C {lab_pin.sym} 40 -100 0 0 {name=l4 sig_type=std_logic lab=INP}
+N 280 -100 240 -100 {lab=INN}
+C {lab_pin.sym} 240 -100 0 0 {name=l5 sig_type=std_logic lab=INN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=MNA l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load 4u/2u (W/L = 2, 8 um2): moderate
+inversion keeps CD fast; sigma dVT ~ 2.5 mV,
+about 1.7 mV at the input} -60 250 0 0 0 0.2 0.2 {}
+N 120 -70 120 140 {lab=CD}
+N 120 140 120 170 {lab=CD}
+N 80 200 80 140 {lab=CD}
+N 80 140 120 140 {lab=CD}
+C {lab_pin.sym} 80 140 0 0 {name=l6 sig_type=std_logic lab=CD}
+N 120 140 200 140 {lab=CD}
+N 200 140 280 140 {lab=CD}
+N 280 140 280 200 {lab=CD}
+N 120 200 120 230 {lab=VSS}
+N 120 230 120 400 {lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 190 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+N 200 140 200 160 {lab=CD}
+N 200 220 200 400 {lab=VSS}
+N 320 -70 320 100 {lab=Y1}
+N 320 100 320 170 {lab=Y1}
+N 320 200 320 230 {lab=VSS}
+N 320 230 320 400 {lab=VSS}
+N 320 100 400 100 {lab=Y1}
+N 400 100 560 100 {lab=Y1}
+N 560 100 560 200 {lab=Y1}
+N 560 200 580 200 {lab=Y1}
+C {lab_pin.sym} 560 100 0 1 {name=l7 sig_type=std_logic lab=Y1}
+C {sg13g2_pr/cap_cpara.sym} 400 160 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+N 400 100 400 130 {lab=Y1}
+N 400 190 400 400 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNC[1:0] l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {CS 2 x 1u/2u (W/L 1 against 2 in the mirror, at 2x its
+current): the switching point sits higher on Y1, near the
+middle of the Y1 swing, so the two CLK delays nearly match;
+4 um2 of gate keeps Y1 fast} 660 230 0 0 0 0.2 0.2 {}
+N 620 200 620 230 {lab=VSS}
+N 620 230 620 400 {lab=VSS}
+N 620 170 620 0 {lab=T_C2}
+N 620 0 620 -200 {lab=T_C2}
+C {lab_pin.sym} 620 -200 3 1 {name=l8 sig_type=std_logic lab=T_C2}
+N 620 0 820 0 {lab=T_C2}
+N 820 0 880 0 {lab=T_C2}
+N 820 0 820 200 {lab=T_C2}
+N 820 200 880 200 {lab=T_C2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=MPO1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MPO2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MNO1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=MNO2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NOR: series pull-up 1u/1u, about 10 ns into 200 fF. The weak
+pull-up delays the CLK rise on purpose: it offsets the
+remaining lag of the falling edge (Y1 falls further than it
+rises) and centres the duty over -20..85 C} 960 -180 0 0 0 0.2 0.2 {}
+T {ENB pull-down: CLK held low while EN is low} 1000 260 0 0 0 0.2 0.2 {}
+N 920 -300 920 -130 {lab=VDD}
+N 920 -130 920 -100 {lab=VDD}
+N 880 -100 850 -100 {lab=ENB}
+C {lab_pin.sym} 850 -100 0 0 {name=l9 sig_type=std_logic lab=ENB}
+N 920 -70 920 -50 {lab=no}
+N 920 -50 920 -30 {lab=no}
+C {lab_pin.sym} 920 -50 0 1 {name=l10 sig_type=std_logic lab=no}
+N 920 0 960 0 {lab=VDD}
+N 960 0 960 -300 {lab=VDD}
+N 920 30 920 120 {lab=CLK}
+N 920 120 920 170 {lab=CLK}
+N 920 120 1120 120 {lab=CLK}
+N 1120 120 1120 170 {lab=CLK}
+N 1120 120 1250 120 {lab=CLK}
+C {lab_pin.sym} 1250 120 0 1 {name=l11 sig_type=std_logic lab=CLK}
+N 920 200 920 230 {lab=VSS}
+N 920 230 920 400 {lab=VSS}
+N 1080 200 1050 200 {lab=ENB}
+C {lab_pin.sym} 1050 200 0 0 {name=l12 sig_type=std_logic lab=ENB}
+N 1120 200 1120 230 {lab=VSS}
+N 1120 230 1120 400 {lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+N 1000 270 1000 250 {lab=no}
+C {lab_pin.sym} 1000 250 0 1 {name=l13 sig_type=std_logic lab=no}
+N 1000 330 1000 400 {lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=MPE l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MNE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {ENB inverter, near minimum} 1440 -160 0 0 0 0.2 0.2 {}
+N 1420 -300 1420 -130 {lab=VDD}
+N 1420 -130 1420 -100 {lab=VDD}
+N 1420 -70 1420 50 {lab=ENB}
+N 1420 50 1420 170 {lab=ENB}
+N 1420 50 1500 50 {lab=ENB}
+C {lab_pin.sym} 1500 50 0 1 {name=l14 sig_type=std_logic lab=ENB}
+N 1420 200 1420 230 {lab=VSS}
+N 1420 230 1420 400 {lab=VSS}
+N 1380 -100 1340 -100 {lab=EN}
+N 1340 -100 1340 50 {lab=EN}
+N 1340 50 1340 200 {lab=EN}
+N 1340 200 1380 200 {lab=EN}
+N 1340 50 1300 50 {lab=EN}
+C {lab_pin.sym} 1300 50 0 0 {name=l15 sig_type=std_logic lab=EN}
+C {sg13g2_pr/cap_cpara.sym} 1500 110 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+N 1500 50 1500 80 {lab=ENB}
+N 1500 140 1500 400 {lab=VSS}
+T {wire loads 5 fF on CD, Y1, ENB and no} 1100 440 0 0 0 0.2 0.2 {}

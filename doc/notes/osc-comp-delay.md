@@ -14,3 +14,6 @@ delays differ.
 series (2u/4u, CS = 2 units in parallel, 16 um^2 on Y1 instead of 32); NOR devices 2u/0.5u and
 1u/0.5u. Whole circuit, same command: duty 54.4 / 53.5 / 52.9 % at -20 / 27 / 85 C. Cost: 4 uA of
 supply current and a larger load offset (sigma(dVT) ~ 2.5 mV, about 1 mV at the input).
+
+The skew that remained (53-55 % duty) was removed later, see osc-comp-skew.md, which replaces
+these sizes.

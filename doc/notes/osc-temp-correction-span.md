@@ -22,3 +22,5 @@ Then, with the limiter's share changed (osc-amplitude.md) and the lin tails at 6
 units) to bring f(27 C) back towards 1.00 MHz: 0.945 / 1.014 / 1.057 MHz (-6.8 % / +4.2 %).
 The residual now follows the core amplitude (80 / 143 / 199 mV of V1), which grows with
 temperature (doc/notes/osc-amplitude.md); the corners are not closed.
+
+The slope was set afterwards in osc-temp-correction-slope.md, which replaces these tail sizes.
