@@ -26,9 +26,9 @@ K_B = 1.380649e-23
 Q_E = 1.602176634e-19
 
 # Sizes, as unit counts of one unit size per branch, from xschem/presco_sce_core.sch:
-STRONG_S1_UNITS = 1    # MS1: ohmic bottom of the strong tapped transistor
-STRONG_S2_UNITS = 3    # MS2[2:0]: saturated top, in parallel
-WEAK_S4_UNITS = 4      # MW4A[3:0], MW4B[3:0]: ohmic bottoms of the weak tapped pair
+STRONG_S1_UNITS = 1    # MS1A/B: 2 strings of 2 in series, ohmic bottom
+STRONG_S2_UNITS = 3    # MS2A/B: 6 strings of 2 in series, saturated top
+WEAK_S4_UNITS = 4      # MW4AA/AB, MW4BA/BB: 8 strings of 2 in series per leg
 WEAK_S5_UNITS = 20     # MW5A[19:0], MW5B[19:0]: saturated tops
 R_STRONG = STRONG_S2_UNITS / STRONG_S1_UNITS   # S2/S1 = 3
 R_WEAK = WEAK_S5_UNITS / WEAK_S4_UNITS         # S5/S4 = 5

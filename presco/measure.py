@@ -104,21 +104,27 @@ def settled_envelope(t, core, window):
     when the core was still growing or decaying.
 
     Every half-cycle peak of `core` (v1 - vreff) inside the window must lie within 10 % of the
-    final envelope, the mean of the record's last four half-cycle peaks.
+    final envelope of its polarity, the mean of the record's last two peaks of that polarity.
     """
     r = window[0]
     tp, ap = half_cycle_peaks(t, core, CORE_HYST)
     if tp.size < N_FINAL_PEAKS:
         return f"{tp.size} half-cycles of v1 - vreff in the record, {N_FINAL_PEAKS} needed"
-    final = float(np.mean(ap[-N_FINAL_PEAKS:]))
-    inside = ap[(tp >= r[0]) & (tp <= r[-1])]
-    if inside.size < 2 * N_PERIODS - 2:
-        return f"{inside.size} half-cycles of v1 - vreff in the clock window"
-    off = np.max(np.abs(inside / final - 1))
-    if off > SETTLED:
-        return (f"core envelope {100 * off:.1f} % from its final {final * 1e3:.4g} mV in the "
-                f"window, more than {100 * SETTLED:g} %: not settled")
-    t_in = last_entry(tp, ap, (1 - SETTLED) * final, (1 + SETTLED) * final)
+    inside = (tp >= r[0]) & (tp <= r[-1])
+    if np.sum(inside) < 2 * N_PERIODS - 2:
+        return f"{np.sum(inside)} half-cycles of v1 - vreff in the clock window"
+
+    # V1 swings unequally about VREFF, so each polarity keeps its own envelope.
+    positive = np.interp(tp, t, core) > 0
+    t_in = float(t[0])
+    for side, name in ((positive, "positive"), (~positive, "negative")):
+        final = float(np.mean(ap[side][-N_FINAL_PEAKS // 2:]))
+        off = np.max(np.abs(ap[side & inside] / final - 1))
+        if off > SETTLED:
+            return (f"{name} core envelope {100 * off:.1f} % from its final {final * 1e3:.4g} mV "
+                    f"in the window, more than {100 * SETTLED:g} %: not settled")
+        entry = last_entry(tp[side], ap[side], (1 - SETTLED) * final, (1 + SETTLED) * final)
+        t_in = max(t_in, entry)
     return (*window, t_in)
 
 

@@ -137,16 +137,27 @@ def test_cli_missing_file_fails(tmp_path, monkeypatch, capsys):
 
 
 def _units(sch_text, name):
-    """Unit count of instance NAME or NAME[k-1:0] in an xschem schematic's text."""
+    """Unit count of instance NAME or NAME[k-1:0] in an xschem schematic's text, or None."""
     m = re.search(r"name=" + name + r"(\[(\d+):0\])?[ }]", sch_text)
-    assert m, f"{name} not in the schematic"
+    if not m:
+        return None
     return int(m.group(2)) + 1 if m.group(1) else 1
+
+
+def _effective(sch_text, name):
+    """Units of NAME, or of its strings of two (halves NAME + A and NAME + B) as units in parallel."""
+    n = _units(sch_text, name)
+    if n is not None:
+        return n
+    top, bottom = _units(sch_text, name + "A"), _units(sch_text, name + "B")
+    assert top is not None and top == bottom, f"{name} not in the schematic"
+    return top / 2
 
 
 def test_sizes_follow_the_schematic():
     # acm's unit counts must be those of xschem/presco_sce_core.sch, which CI netlists
     sch = (Path(__file__).resolve().parents[1] / "xschem" / "presco_sce_core.sch").read_text()
-    assert _units(sch, "MS1") == acm.STRONG_S1_UNITS
-    assert _units(sch, "MS2") == acm.STRONG_S2_UNITS
-    assert _units(sch, "MW4A") == _units(sch, "MW4B") == acm.WEAK_S4_UNITS
-    assert _units(sch, "MW5A") == _units(sch, "MW5B") == acm.WEAK_S5_UNITS
+    assert _effective(sch, "MS1") == acm.STRONG_S1_UNITS
+    assert _effective(sch, "MS2") == acm.STRONG_S2_UNITS
+    assert _effective(sch, "MW4A") == _effective(sch, "MW4B") == acm.WEAK_S4_UNITS
+    assert _effective(sch, "MW5A") == _effective(sch, "MW5B") == acm.WEAK_S5_UNITS

@@ -70,7 +70,7 @@ def ramp(t, top, t_ramp):
 
 
 def make_osc(folder, period=T0, duty=0.45, n=30, vdd=3.3, amp=0.08, amp2=0.06, idd_base=30e-6,
-             seed=1, noise=0.0, envelope=None):
+             seed=1, noise=0.0, envelope=None, offset=0.0):
     """An oscillator record: n CLK periods after a 2 us supply ramp, settled unless `envelope`
     (a function of time) scales the core's amplitude."""
     rises = 1.5e-6 + period * np.arange(n)
@@ -90,7 +90,7 @@ def make_osc(folder, period=T0, duty=0.45, n=30, vdd=3.3, amp=0.08, amp2=0.06, i
     th = w * t + theta0
     g = np.ones_like(t) if envelope is None else envelope(t)
     vreff = 1.0 + 0.5e-3 * np.sin(th)
-    v1 = vreff + g * amp * np.sin(th)
+    v1 = vreff + offset + g * amp * np.sin(th)
     v2 = vreff - g * amp2 * np.cos(th)      # v1 - v2 = amp sin + amp2 cos
     pb = 2.5 + 1.5e-3 * np.sin(th)
     # idd: base plus a triangle of 20 uA, 4 ns base, on each rising edge (40 fC a period);
@@ -183,11 +183,25 @@ def test_osc_decaying_core_gives_no_figure(tmp_path):
 
 
 def test_osc_settle_time_of_a_growing_core(tmp_path):
-    """Envelope 1 - exp(-t/tau) enters the 10 % band at tau ln 10 (peaks every half period)."""
+    """Envelope 1 - exp(-t/tau) enters the 10 % band at tau ln 10."""
     tau = 2e-6
     make_osc(tmp_path, envelope=lambda t: 1 - np.exp(-t / tau))
     v = run("osc", tmp_path).values
-    assert v["t_settle_us"] == pytest.approx(tau * math.log(10) * 1e6, abs=0.05)
+    # peaks of one polarity lie a period apart, with a straight envelope between them
+    assert v["t_settle_us"] == pytest.approx(tau * math.log(10) * 1e6, abs=0.1)
+
+
+def test_osc_offset_core_is_settled(tmp_path):
+    """V1 centred 15 mV above VREFF: half-cycle peaks of 95 and 65 mV, steady, so figures."""
+    make_osc(tmp_path, offset=0.015)
+    v = run("osc", tmp_path).values
+    assert v["freq_mhz"] == pytest.approx(1.0, rel=1e-7)
+    assert v["amp_mv"] == pytest.approx(80.0, rel=1e-6)
+
+
+def test_osc_offset_core_growing_gives_no_figure(tmp_path):
+    make_osc(tmp_path, offset=0.015, envelope=lambda t: 0.75 + 0.25 * np.clip(t / 31e-6, 0, 1))
+    assert "not settled" in run("osc", tmp_path).missing["freq_mhz"]
 
 
 def test_osc_envelope_within_band_is_settled(tmp_path):
