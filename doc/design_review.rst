@@ -1,37 +1,158 @@
-PRESCO: cases from the second review of the plan
-================================================
+PRESCO design review
+====================
 
-Two cases found by reading the plan and the specification (nothing was simulated in that review).
-Each is entered here in the project's words, with the run or row that now answers it.
+The table holds every finding of the plan reviews (DR1-DR12 and the two cases P1, P2 of the
+second plan review) and of the review of the first cut (R1-R14), with its severity, the fix
+and the test or run that covers it. "In CI" names rows judged by ``signoff run`` in
+``.ci/run``. Figures marked schematic or by hand come from single bench runs named in the
+notes.
 
-1. Duty cycle under mismatch in the cold
-----------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
 
-The plan budgeted the duty error against the largest differential swing, 70 mV of V1 - V2, which
-is the swing's upper bound (V1 is capped at 100 mV peak), not its lower one. At fixed inversion
-the limiter's linear range follows the thermal voltage, so the swing shrinks in the cold and with
-a small Van der Pol parameter: about 59 mV at 27 C and 50 mV at -20 C if it is 70 mV at 85 C, and
-near 41 mV with eps = 0.35. An input-referred offset of 8 mV (lin B and comparator together, 3
-sigma) then moves the duty by asin(8/41)/pi = 6.2 %, and with 2 % edge skew and 1 % from C(V) the
-duty leaves 42-58 %. The locked duty row has no mismatch, and the project's mismatch duty row ran
-at typical only, so such a part would pass.
-
-Answer: the offset budget is taken against the smallest V1 - V2 over temperature and eps (about
-5 mV at 3 sigma); the project's configuration carries a mismatch duty row at ss_cold whose mean
-plus and minus three sigma must lie within 42-58 % (rows ``duty_cold_mean``, ``duty_cold_sigma``
-and the two goals built on them in ``signoff/presco.toml``).
-
-2. Start-up into the strong branch drives the extractor towards off
--------------------------------------------------------------------
-
-With EN low for a while, PB sits at VDD and neither branch of the extractor carries current.
-A start-up that injects current into the strong branch when EN rises lifts VCHS while VCHW stays
-at 0 V; with INP = VCHS and INN = VCHW the amplifier answers by raising PB, which holds the PMOS
-sources off, and its own tail, a copy from PB, is dead too. The injected current also lifts VREF,
-so a release sensed on VREF can let go with the loop still dead. A power-up from 0 V begins with
-PB low and hides the fault, so xstart and startup alone would not show it.
-
-Answer: the start-up pulls PB down, so that both branches, every mirror and the amplifier's tail
-conduct, and it is released by a mirrored PMOS branch current, not by a voltage that it raises
-itself. The ``enable`` bench (EN low for 200 ns and for 100 us with VDD up, restart within 50 us)
-runs at every corner as the project row ``enable_restart``.
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - DR1
+     - Start-up time negative for a slow ramp, and a clamp at 0 would pass a dead circuit
+     - serious
+     - t_start = max(0, t_ready - t(VDD >= 2.999 V)), t_ready the last entry into the settled band; no figure, with its reason, for a dead core, a stopped CLK or a start-up that has not let go
+     - pytest test_startup_* and test_xstart_* (settled before 3.0 V, final VDD of 3.0 V, dead circuit, stuck start-up); rows startup and xstart in CI
+   * - DR2
+     - The model's C read with the core live is wrong by about a quarter
+     - serious
+     - C1 and C2 each with both core nodes held (R11)
+     - not built: the model is on signoff/pending
+   * - DR3
+     - The MOS capacitor leaves inversion at the planned swing
+     - serious
+     - strong branch at if = 47; V1 printed as amp_mv with the project row amp (100 mV)
+     - row amp missed, 139-166 mV after R2 (schematic, osc, nine points); pending
+   * - DR4
+     - OTA A injects the oscillation into VREF
+     - serious
+     - VREFF = VREF through a 0.6u/30u pass device onto 6 pF of presco_sce_cap
+     - osc prints vreff_ripple_mv (2.2 mV p-p at tt, 27 C, first cut); xloop carries the filter
+   * - DR5
+     - Duty budget leaves out lin B's offset
+     - serious
+     - offsets budgeted together; project rows duty_mc and duty_cold_* over 30 samples
+     - rows duty_mc, duty_cold_mean, duty_cold_sigma and their goals in CI
+   * - DR6
+     - Re-enable deadlock through the cascode gates
+     - serious
+     - EN low opens the cascodes (PBC to VSS, NBC to VDD); the start-up pulls PB down
+     - bench enable, rows enable_restart and enable_ioff at every corner in CI
+   * - DR7
+     - Comparator kicks PB every edge
+     - serious
+     - comparator tails from the separate PBL leg; PB ripple and the start-up gate printed
+     - osc figures pb_ripple_mv and su_mv; row su_off (R9)
+   * - DR8
+     - xloop phase margin can pass a latching loop
+     - serious
+     - margin from the complex T(f), unwrapped, only with T(0) real and positive and one 0 dB crossing
+     - pytest test_xloop_*; fault tests/faults/sce_amp_inputs_swapped.patch on xloop_pm (at tt by hand: VCHS 576 mV, VCHW 147 mV, DC gain -33 dB with sign -1, no pm_deg)
+   * - DR9
+     - The interpolator cannot span the drift
+     - serious
+     - correction into both lin tails and the nl tail (slope reset in R2)
+     - rows freq_max and freq_min at -20, 27, 85 C in CI
+   * - DR10
+     - CI time and the weak branch's instance count
+     - serious
+     - weak branch at I_X/16 with 40 weak units per leg; osc record cut to 50 us (R8)
+     - CI run times in README
+   * - DR11
+     - Extractor amplifier headroom; pair wells on VDD
+     - serious
+     - PBC port on presco_sce_amp (wide-swing load); pair wells on their own sources
+     - row supply in CI; xloop operating point
+   * - DR12
+     - Budget arithmetic
+     - moderate
+     - current 39 uA and the eps window 0.35-0.55 in the plan
+     - row idd in CI
+   * - P1
+     - Duty under mismatch in the cold (second plan review, case 1)
+     - serious
+     - offset budget against the smallest V1 - V2; mean +- 3 sigma at ss_cold within 42-58 %
+     - rows duty_cold_mean, duty_cold_sigma and their two goals in CI
+   * - P2
+     - Start-up into the strong branch drives the extractor off (second plan review, case 2)
+     - serious
+     - the start-up pulls PB down and a mirrored PMOS current releases it
+     - bench enable, row enable_restart at every corner in CI
+   * - R1
+     - xstart and sce ended every tail on a 1.8 V source, which back-drove VDD (6.3 mA at VDD = 0.17 V)
+     - serious
+     - tails load their real next stages (benches/loads.inc), inputs ramp with the supply; xstart prints vdd_backflow_ua
+     - xstart by hand, schematic: backflow -0.062 uA at tt and -0.059 uA at ss_cold (none); ss_cold 4.50 us with the 10 us ramp, 0 with 1 ms; row xstart at both ramps and every corner in CI. xloop keeps its 1.8 V tail source: its supply is DC at 3.3 V, above it
+   * - R2
+     - The spread is nearly all temperature and the correction overshoots
+     - serious
+     - lin tails 15 units + 0.625 S, limiter 7 units - 0.25 S (doc/notes/osc-temp-correction-slope.md)
+     - osc, nine points, schematic: 0.9803-1.0151 MHz, freq_stretch met; rows freq_* in CI
+   * - R3
+     - Mismatch margin is thin, worse in the cold
+     - serious
+     - extractor amplifier's folding sinks, load and input pair enlarged (doc/notes/mismatch-shares.md, sce-amp-offset.md)
+     - share table in doc/notes/mismatch-shares.md; osc 30 samples at tt, schematic: sigma 0.956 % (2.76 % before); rows sigma and sigma_cold in CI
+   * - R4
+     - Duty 53-54.6 % everywhere, ss_cold window reaching 57.92 %
+     - moderate
+     - comparator delays equalised (doc/notes/osc-comp-skew.md)
+     - osc, nine points, schematic: 48.95-51.20 %; duty_cold mean 51.13 %, sigma 2.06 % (old extractor); rows duty* in CI
+   * - R5
+     - make failed on a missed row although every figure printed
+     - moderate
+     - make osc exits 0 when the bench ran, and names the rows it misses; a void run still fails
+     - make osc against a logged run with a missed row (exit 0) and a void run (exit 2)
+   * - R6
+     - Leaf schematics written by a Python writer, labels only
+     - style
+     - writer removed; every leaf changed here drawn with wires in xschem
+     - ``xschem/*.sch`` of sce_core, sce_amp, sce_cap, mirror, interp, comp
+   * - R7
+     - Multi-line file summaries, long comments
+     - style
+     - one ruled banner per file, bare-label comments, in every file touched
+     - reading of the files
+   * - R8
+     - CI time grows past 30 minutes
+     - moderate
+     - osc and supply records cut from 85 to 50 us, from the slowest envelope settling over 84 runs (20.8 us) plus 20 periods
+     - osc prints t_settle_us; CI times in README
+   * - R9
+     - Benches sensed the start-up through a device probe that extraction renumbers
+     - serious
+     - start-up sensed on its gate net SU, labelled in the layout; release at SU <= 250 mV (MST passes 0.74 nA there at ff, 85 C)
+     - pytest test_startup_stuck_startup_gate, test_startup_gate_just_below_release, test_xstart_stuck_startup; row su_off on the extracted extractor in CI
+   * - R10
+     - The DR8 fault could not reach xloop
+     - serious
+     - presco_sce brings the amplifier output out as AO, joined to PB in presco_top; xloop and xstart instance presco_sce
+     - the DR8 fault on xloop_pm in CI
+   * - R11
+     - The model needs the extractor's settled operating point, and C read with V2 grounded latches
+     - serious
+     - for the model bench
+     - not built: the model is on signoff/pending
+   * - R12
+     - A shorter osc record can measure a growing oscillation
+     - serious
+     - settled test on each polarity of the core envelope over the window; no figure otherwise
+     - pytest test_osc_growing_core_gives_no_figure, test_osc_decaying_core_gives_no_figure, test_osc_offset_core_is_settled, test_osc_offset_core_growing_gives_no_figure, test_osc_envelope_within_band_is_settled
+   * - R13
+     - R3's resize lands in the drawn cells; a whole-circuit share table is too costly
+     - serious
+     - shares from short benches (sce, ota, mcap), whole circuit only to confirm; extractor frozen before it was drawn
+     - doc/notes/mismatch-shares.md; layout/presco_sce.tcl takes the frozen sizes
+   * - R14
+     - A fault in a block the model reads cannot fail model_agree
+     - moderate
+     - block-parameter bench with design-window rows
+     - not built: on signoff/pending (fault-model)

@@ -32,12 +32,14 @@ LVDS-AER links" (Zamarreno-Ramos, Serrano-Gotarredona, Linares-Barranco), sectio
                      presco_comp: PMOS pair -> NMOS CS -> NOR with EN -> CLK (200 fF)
 ```
 
-Leaf cells (xschem, `xschem/`): `presco_sce_core`, `presco_sce_amp`, `presco_mirror`,
-`presco_interp`, `presco_ota_lin`, `presco_ota_nl`, `presco_mcap`, `presco_comp`. Levels above
-them (SPICE, `spice/`): `presco_sce.spice` (core + amplifier), `presco_osc.spice` (two linear
-OTAs, the limiter, two MOS capacitors), `presco_top.spice` (ports `VDD VSS EN VPTAT VT0 VT80
-CLK`). The schematics are generated from short Python descriptions in `xschem/gen/` (one per
-leaf, sizes and their reasons beside each device): `make schematics` writes them again.
+Leaf cells (xschem, `xschem/`, each .sch is its own source): `presco_sce_core`, `presco_sce_cap`,
+`presco_sce_amp`, `presco_mirror`, `presco_interp`, `presco_ota_lin`, `presco_ota_nl`,
+`presco_mcap`, `presco_comp`. Levels above them (SPICE, `spice/`): `presco_sce.spice` (core,
+filter capacitors and amplifier, with the amplifier output AO as a port), `presco_osc.spice` (two
+linear OTAs, the limiter, two MOS capacitors), `presco_top.spice` (ports `VDD VSS EN VPTAT VT0
+VT80 CLK`, AO joined to PB). `presco_sce_core` and `presco_sce_amp` are drawn in Magic
+(`layout/presco_sce.tcl`, common-centroid arrays with dummies and guard rings, picture in
+`doc/layout_sce.png`), and every bench simulates their capacitance-only extraction.
 
 ## Results
 
@@ -89,31 +91,34 @@ Not run: the crossings outside CI, any layout, the model, the jitter estimate (s
 
 ## Set-up and use
 
-    make            # builds the leaf netlists, then runs the osc bench at typical, 27 C, and prints its figures
-    make check      # what CI runs: netlists from source, pytest, `signoff run` on each configuration, the pending list
+    make            # netlists and layout, then the osc bench at typical, 27 C; names the rows it misses
+    make check      # what CI runs: netlists, layout, pytest, `signoff run` on each configuration, the pending list
 
-Other targets: `make schematics` (regenerates `xschem/*.sch`, `*.sym` from `xschem/gen/`),
-`make netlists`, `make test` (pytest), `make junction` (the junction-area check of
-`doc/notes/junction-areas.md`). One bench at one corner while designing:
-`signoff sim signoff/presco.toml BENCH --corner tt --samples 0`. CI is `.ci/run`: it installs
-what it uses (Debian `make` and `patch` if missing, `requirements.txt` with pip) and calls
-`make check`; it passes with an empty HOME (xschem gets its own HOME under `build/`).
+Other targets: `make netlists`, `make layout` (Magic writes `build/layout/*.gds`), `make test`
+(pytest), `make junction` (the junction-area check of `doc/notes/junction-areas.md`) and `make
+crossings` (each block's shortest bench at the five crossings of `doc/crossings.md`, outside CI).
+One bench at one corner while designing: `signoff sim signoff/presco.toml BENCH --corner tt
+--samples 0`. CI is `.ci/run`: it installs what it uses (Debian `make` and `patch` if missing,
+`requirements.txt` with pip) and calls `make check`; it passes with an empty HOME (xschem gets its
+own HOME under `build/`).
 
-Tools the project needs: the IHP SG13G2 kit under `$PDK_ROOT` (sg13_hv devices, ngspice models
-and the xschem symbols), xschem, ngspice (45, OSDI PSP models), Python 3.11 with numpy, scipy,
-pytest and matplotlib (`requirements.txt`), GNU make, and the machine's sign-off command
-`signoff`, which runs the benches at the corners and judges every row. **Only a last line
-`SIGNOFF PASS` from `signoff run` is a sign-off**; `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending`, which CI prints.
+Tools the project needs: the IHP SG13G2 kit under `$PDK_ROOT` (sg13_hv devices, ngspice models,
+the xschem symbols and the Magic technology), xschem, ngspice (45, OSDI PSP models), Magic,
+KLayout and netgen (through `signoff`), Python 3.11 with numpy, scipy, pytest and matplotlib
+(`requirements.txt`), GNU make, and the machine's sign-off command `signoff`, which runs the
+benches at the corners, judges every row and checks the layout. **Only a last line `SIGNOFF
+PASS` from `signoff run` is a sign-off**; `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, which CI prints.
 
 ## Repository
 
 | folder | what |
 |---|---|
-| `xschem/` | the eight leaf cells (`.sch`, `.sym`), generated from `xschem/gen/*.py` |
+| `xschem/` | the nine leaf cells (`.sch`, `.sym`) |
 | `spice/` | the SPICE levels above the leaves |
-| `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap`, `core`, `interp`, `comp`, `junction` (block benches) |
-| `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up by DR1, phase margin by DR8, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference) |
-| `tests/` | pytest for `presco`; the tests generate their inputs at run time, so `tests/cases/`, `tests/fixtures/` and `tests/faults/` are not used yet |
-| `signoff/` | `presco.toml` (cells, benches, the project's rows), `presco.limits.toml` (the locked limits, an equal copy), `pending` |
-| `doc/` | `review.md` (design review DR1-DR12), `design_review.rst` (second review), `notes/` (design failures, each with cause and fix) |
+| `layout/` | `presco_sce.tcl` (Magic), `png.py` (the layout picture) |
+| `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap`, `core`, `interp`, `comp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
+| `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference) |
+| `tests/` | pytest for `presco` (inputs generated at run time); `faults/` the planted faults |
+| `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `sce.toml` (the drawn cells, kind analog), `crossings/` (corners run outside CI), `pending` |
+| `doc/` | `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `notes/` (design failures, each with cause and fix), `layout_sce.png` |
