@@ -30,7 +30,7 @@ notes.
      - The MOS capacitor leaves inversion at the planned swing
      - serious
      - strong branch at if = 47; V1 printed as amp_mv with the project row amp (100 mV)
-     - row amp missed, 139-166 mV after R2 (schematic, osc, nine points); pending
+     - row amp missed, 138-164 mV in the CI run of 11187c9; pending
    * - DR4
      - OTA A injects the oscillation into VREF
      - serious
@@ -65,7 +65,7 @@ notes.
      - CI time and the weak branch's instance count
      - serious
      - weak branch at I_X/16 with 40 weak units per leg; osc record cut to 50 us (R8)
-     - CI run times in README
+     - CI of 11187c9: 23 min 14 s on 8 cores, spec check 1278 s
    * - DR11
      - Extractor amplifier headroom; pair wells on VDD
      - serious
@@ -95,17 +95,17 @@ notes.
      - The spread is nearly all temperature and the correction overshoots
      - serious
      - lin tails 15 units + 0.625 S, limiter 7 units - 0.25 S (doc/notes/osc-temp-correction-slope.md)
-     - osc, nine points, schematic: 0.9803-1.0151 MHz, freq_stretch met; rows freq_* in CI
+     - CI run of 11187c9: 0.97632-1.0116 MHz over corners and -20, 27, 85 C, spread 3.15 %, freq_stretch met
    * - R3
      - Mismatch margin is thin, worse in the cold
      - serious
      - extractor amplifier's folding sinks, load and input pair enlarged (doc/notes/mismatch-shares.md, sce-amp-offset.md)
-     - share table in doc/notes/mismatch-shares.md; osc 30 samples at tt, schematic: sigma 0.956 % (2.76 % before); rows sigma and sigma_cold in CI
+     - share table in doc/notes/mismatch-shares.md; CI run of 11187c9: sigma 1.06 % at tt and 1.34 % at ss_cold, 30 samples each (2.76 and 3.48 % before)
    * - R4
      - Duty 53-54.6 % everywhere, ss_cold window reaching 57.92 %
      - moderate
      - comparator delays equalised (doc/notes/osc-comp-skew.md)
-     - osc, nine points, schematic: 48.95-51.20 %; duty_cold mean 51.13 %, sigma 2.06 % (old extractor); rows duty* in CI
+     - CI run of 11187c9: duty 48.93-51.20 % at every corner and temperature; ss_cold mean 51.02 %, sigma 1.51 %, mean +- 3 sigma 46.49-55.55 %
    * - R5
      - make failed on a missed row although every figure printed
      - moderate
@@ -125,7 +125,7 @@ notes.
      - CI time grows past 30 minutes
      - moderate
      - osc and supply records cut from 85 to 50 us, from the slowest envelope settling over 84 runs (20.8 us) plus 20 periods
-     - osc prints t_settle_us; CI times in README
+     - osc prints t_settle_us (worst 16.2 us over the crossings); CI of 11187c9 took 23 min 14 s on 8 cores
    * - R9
      - Benches sensed the start-up through a device probe that extraction renumbers
      - serious
@@ -135,7 +135,7 @@ notes.
      - The DR8 fault could not reach xloop
      - serious
      - presco_sce brings the amplifier output out as AO, joined to PB in presco_top; xloop and xstart instance presco_sce
-     - the DR8 fault on xloop_pm in CI
+     - the DR8 fault caught on xloop_pm in the CI run of 11187c9
    * - R11
      - The model needs the extractor's settled operating point, and C read with V2 grounded latches
      - serious

@@ -44,50 +44,48 @@ VT80 CLK`, AO joined to PB). `presco_sce_core` and `presco_sce_amp` are drawn in
 ## Results
 
 Every row of the locked limits and the project's own rows, from one CI run: `.ci/run` in a fresh
-clone of commit b49de8c (2026-12-23, `signoff run signoff/presco.toml`, 1548 s for the spec
-check on 8 cores; last line `SIGNOFF OPEN`). Every figure comes from the **schematic** (xschem
-netlists with the kit's junction areas and estimated `cparasitic` wire loads); no layout is
-drawn yet, so no figure is from an extracted layout, and none from a model. Corners: tt (3.3 V,
-27 C), ss_cold (ss, wcs passives, 3.0 V, -20 C), ff_hot (ff, bcs, 3.6 V, 85 C); rows with
-temperatures also run each corner at -20, 27 and 85 C. "Worst" is the figure nearest its limit,
-at the place named.
+clone of commit 11187c9 (2026-12-23, empty HOME, no standard input; 23 min 14 s in all on 8 cores,
+1278 s for the spec check; `signoff run signoff/presco.toml` ends `SIGNOFF OPEN`,
+`signoff run signoff/sce.toml` ends `SIGNOFF PASS`). The extractor core and amplifier are
+simulated from their extracted layout (capacitance only) in every bench; the other blocks are
+schematics with the kit's junction areas and estimated wire loads. No figure comes from a model.
+Corners: tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -20 C), ff_hot (ff, bcs, 3.6 V,
+85 C); rows with temperatures run each corner at -20, 27 and 85 C. "Worst" is the figure nearest
+its limit, at the place named.
 
-| row | limit | worst figure | where | from | status |
-|---|---|---|---|---|---|
-| freq_typ | 0.95-1.05 MHz | 1.0143 MHz | tt, 27 C | schematic (the specification sets it on the extracted extractor: not drawn yet) | met on the schematic |
-| freq_max | <= 1.155 MHz | 1.0751 MHz | ff_hot, 85 C | schematic | met |
-| freq_min | >= 0.855 MHz | 0.93799 MHz | ss_cold, -20 C | schematic | met |
-| goal spread_pct | <= 10 % | 7.53 % | all corners and temperatures | schematic | met |
-| freq_stretch (stretch) | 0.95-1.05 MHz | 1.0751 MHz | ff_hot, 85 C (0.93799 at ss_cold, -20 C) | schematic | missed, gates nothing |
-| supply | <= 1.5 % | 0.171 % (1.0135 / 1.0143 / 1.0153 MHz at 3.0 / 3.3 / 3.6 V) | tt, 27 C | schematic | met |
-| sigma | <= 3 % | 2.76 % | tt, 30 samples | schematic | met |
-| sigma_stretch (stretch) | <= 1.5 % | 2.76 % | tt, 30 samples | schematic | missed, gates nothing |
-| duty | 42-58 % | 54.62 % | ss_cold, -20 C | schematic | met |
-| swing | >= 95 % | 100.1 % | ff_hot, -20 C | schematic | met |
-| idd | <= 50 uA | 40.45 uA | tt, 27 C | schematic | met |
-| startup | <= 50 us | 9.55 us | ss_cold | schematic (specification: extracted extractor, not drawn yet) | met on the schematic |
-| xloop_pm | >= 45 deg | 68.9 deg | tt (69.1 ss_cold, 69.6 ff_hot) | schematic | met |
-| xstart | <= 50 us | 4.25 us | ss_cold, 10 us ramp (0 with the 1 ms ramp: settled before 3.0 V) | schematic | met |
-| model_agree | <= 3 % | none | - | - | pending: the model is not built |
-| duty_mc (project) | 42-58 % in every sample | 55.28 % | tt, sample 22 of 30 | schematic | met |
-| duty_cold_mean, duty_cold_sigma (project) and their goals | mean +- 3 sigma within 42-58 % | mean 54.55 %, sigma 1.12 %: 51.19 to 57.92 % | ss_cold, 30 samples | schematic | met (57.92 % is 0.08 % inside the limit) |
-| sce_if (project) | 0.8-1.25 | 1.0136 (if 47.5 simulated against 46.9 from the size ratios) | ff_hot | schematic | met |
-| enable_restart (project) | <= 50 us | 22.3 us | ss_cold, after 100 us of EN low | schematic | met |
-| enable_ioff (project) | <= 1 uA | 0.0149 uA | ff_hot | schematic | met |
-| amp (project) | <= 100 mV | 221.6 mV (130.1 at best) | ss_cold, 85 C | schematic | pending (doc/notes/osc-amplitude.md) |
-| istart_off (project) | <= 1 nA | 0.00295 nA | ff_hot, 85 C | schematic | met |
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| freq_typ | 0.95-1.05 MHz | 1.0081 MHz | tt, 27 C | met |
+| freq_max | <= 1.155 MHz | 1.0116 MHz | ff_hot, 27 C | met |
+| freq_min | >= 0.855 MHz | 0.97632 MHz | ss_cold, 85 C | met |
+| goal spread_pct | <= 10 % | 3.15 % | all corners and temperatures | met |
+| freq_stretch (stretch) | 0.95-1.05 MHz | 0.97632-1.0116 MHz | all | met |
+| supply | <= 1.5 % | 0.088 % | tt, 27 C | met |
+| sigma | <= 3 % | 1.06 % | tt, 30 samples | met |
+| sigma_stretch (stretch) | <= 1.5 % | 1.06 % | tt, 30 samples | met |
+| duty | 42-58 % | 48.93-51.20 % | all | met |
+| swing | >= 95 % | 100.12 % | ff_hot, -20 C | met |
+| idd | <= 50 uA | 43.23 uA | tt, 27 C | met |
+| startup | <= 50 us | 7.24 us | ff_hot | met |
+| xloop_pm | >= 45 deg | 64.47 deg | tt (65.4 at most) | met |
+| xstart | <= 50 us | 5.60 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
+| model_agree | <= 3 % | none | - | pending: the model is not built |
+| duty_mc (project) | 42-58 % in every sample | 47.19-53.41 % | tt, 30 samples | met |
+| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.02 %, sigma 1.51 %: 46.49 to 55.55 % | ss_cold, 30 samples | met |
+| sigma_cold (project) | <= 3 % | 1.34 % | ss_cold, 30 samples | met |
+| sce_if (project) | 0.8-1.25 | 1.011-1.027 | all | met |
+| enable_restart (project) | <= 50 us | 15.8 us | ff_hot | met |
+| enable_ioff (project) | <= 1 uA | 0.0127 uA | ff_hot | met |
+| amp (project) | <= 100 mV | 138-164 mV | ff_hot, 27 C worst | pending |
+| su_off (project) | <= 250 mV | 26.1 mV | ff_hot, -20 C | met |
+| sce.toml xloop_pm (project) | >= 45 deg | 65.0 / 66.1 / 65.1 deg at tt / ss_cold / ff_hot | extracted cells alone | met; DRC 0 errors, LVS match |
 
-Other figures of that run: inversion level of the strong branch 47.9 at tt (46.9 predicted by
-eq. 10 = eq. 12 with the ACM h(); eq. 13's asymptotic form gives 70.2, see `presco/acm.py`);
-I_X = 1.017 uA at tt (0.743 ss_cold, 1.318 ff_hot); extractor loop DC gain +75.7 dB at tt with
-positive sign (negative feedback); PB ripple 0.14 mV p-p and VREFF ripple 2.2 mV p-p at tt,
-27 C. The xloop operating point is found by an operating-point transient (ngspice's Newton,
-gmin and source stepping fail on this loop); the bench prints VCHS and VCHW, equal within
-0.01 mV at each corner, so the margin is read at the balanced loop. One osc run at tt, 27 C takes
-about 140 s on one core (DR10, doc/notes/osc-run-time.md).
-
-Not run: the crossings outside CI, any layout, the model, the jitter estimate (see
-`signoff/pending`). Not met: the amplitude row; the two stretch rows.
+Both planted faults were caught in that run: the extractor amplifier's inputs swapped in
+`spice/presco_sce.spice` (xloop_pm gives no figure) and one weak S4 group's gate on the wrong net
+in `layout/presco_sce.tcl` (LVS fails). Areas: presco_sce_core 35 996 um2, presco_sce_amp
+23 734 um2. The crossings outside CI are in `doc/crossings.md`, the review findings with their
+runs in `doc/design_review.rst`, and the mismatch shares in `doc/notes/mismatch-shares.md`. Not
+run: the model, its sweep and long records, the jitter estimate (see `signoff/pending`).
 
 ## Set-up and use
 

@@ -68,5 +68,8 @@ The next table gives the frequency sigma over the locked row's seeds on the resi
 
 | corner | samples | sigma(f)/f | lowest | highest | first cut |
 |---|---|---|---|---|---|
-| tt | 30 | | | | 2.76 % |
-| ss_cold | 30 | | | | 3.48 % |
+| tt | 30 | 1.06 % | | | 2.76 % |
+| ss_cold | 30 | 1.34 % | | | 3.48 % |
+
+Figures from the CI run of commit 11187c9, with the extractor core and amplifier extracted from
+their layout. The lowest and highest samples were not read out of that run.
