@@ -14,13 +14,13 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists layout test check signoff pending junction crossings clean
+.PHONY: all osc netlists model layout test check signoff pending junction crossings clean
 
 all: osc
 
 # signoff sim exits 1 when a row misses at this point although every figure was printed:
 # that still counts as a run. No figure, a void run or any other failure stops make.
-osc: netlists
+osc: netlists model layout
 	@mkdir -p build
 	@set -o pipefail; status=0; \
 	signoff sim signoff/presco.toml osc --corner tt --samples 0 --at temp=27 | tee build/osc.log || status=$$?; \
@@ -42,10 +42,16 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+model: build/model/presco_vdp.osdi
+
+build/model/presco_vdp.osdi: model/presco_vdp.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Crossings, run once outside CI: each block's shortest bench at every crossing, at the
 # crossing's own temperature (doc/crossings.md).
 CROSSINGS := ss_hot:85 ff_cold:-20 ff_hot_3v0:85 ss_bcs:-20 ff_wcs:85
-crossings: netlists
+crossings: netlists model layout
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do corner=$${c%%:*}; temp=$${c##*:}; \
 	  signoff sim signoff/crossings/presco_crossings.toml sce xloop ota mcap interp comp core osc \
@@ -53,20 +59,20 @@ crossings: netlists
 	    > build/crossings/$$corner.log 2>&1; echo "$$corner at $$temp C: signoff sim exit $$?"; \
 	done
 
-junction: netlists
+junction: netlists model
 	signoff sim signoff/presco.toml junction --corner tt --samples 0 --at temp=85
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists model layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $(JOBS) || exit 1; done
 
 pending:
 	@echo "== signoff/pending (rows not met yet and parts not built yet)"
 	@cat signoff/pending
 
-check: netlists layout test signoff pending
+check: netlists model layout test signoff pending
 
 clean:
 	rm -rf build
