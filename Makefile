@@ -14,7 +14,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists model layout test check signoff pending junction crossings clean
+.PHONY: all osc netlists model layout test check signoff pending junction crossings long curves \
+        curves-sweep clean
 
 all: osc
 
@@ -59,6 +60,33 @@ crossings: netlists model layout
 	    > build/crossings/$$corner.log 2>&1; echo "$$corner at $$temp C: signoff sim exit $$?"; \
 	done
 
+# Long records and the jitter estimate on the model at tt, run once outside CI. BLOCKS holds
+# the blocks bench's printed lines at tt. It is made once, so delete it after a design change;
+# a file placed there by hand is used as it is.
+BLOCKS  ?= build/blocks/tt.log
+RECORDS := build/records
+long: netlists model $(BLOCKS)
+	@mkdir -p doc/records
+	@set -o pipefail; status=0; \
+	PRESCO_BLOCKS=$(abspath $(BLOCKS)) signoff sim signoff/records/presco_records.toml long jitter \
+	  --corner tt --samples 0 -j 2 --out $(RECORDS) | tee build/long.log || status=$$?; \
+	for b in long jitter; do \
+	  csv=$$(find $(RECORDS)/spec/$$b -name $$b.csv | head -1); \
+	  if [ -z "$$csv" ]; then echo "bench $$b wrote no records"; status=1; continue; fi; \
+	  cp $$csv doc/records/$$b.csv; \
+	  if grep -q '^failed,' $$csv; then echo "bench $$b failed:"; grep '^failed,' $$csv; status=1; fi; \
+	done; \
+	png=$$(find $(RECORDS)/spec/long -name long.png | head -1); \
+	if [ -n "$$png" ]; then cp $$png doc/records/spectrum.png; else echo "no spectrum plot"; status=1; fi; \
+	exit $$status
+
+# A missed row still leaves the figures; presco.records refuses a file that lacks one.
+$(BLOCKS):
+	@mkdir -p $(dir $@)
+	signoff sim signoff/presco.toml blocks --corner tt --samples 0 > $@.tmp || \
+	  echo "blocks: signoff sim exit $$?"
+	mv $@.tmp $@
+
 junction: netlists model
 	signoff sim signoff/presco.toml junction --corner tt --samples 0 --at temp=85
 
@@ -73,6 +101,39 @@ pending:
 	@cat signoff/pending
 
 check: netlists model layout test signoff pending
+
+# Datasheet curves. The supply sweep (its 3.3 V run gives the start-up picture) and the C-V
+# bench run here; the histograms and the C-V markers read a finished sign-off run.
+SPEC_RUN    ?= build/signoff/presco/spec
+COMMIT      := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+SPEC_LABEL  ?= signoff run at $(COMMIT)
+RUN_LABEL   ?= signoff sim at $(COMMIT)
+SWEEP_CSV   ?= build/sweep/sweep.csv
+SWEEP_LABEL ?= make sweep at $(COMMIT)
+CURVE_JOBS  ?= 2
+CURVES      := python3 -m presco.curves
+
+# signoff sim exits 1 here because row amp misses at every point, so only a point without
+# figures stops make (presco.curves then checks every frequency itself).
+curves: netlists model layout
+	@mkdir -p build/curves
+	@status=0; \
+	signoff sim signoff/presco.toml osc --corner tt --samples 0 --at vdd=3.0,3.1,3.2,3.3,3.4,3.5,3.6 \
+	  --at temp=27 -j $(CURVE_JOBS) --out build/curves/vdd > build/curves/vdd.log 2>&1 || status=$$?; \
+	if [ $$status -ne 0 ] && { [ $$(grep -c '^osc tt' build/curves/vdd.log) -ne 7 ] \
+	     || grep -q '^row [^,]*, not measured' build/curves/vdd.log; }; then \
+	  tail -20 build/curves/vdd.log; echo "supply sweep failed (signoff sim exit $$status)"; exit 1; \
+	fi
+	signoff sim signoff/presco.toml mcap --corner tt --samples 0 --out build/curves/mcap \
+	  > build/curves/mcap.log 2>&1 || { tail -20 build/curves/mcap.log; exit 1; }
+	$(CURVES) vdd build/curves/vdd doc/freq_vdd.png --run "$(RUN_LABEL)"
+	$(CURVES) startup build/curves/vdd/spec/osc/tt_temp_27.0_vdd_3.3 doc/startup.png --run "$(RUN_LABEL)"
+	$(CURVES) mismatch $(SPEC_RUN) doc/freq_mismatch.png --run "$(SPEC_LABEL)"
+	$(CURVES) cv build/curves/mcap/spec/mcap/tt/run.log $(SPEC_RUN) doc/mcap_cv.png \
+	  --run "$(RUN_LABEL)" --spec-run "$(SPEC_LABEL)"
+
+curves-sweep:
+	$(CURVES) sweep $(SWEEP_CSV) doc/freq_temp.png --run "$(SWEEP_LABEL)"
 
 clean:
 	rm -rf build

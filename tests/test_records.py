@@ -1,0 +1,138 @@
+# ==============================================================================
+# test_records.py   presco.records on signals with known answers
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from presco.records import (noise_sigma, noise_summary, parameters_from_lines, period_stats,
+                            read_ascii_raw, rising_crossings, spectrum)
+from presco.wave import InputError, read_table
+
+F = 1.0e6
+AMP = 0.1
+
+
+def sine_record(cycles, per_cycle=200, phase=0.3, third_dbc=None, seed=1):
+    """A sine of F sampled at seeded uneven times, optionally with a third harmonic."""
+    rng = np.random.default_rng(seed)
+    n = cycles * per_cycle
+    t = np.cumsum(rng.uniform(0.5, 1.5, n)) / (per_cycle * F)
+    x = AMP * np.sin(2 * np.pi * F * t + phase)
+    if third_dbc is not None:
+        x += AMP * 10 ** (third_dbc / 20) * np.sin(3 * (2 * np.pi * F * t + phase))
+    return t, x
+
+
+# ---------------------------------------------------------------------------------------------
+# Periods
+
+
+def test_period_of_a_known_sine():
+    t, x = sine_record(300)
+    stats = period_stats(rising_crossings(t, x))
+    assert stats["periods"] >= 297
+    assert stats["mean"] == pytest.approx(1 / F, rel=1e-6)
+    assert stats["sigma"] < 1e-4 / F
+    assert stats["c2c"] < 1e-4 / F
+
+
+def test_period_spread_of_known_jitter():
+    # Crossing times with white period jitter of 1 ns rms, drawn with a fixed seed.
+    rng = np.random.default_rng(7)
+    periods = 1 / F + 1e-9 * rng.standard_normal(4000)
+    rises = np.concatenate(([0.0], np.cumsum(periods)))
+    stats = period_stats(rises)
+    assert stats["sigma"] == pytest.approx(1e-9, rel=0.05)
+    assert stats["c2c"] == pytest.approx(math.sqrt(2) * 1e-9, rel=0.05)
+
+
+def test_too_few_periods_fail():
+    t, x = sine_record(3)
+    with pytest.raises(InputError):
+        period_stats(rising_crossings(t, x))
+
+
+# ---------------------------------------------------------------------------------------------
+# Spectrum
+
+
+def test_spectrum_of_a_known_signal():
+    t, x = sine_record(240, third_dbc=-40.0)
+    rises = rising_crossings(t, x)
+    _, db, harmonics = spectrum(t, x, rises, 200)
+    assert harmonics[3] == pytest.approx(-40.0, abs=0.2)
+    assert harmonics[2] < -80
+    assert db.max() == 0.0
+
+
+def test_spectrum_needs_its_periods():
+    t, x = sine_record(20)
+    with pytest.raises(InputError):
+        spectrum(t, x, rising_crossings(t, x), 50)
+
+
+# ---------------------------------------------------------------------------------------------
+# Files
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "long.dat"
+    path.write_text(" time v12\n 0.0 0.0\n 1e-9 0.01\n 2e-9 garbage\n")
+    with pytest.raises(InputError):
+        read_table(path, ["v12"])
+    path.write_text(" time v12\n 0.0 0.0\n 1e-9\n")
+    with pytest.raises(InputError):
+        read_table(path, ["v12"])
+
+
+def test_block_parameters():
+    text = "# comment g_us = 1\ng_us = 12.5\ngh_us = 30\nvl_mv = 120\nc1_pf = 2\nc2_pf = 2.1\n"
+    p = parameters_from_lines(text + "blocks tt: g_us=12.5, gh_us=30\n")
+    assert p == pytest.approx({"g": 12.5e-6, "gh": 30e-6, "vl": 0.12, "c1": 2e-12,
+                               "c2": 2.1e-12})
+    with pytest.raises(InputError):
+        parameters_from_lines(text.replace("c2_pf = 2.1\n", ""))
+    with pytest.raises(InputError):
+        parameters_from_lines(text + "g_us = 13\n")
+    with pytest.raises(InputError):
+        parameters_from_lines(text.replace("vl_mv = 120", "vl_mv = nan"))
+
+
+def write_raw(path, freq, vectors, points=None):
+    names = ["frequency", *vectors]
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points or len(freq)}", "Variables:"]
+    lines += [f"\t{i}\t{n}\tnone" for i, n in enumerate(names)]
+    lines.append("Values:")
+    for k, f in enumerate(freq):
+        lines.append(f" {k}\t{f:.6e}")
+        lines += [f"\t{vectors[n][k]:.6e}" for n in vectors]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_density_and_corner(tmp_path):
+    freq = np.logspace(1, 8, 71)
+    white, knee = 1e-24, 20e3
+    part = white * (1 + knee / freq)
+    path = tmp_path / "noise.raw"
+    write_raw(path, freq, {"onoise_spectrum": part, "onoise_m1": part})
+    d = noise_summary(read_ascii_raw(path), "test")
+    assert d["white"] == pytest.approx(white * (1 + knee / F), rel=1e-6)
+    assert d["corner"] == pytest.approx(knee, rel=0.05)
+    assert noise_sigma(1e-24, 20e-9) == pytest.approx(math.sqrt(1e-24 * 25e6))
+
+
+def test_negative_noise_and_truncated_raw_fail(tmp_path):
+    freq = np.logspace(1, 8, 71)
+    total = np.full(71, 1e-24)
+    path = tmp_path / "noise.raw"
+    write_raw(path, freq, {"onoise_spectrum": total, "onoise_m1": 1.1 * total,
+                           "onoise_sw": -0.1 * total})
+    with pytest.raises(InputError, match="negative"):
+        noise_summary(read_ascii_raw(path), "test")
+    write_raw(path, freq, {"onoise_spectrum": total}, points=72)
+    with pytest.raises(InputError, match="truncated"):
+        read_ascii_raw(path)

@@ -78,7 +78,7 @@ its limit, at the place named.
 | enable_ioff (project) | <= 1 uA | 0.0127 uA | ff_hot | met |
 | amp (project) | <= 100 mV | 138-164 mV | ff_hot, 27 C worst | pending |
 | su_off (project) | <= 250 mV | 26.1 mV | ff_hot, -20 C | met |
-| sce.toml xloop_pm (project) | >= 45 deg | 65.0 / 66.1 / 65.1 deg at tt / ss_cold / ff_hot | extracted cells alone | met; DRC 0 errors, LVS match |
+| sce.toml xloop_pm (project) | >= 45 deg | 64.47 / 65.40 / 64.64 deg at tt / ss_cold / ff_hot | extracted cells alone | met; DRC 0 errors, LVS match |
 
 Both planted faults were caught in that run: the extractor amplifier's inputs swapped in
 `spice/presco_sce.spice` (xloop_pm gives no figure) and one weak S4 group's gate on the wrong net
@@ -93,8 +93,11 @@ run: the model, its sweep and long records, the jitter estimate (see `signoff/pe
     make check      # what CI runs: netlists, layout, pytest, `signoff run` on each configuration, the pending list
 
 Other targets: `make netlists`, `make layout` (Magic writes `build/layout/*.gds`), `make test`
-(pytest), `make junction` (the junction-area check of `doc/notes/junction-areas.md`) and `make
-crossings` (each block's shortest bench at the five crossings of `doc/crossings.md`, outside CI).
+(pytest), `make junction` (the junction-area check of `doc/notes/junction-areas.md`), `make
+crossings` (each block's shortest bench at the five crossings of `doc/crossings.md`, outside CI)
+and `make curves` (the supply sweep and the C-V bench into `build/curves/`, then the datasheet
+PNGs in `doc/`, reading the sign-off run folder `SPEC_RUN`, by default the one that `make check`
+leaves). `make curves-sweep` plots the model's temperature sweep from `SWEEP_CSV`.
 One bench at one corner while designing: `signoff sim signoff/presco.toml BENCH --corner tt
 --samples 0`. CI is `.ci/run`: it installs what it uses (Debian `make` and `patch` if missing,
 `requirements.txt` with pip) and calls `make check`; it passes with an empty HOME (xschem gets its
@@ -116,7 +119,7 @@ stands in `signoff/pending`, which CI prints.
 | `spice/` | the SPICE levels above the leaves |
 | `layout/` | `presco_sce.tcl` (Magic), `png.py` (the layout picture) |
 | `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap`, `core`, `interp`, `comp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
-| `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference) |
+| `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `curves.py` (datasheet curves) |
 | `tests/` | pytest for `presco` (inputs generated at run time); `faults/` the planted faults |
 | `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `sce.toml` (the drawn cells, kind analog), `crossings/` (corners run outside CI), `pending` |
-| `doc/` | `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `notes/` (design failures, each with cause and fix), `layout_sce.png` |
+| `doc/` | `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `notes/` (design failures, each with cause and fix), `layout_sce.png`; the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |

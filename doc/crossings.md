@@ -40,9 +40,25 @@ judged. The row amp misses at every crossing, as it does at the corners (`signof
 The MOS capacitor (`mcap`, 1.63-1.84 pF at its bias), the interpolator (`interp`) and the
 comparator (`comp`, duty 48.0-49.3 %, delays 67-93 ns, rail-to-rail) work at every crossing.
 
-The `core` and `ota` benches fail at the three hot crossings: the limiter's Gh/G reads 1.76-1.85
-(eps below zero) in `ota`, and the core in `core` does not oscillate or stays at 17 mV. Both
-benches still feed the first cut's tail currents from bench sources (6 uA lin, 3 uA nl), while the
-retuned mirror gives 15 and 7 units and the interpolator now sinks part of the limiter's current.
-In the whole circuit the core runs at every crossing (section 2). The stand-ins of `core`, `ota`
-and `comp` are listed in `signoff/pending` until they follow the retuned tails.
+The `core` and `ota` benches first failed at the three hot crossings: the limiter's Gh/G read
+1.76-1.85 (eps below zero) in `ota`, and the core in `core` did not oscillate or stayed at 17 mV.
+Both benches then fed the first cut's tail currents from bench sources (6 uA lin, 3 uA nl), while
+the retuned mirror gives 15 and 7 units and the interpolator sinks part of the limiter's current.
+In the whole circuit the core runs at every crossing (section 2).
+
+`ota`, `core` and `comp` now take their tails and VREFF from the extractor, mirror and
+interpolator, biased from the supply ramp. They were run again at every crossing
+(`signoff sim signoff/crossings/presco_crossings.toml ota core comp --corner C --samples 0
+--at temp=T`, schematic with the extractor from its extraction). The next table gives their
+figures. The fitted eps is the cubic fit's Gh over G, less 2, over ±140 mV.
+
+| crossing | temp | G (uS) | Gh/G fitted | core f (MHz) | core V1 (mV) | comp duty (%) | comp delay (ns) |
+|---|---|---|---|---|---|---|---|
+| ss_hot     | 85  | 12.04 | 2.237 | 1.0084 | 152.9 | 48.09 | 68.0 |
+| ff_cold    | -20 | 13.12 | 2.316 | 1.0222 | 139.2 | 49.62 | 63.3 |
+| ff_hot_3v0 | 85  | 12.99 | 2.287 | 1.0274 | 154.8 | 48.08 | 59.4 |
+| ss_bcs     | -20 | 12.13 | 2.261 | 1.0129 | 133.9 | 49.61 | 70.9 |
+| ff_wcs     | 85  | 13.00 | 2.285 | 1.0271 | 154.4 | 48.19 | 60.0 |
+
+Every block works at every crossing. The core alone runs 1-3 % faster than in the whole circuit,
+because the comparator's input capacitance is left off V1 and V2 here.

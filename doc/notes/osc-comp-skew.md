@@ -82,7 +82,7 @@ points.
 The remaining drift of about 2.2 % over temperature is shared between the comparator (1.3 %)
 and the core, whose own V1 - V2 crossings move from 50.65 % to 49.85 %.
 
-MC_TABLE
+Under mismatch, the CI run of commit 11187c9 gave duty 47.19-53.41 % over the 30 samples at
+tt, and a mean of 51.02 % with a sigma of 1.51 % over the 30 samples at ss_cold.
 
-Note that benches/comp.sp still feeds the comparator 4 uA tails, not the 6 uA that the mirror
-now gives.
+benches/comp.sp now takes the comparator's tails from the mirror's PBL leg (6.1 uA each at tt).

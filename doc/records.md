@@ -1,0 +1,126 @@
+# PRESCO long records and period jitter
+
+## 1. Records
+
+The Van der Pol model (`model/presco_vdp.va`) is run for 10 000 periods at tt, 27 C, kicked
+from V1 = 150 mV above VREFF with `uic`. The first 100 us are dropped, and the period is taken
+from the linearly interpolated rising zero crossings of V1 − V2 (±5 mV band). Each record is run
+with a largest time step of 5 ns and again with 2.5 ns, with `method=gear reltol=1e-4` from
+`signoff/presco.toml`. The spectrum is taken over the first 2000 measured periods, resampled at
+64 points a period, with a four-term Blackman-Harris window. Each harmonic is the power summed
+over its main lobe (±4 bins), relative to the fundamental.
+
+The jitter estimate needs the output noise current of each transconductor. The extractor, the
+mirror, the interpolator, the three OTAs and the comparator are simulated together with the
+extractor's operating point from the 300 us operating-point transient that `xloop` uses
+(VCHS − VCHW = 2 uV). Each OTA's output, and every core input, is held at a noiseless copy of
+VREFF, and its output current is read through a 0 V source and a 1 Ohm CCVS. `.noise` runs from
+10 Hz to 100 MHz with the sparse solver (KLU off). Every device contribution is checked for a
+negative or non-finite value, the kit's trap with a fully-on device: none was found.
+
+The white level at 1 MHz is replayed in the model as three seeded gaussian `trrandom` current
+sources, lin A and the limiter on V1 and lin B on V2. Each holds its draw for 20 ns, so
+σ = sqrt(S / (2 × 20 ns)), which is S over the 25 MHz band of the held sequence. The seed is the
+header's (`.option seed=1`), so a record repeats exactly.
+
+## 2. Block parameters
+
+The records in this document use the parameters in the next table. G, Gh and vL come from
+`benches/ota.sp` at tt, 27 C, with its bench tails set to the currents that the `sce` bench
+measures (7.552 uA for each linear OTA, 3.524 uA for the limiter, 2.014 uA for each
+interpolator pair). C1 and C2 are set so that the model runs at the schematic's frequency from
+the `osc` bench (1.0081 MHz). They are placeholders until `presco.model` gives the
+Im(Y)/ω values.
+
+| parameter | value | source |
+|---|---|---|
+| G | 12.871 uS | schematic, ota.sp at the sce tails |
+| Gh | 30.013 uS | schematic, cubic fit over ±140 mV |
+| vL | 119.82 mV | schematic, cubic fit over ±140 mV |
+| C1, C2 | 2.0175 pF | fitted to the schematic osc frequency |
+
+## 3. Long record
+
+All figures of the next table come from the model, `make long` at tt, 27 C (run folder
+`build/records/spec/long/tt`, records in `doc/records/long.csv`).
+
+| quantity | step 5 ns | step 2.5 ns |
+|---|---|---|
+| periods | 10 000 | 10 000 |
+| mean period | 991.953 ns | 991.711 ns |
+| rms period spread | 4.48 ps | 0.83 ps |
+| rms cycle-to-cycle | 8.32 ps | 1.39 ps |
+| V1 peak about VREFF | 144.9 mV | |
+| V1 − V2 peak | 104.5 mV | |
+| 2nd harmonic | −159 dBc | |
+| 3rd harmonic | −27.7 dBc | |
+| 4th harmonic | −164 dBc | |
+| 5th harmonic | −51.0 dBc | |
+| ngspice run time | 14 s | 27 s |
+
+The period spread falls by a factor of 5.4 when the step is halved, so it is numerical. The
+noiseless model has no spread of its own, and 4.5 ps is the floor of every 5 ns record. The mean
+period moves by 0.24 ns (0.024 %) with the step. The even harmonics sit at the window's floor,
+because the model's nonlinearity is odd. The spectrum of both records is shown in
+`doc/records/spectrum.png`. Its non-harmonic lines near −92 dBc (5.4 MHz) and −105 dBc (1.4 MHz)
+appear only with the 5 ns step and are numerical as well.
+
+The model's V1 peak is 145 mV against 159 mV from the schematic `osc` bench at tt, 27 C. The
+difference comes from vL, which is a DC cubic fit, and from the MOS capacitors' C-V, which the
+model does not hold.
+
+## 4. Noise densities
+
+The next table gives each OTA's output noise current from schematic `.noise` at tt, 27 C (run
+folder `build/records/spec/jitter/tt`, records in `doc/records/jitter.csv`). The corner is where
+the density squared is twice its value at 1 MHz.
+
+| OTA | node | at 1 MHz | at 1 kHz | flicker corner |
+|---|---|---|---|---|
+| lin A | V1 | 1.027 pA/√Hz | 3.96 pA/√Hz | 10.0 kHz |
+| lin B | V2 | 1.027 pA/√Hz | 3.96 pA/√Hz | 10.0 kHz |
+| limiter | V1 | 1.038 pA/√Hz | 6.75 pA/√Hz | 26.0 kHz |
+
+The linear OTAs' white level is about five times 4kT·G, as expected for a degenerated pair with
+mirror loads and the tail's and mirror's own noise. lin A and lin B have the same bias and
+terminals, so their densities agree. The replayed sources are 5.14 nA (lin A, lin B) and
+5.19 nA (limiter) rms.
+
+## 5. Period jitter estimate
+
+The next table gives the period jitter over the noisy long record. It is an estimate from
+`.noise` densities replayed in the model, not a transient noise result, because ngspice's
+devices are silent in a transient.
+
+| quantity | value |
+|---|---|
+| periods | 10 000 |
+| mean period | 991.79 ns |
+| rms period jitter (estimate) | 764 ps (770 ppm) |
+| rms cycle-to-cycle jitter (estimate) | 1071 ps |
+| noiseless spread, same step | 4.5 ps |
+| run time, `.noise` (three outputs) | 103 s |
+| run time, noisy record | 24 s |
+
+The cycle-to-cycle figure is √2 times the period jitter within 1 %, as white noise gives. A hand
+estimate with a sinusoidal impulse sensitivity, σ_T² = S·T / (4 C² A² ω²) at each node with
+A1 = 145 mV and A2 = A1/√2, gives 0.55 ns, the same order. With 10 000 periods, the statistical
+uncertainty of the rms figure is about 0.7 %.
+
+## 6. Limits of the estimate
+
+Flicker noise is not replayed: each source is white at its 1 MHz level. Below the 10-26 kHz
+corners the OTAs' current noise moves V1's mean and so the frequency, which shows as wander
+over many periods and is not in the period jitter above. The model holds neither that
+offset-to-frequency path nor the MOS capacitors' C-V, so flicker would need the transistor
+circuit. The limiter's noise is taken at balance (V1 = V2), although its tail is steered over
+the cycle, and VREFF's own noise is left out as common to the whole core.
+
+## 7. Running
+
+`make long` runs the benches `long` and `jitter` of `signoff/records/presco_records.toml` at tt
+and copies their records and the spectrum into `doc/records/`. The block parameters are read
+from `build/blocks/tt.log` (printed `g_us`, `gh_us`, `vl_mv`, `c1_pf`, `c2_pf` lines, comments
+allowed), which is made by the `blocks` bench when it is missing. Any failed simulation, missing
+parameter or unreadable file stops the run, writes a `failed` line into the record and makes
+`make long` exit non-zero. The whole target takes about 2.5 minutes on two cores.
