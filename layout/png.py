@@ -1,7 +1,7 @@
 # ==============================================================================
 # png.py   layout picture of the drawn extractor cells
 # ==============================================================================
-# klayout -zz -r layout/png.py -rd out=doc/layout_sce.png -rd gds=build/layout/presco_sce_core.gds,...
+
 import os
 
 import klayout.db as db
@@ -18,6 +18,7 @@ LAYERS = [
     (30, 0, 0xe0a020),   # Metal3
 ]
 
+# klayout -rd out=FILE -rd gds=A.gds,B.gds overrides these
 target = globals().get("out", "doc/layout_sce.png")
 sources = globals().get("gds", "build/layout/presco_sce_core.gds,build/layout/presco_sce_amp.gds").split(",")
 
@@ -36,6 +37,7 @@ for path in sources:
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
     x += box.width() + 20.0
 
+# picture
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")

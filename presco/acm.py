@@ -1,17 +1,6 @@
 # ==============================================================================
 # acm.py   ACM equations of the specific-current extractor
 # ==============================================================================
-"""ACM relations of the extractor ("OTA-C oscillator with low frequency variations for on-chip
-clock generation in serial LVDS-AER links", sections II and IV-A).
-
-  h(i)  = sqrt(1 + i) + ln(sqrt(1 + i) - 1) - 2                               (eq. 2)
-  V_ch  = phit * (h(i_f) - h(i_f / (1 + S2/S1)))       tapped transistor       (eq. 10)
-  V_chw = phit * ln((1 + S5/S4) (1 + 2 S5/S4))           weak stacked pair     (eq. 12)
-  i_f   = (1 + r1) / (sqrt(1 + r1) - 1)^2 * ln^2((1 + r2)(1 + 2 r2))            (eq. 13)
-
-Eq. 13 takes the strong-inversion asymptote of h; the simulation is held to the exact balance
-eq. 10 = eq. 12, which gives a lower level.
-"""
 
 import math
 import os
@@ -25,50 +14,59 @@ from presco.wave import InputError, read_table
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
 
-# Sizes, as unit counts of one unit size per branch, from xschem/presco_sce_core.sch:
-STRONG_S1_UNITS = 1    # MS1A/B: 2 strings of 2 in series, ohmic bottom
-STRONG_S2_UNITS = 3    # MS2A/B: 6 strings of 2 in series, saturated top
-WEAK_S4_UNITS = 4      # MW4AA/AB, MW4BA/BB: 8 strings of 2 in series per leg
-WEAK_S5_UNITS = 20     # MW5A[19:0], MW5B[19:0]: saturated tops
+# unit counts in xschem/presco_sce_core.sch
+STRONG_S1_UNITS = 1    # MS1A/B, 2 strings of 2, ohmic
+STRONG_S2_UNITS = 3    # MS2A/B, 6 strings of 2, saturated
+WEAK_S4_UNITS = 4      # MW4AA/AB, MW4BA/BB, 8 strings of 2 a leg
+WEAK_S5_UNITS = 20     # MW5A[19:0], MW5B[19:0], saturated
 R_STRONG = STRONG_S2_UNITS / STRONG_S1_UNITS   # S2/S1 = 3
 R_WEAK = WEAK_S5_UNITS / WEAK_S4_UNITS         # S5/S4 = 5
 
 
+# ---------------------------------------------------------------------------------------------
+# Equations of "OTA-C oscillator with low frequency variations for on-chip clock generation in
+# serial LVDS-AER links", sections II and IV-A
+
+
 def phit(temp_c):
-    """Thermal voltage kT/q in volts at temp_c degrees Celsius."""
     return K_B * (temp_c + 273.15) / Q_E
 
 
 def h(i):
-    """ACM h(i) of eq. 2, for i > 0 (written so that small i keeps its precision)."""
+    """h(i) = sqrt(1 + i) + ln(sqrt(1 + i) - 1) - 2 (eq. 2)."""
     if i <= 0:
         raise ValueError(f"inversion level must be positive, got {i}")
     s = math.sqrt(1.0 + i)
-    return s + math.log(i / (s + 1.0)) - 2.0      # sqrt(1+i) - 1 = i / (sqrt(1+i) + 1)
+    # sqrt(1 + i) - 1 is written as i / (sqrt(1 + i) + 1) to keep small i precise.
+    return s + math.log(i / (s + 1.0)) - 2.0
 
 
 def vch_tapped(i_f, r, vt):
-    """Channel (tap) voltage of a tapped transistor at forward level i_f, S2/S1 = r (eq. 10)."""
+    """Tap voltage phit (h(i_f) - h(i_f / (1 + r))) of a tapped transistor, r = S2/S1 (eq. 10)."""
     return vt * (h(i_f) - h(i_f / (1.0 + r)))
 
 
 def vch_tapped_weak(r, vt):
-    """Weak-inversion asymptote of eq. 10: phit ln(1 + S2/S1) (eq. 11)."""
+    """Weak-inversion asymptote phit ln(1 + S2/S1) (eq. 11)."""
     return vt * math.log(1.0 + r)
 
 
 def vch_weak_pair(r, vt):
-    """Channel voltage of the two stacked weak tapped transistors, S5/S4 = r (eq. 12)."""
+    """Weak stacked pair phit ln((1 + r)(1 + 2r)), r = S5/S4 (eq. 12)."""
     return vt * math.log((1.0 + r) * (1.0 + 2.0 * r))
 
 
 def if_eq13(r1, r2):
-    """Strong-branch inversion level from the size ratios, strong asymptote (eq. 13)."""
+    """Strong-branch level (1 + r1)/(sqrt(1 + r1) - 1)^2 ln^2((1 + r2)(1 + 2 r2)) (eq. 13).
+
+    Eq. 13 takes the strong-inversion asymptote of h, so it lies above the exact balance that
+    the simulation follows (if_exact).
+    """
     return (1.0 + r1) / (math.sqrt(1.0 + r1) - 1.0) ** 2 * math.log((1.0 + r2) * (1.0 + 2.0 * r2)) ** 2
 
 
 def if_from_vch(vch, r, vt):
-    """Invert eq. 10: the forward level at which a tapped transistor (S2/S1 = r) shows vch."""
+    """Forward level at which a tapped transistor shows vch (eq. 10 inverted)."""
     floor = vch_tapped_weak(r, vt)
     if not vch > floor:
         raise ValueError(f"channel voltage {vch} V is not above the weak limit {floor} V")
@@ -81,12 +79,16 @@ def if_from_vch(vch, r, vt):
 
 
 def if_exact(r1, r2):
-    """Strong-branch level where eq. 10 (exact h) equals eq. 12: independent of phit."""
+    """Strong-branch level where eq. 10 equals eq. 12, which does not depend on phit."""
     return if_from_vch(math.log((1.0 + r2) * (1.0 + 2.0 * r2)), r1, 1.0)
 
 
+# ---------------------------------------------------------------------------------------------
+# Extractor bench
+
+
 def sce_figures(path):
-    """Figures of a sce.dat: settled means over its last 10 % of time."""
+    """Figures of sce.dat, averaged over its last 10 % of time."""
     d = read_table(path, ["vchs", "vchw", "ix", "tk"])
     t = d["time"]
     win = t >= t[0] + 0.9 * (t[-1] - t[0])
@@ -124,12 +126,9 @@ def main(argv):
         return 1
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
-    # Why if_sim and if_pred differ: if_pred assumes VCHW = eq. 12 (weak branch at i_f -> 0)
-    # and an ideal ACM device. The weak branch runs at i_f ~ 0.05-0.1 and its saturated S5
-    # sees drain-induced barrier lowering, so VCHW is ~1 mV off eq. 12; the amplifier's offset
-    # adds to that; the strong S2 carries VREF - VCHS of drain voltage (channel-length
-    # modulation) and the kit's mobility degradation bends h() at i_f ~ 35. A few percent in
-    # VCHS is ~2x that in i_f (i_f ~ VCH^2 in strong inversion).
+    # if_sim misses if_pred by a few percent because the weak branch runs at i_f ~ 0.05-0.1
+    # with DIBL in S5, the amplifier adds its offset, and S2 sees channel-length modulation and
+    # mobility degradation. An error in VCHS doubles in i_f, which goes as VCH^2.
     print("# if_pred: eq. 10 = eq. 12 solved with h(); if_eq13 is the paper's strong-inversion "
           "asymptote (eq. 13), higher by design; if_sim: eq. 10 inverted at the simulated VCHS")
     return 0

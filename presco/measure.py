@@ -1,11 +1,6 @@
 # ==============================================================================
 # measure.py   bench figures from the testbenches' waveform files
 # ==============================================================================
-"""Post of every PRESCO bench: `python3 -m presco.measure KIND [--dir DIR]`.
-
-A figure that cannot be given honestly is left out, with a line `# no NAME: reason`, and the
-exit status stays 0. An input that cannot be read is an error (exit 1).
-"""
 
 import argparse
 import math
@@ -18,28 +13,28 @@ import numpy as np
 from presco.wave import (InputError, edges, envelope_mean, first_reach, half_cycle_peaks,
                          last_entry, max_abs_over, mean_over, ptp_over, read_table, toggle_entry)
 
-N_PERIODS = 20         # settled window of osc and supply: the last 20 whole CLK periods
-CLK_HYST = 0.1         # CLK edge band: vdd/2 +- 10 % of vdd (a glitch inside it is no edge)
-CORE_HYST = 2e-3       # V; half-cycles of v1 - vreff are split at its zero crossings +- 2 mV
-VDD_READY = 2.999      # V; DR1: the start-up time counts from the VDD pin reaching this
-BAND = 0.9             # settled band: amplitude >= 90 % of final (startup, enable)
-XBAND = 0.1            # xstart settled band: within 10 % of the final current
-T_FINAL = 5e-6         # s; startup: final amplitude, CLK toggling and start-up current window
-T_FINAL_X = 2e-6       # s; xstart: final current and start-up current window
-T_REF = 2e-6           # s; enable: amplitude reference just before EN falls
-DEAD_AMP = 10e-3       # V; a final core amplitude below this is a dead core
-MIN_HALF_CYCLES = 4    # complete half-cycles of v1 - vreff in a window to call it oscillating
-LOOP_DC_ANGLE = 10.0   # deg; T(f_min) must lie this close to the positive real axis
-LOOP_MAX_STEP = 90.0   # deg; a larger phase step between points cannot be unwrapped honestly
-SETTLED = 0.1          # osc: every half-cycle peak of the window within 10 % of the final envelope
-N_FINAL_PEAKS = 4      # osc: the final envelope is the mean of the record's last 4 half-cycle peaks
-# The start-up device MST passes 0.74 nA at ff, 85 C with 250 mV on its gate SU (1u/1u,
-# sg13_hv_nmos): below this the start-up has let go (0.1 % of the 1 uA extracted current).
+N_PERIODS = 20         # settled window, whole CLK periods
+CLK_HYST = 0.1         # CLK edge band about vdd/2, fraction of vdd
+CORE_HYST = 2e-3       # V; zero-crossing band of v1 - vreff
+VDD_READY = 2.999      # V; DR1 start-up time counts from here
+BAND = 0.9             # startup and enable amplitude band, fraction of final
+XBAND = 0.1            # xstart current band about its final value
+T_FINAL = 5e-6         # s; startup final window
+T_FINAL_X = 2e-6       # s; xstart final window
+T_REF = 2e-6           # s; enable reference before EN falls
+DEAD_AMP = 10e-3       # V; dead-core amplitude
+MIN_HALF_CYCLES = 4    # half-cycles that make an oscillation
+LOOP_DC_ANGLE = 10.0   # deg; largest angle of T(f_min)
+LOOP_MAX_STEP = 90.0   # deg; largest phase step that still unwraps
+SETTLED = 0.1          # osc envelope band about its final value
+N_FINAL_PEAKS = 4      # half-cycle peaks in the final envelope
+# MST (1u/1u) still passes 0.74 nA at ff, 85 C with 250 mV on SU, 0.1 % of the extracted
+# current, so below this level the start-up has let go.
 SU_OFF = 0.25          # V
 
 
 class Report:
-    """Figures in print order, and the reasons for the ones that are missing."""
+    """Figures in print order, with a reason printed for each one that cannot be given."""
 
     def __init__(self):
         self.values = {}
@@ -66,15 +61,12 @@ class Report:
 
 
 def settled_clock(t, vdd, clk):
-    """The last N_PERIODS whole periods of CLK.
-
-    Returns (rises, falls, vdd_mean) over the window, rises[0] and rises[-1] bounding it, or a
-    reason string. The edge level is half the mean supply over the window, found by iterating
-    from the supply's last sample.
-    """
+    """(rises, falls, mean vdd) over the last N_PERIODS periods of CLK, or a reason string."""
     v = float(vdd[-1])
     if v <= 0:
         return f"VDD is {v:g} V at the end of the record"
+
+    # The edge level is half the window's mean supply, so it takes a second pass.
     for _ in range(2):
         rises, falls = edges(t, clk, v / 2, CLK_HYST * v)
         if rises.size < N_PERIODS + 1:
@@ -91,7 +83,6 @@ def settled_clock(t, vdd, clk):
 
 
 def frequency(t, vdd, clk):
-    """Mean frequency over the settled window, Hz, or a reason string."""
     w = settled_clock(t, vdd, clk)
     if isinstance(w, str):
         return w
@@ -100,12 +91,7 @@ def frequency(t, vdd, clk):
 
 
 def settled_envelope(t, core, window):
-    """The clock window and the envelope's last entry into the settled band, or a reason string
-    when the core was still growing or decaying.
-
-    Every half-cycle peak of `core` (v1 - vreff) inside the window must lie within 10 % of the
-    final envelope of its polarity, the mean of the record's last two peaks of that polarity.
-    """
+    """The clock window and the envelope's last entry into the settled band, or a reason string."""
     r = window[0]
     tp, ap = half_cycle_peaks(t, core, CORE_HYST)
     if tp.size < N_FINAL_PEAKS:
@@ -129,15 +115,7 @@ def settled_envelope(t, core, window):
 
 
 def measure_osc(folder):
-    """Settled clock over the last 20 whole CLK periods.
-
-    freq_mhz = 20 / (last rise - first rise); duty_pct = sum of high times / that span;
-    swing_pct = p-p of CLK / mean VDD; idd_ua = trapezoid mean of idd over the span;
-    amp_mv, v12_mv = half p-p of v1 - vreff and of v1 - v2; pb_ripple_mv, vreff_ripple_mv =
-    p-p of pb and vreff; su_mv = highest |su| (the start-up device's gate), all over the same
-    span. No figure unless the core envelope is settled over the span (settled_envelope).
-    t_settle_us: the envelope's last entry into 10 % of its final value, from t = 0.
-    """
+    """Figures over the last 20 whole CLK periods, given only if the core envelope is settled."""
     d = read_table(folder / "osc.dat", ["vdd", "clk", "v1", "v2", "vreff", "pb", "idd", "su"])
     t = d["time"]
     rep = Report()
@@ -166,7 +144,6 @@ def measure_osc(folder):
 
 
 def measure_supply(folder):
-    """f30/f33/f36_mhz as osc's frequency; fchange_pct = 100 (max - min) / f33."""
     rep = Report()
     f = {}
     for tag in ("30", "33", "36"):
@@ -189,7 +166,6 @@ def measure_supply(folder):
 
 
 def released(t, su, a, b, su_max, rep):
-    """Prints su_end_mv, the start-up gate's highest level over [a, b]; a reason if above su_max."""
     v = max_abs_over(t, su, a, b)
     rep.put("su_end_mv", v * 1e3)
     if v > su_max:
@@ -199,14 +175,10 @@ def released(t, su, a, b, su_max, rep):
 
 
 def measure_startup(folder, su_max):
-    """DR1: t_start = max(0, t_ready - t3).
+    """DR1 start-up time max(0, t_ready - t3).
 
-    t3: the VDD pin first at 2.999 V. t_ready: start of the last stretch, lasting to the end,
-    in which the core envelope (through the half-cycle peaks of v1 - vreff) is at least 90 % of
-    its final value (mean over the last 5 us) and CLK toggles (no two edges further apart than
-    two final periods). No t_start_us when VDD never reaches 2.999 V, the core is dead (final
-    amplitude < 10 mV or not oscillating), CLK does not toggle in the last 5 us, or the
-    start-up gate su there exceeds su_max.
+    t_ready opens the last stretch in which the core envelope holds 90 % of its final value and
+    CLK toggles with no gap longer than two final periods.
     """
     d = read_table(folder / "startup.dat", ["vdd", "v1", "v2", "vreff", "clk", "su"])
     t, vdd = d["time"], d["vdd"]
@@ -218,6 +190,7 @@ def measure_startup(folder, su_max):
     rep = Report()
     why = []
 
+    # supply
     t3 = first_reach(t, vdd, VDD_READY)
     if t3 is None:
         why.append(f"VDD never reaches {VDD_READY} V (highest {vdd.max():.4g} V)")
@@ -225,6 +198,7 @@ def measure_startup(folder, su_max):
     else:
         rep.put("t3_us", t3 * 1e6)
 
+    # core amplitude
     tp, ap = half_cycle_peaks(t, d["v1"] - d["vreff"], CORE_HYST)
     t_amp = None
     n_end = int(np.sum(tp >= a))
@@ -242,6 +216,7 @@ def measure_startup(folder, su_max):
             if t_amp is None:
                 why.append(f"amplitude below {BAND * 100:g} % of final at the last half-cycle")
 
+    # clock
     v_end = mean_over(t, vdd, a, t_end)
     rises, falls = edges(t, d["clk"], v_end / 2, CLK_HYST * v_end)
     n_r, n_f = int(np.sum(rises >= a)), int(np.sum(falls >= a))
@@ -270,11 +245,7 @@ def measure_startup(folder, su_max):
 
 
 def measure_xstart(folder, imin, imax, su_max):
-    """DR1 on the extractor: t_ready is the last entry of ix into 10 % of its final value
-    (mean over the last 2 us). No t_start_us when the final current lies outside [imin, imax]
-    (eq. 13), the start-up gate su over the last 2 us exceeds su_max, or VDD never
-    reaches 2.999 V.
-    """
+    """DR1 on the extractor, with t_ready the last entry of ix into 10 % of its final value."""
     if not imin < imax:
         raise InputError(f"--imin {imin:g} A is not below --imax {imax:g} A")
     d = read_table(folder / "xstart.dat", ["vdd", "ix", "su"])
@@ -318,12 +289,7 @@ def measure_xstart(folder, imin, imax, su_max):
 
 
 def measure_xloop(folder):
-    """DR8: pm_deg = 180 + unwrapped phase of T at its single 0 dB crossing.
-
-    T(f_min) must lie within 10 deg of the positive real axis (negative feedback as written)
-    and |T| must cross 0 dB exactly once, downwards (interpolated in log f). dc_gain_db and
-    dc_gain_sign (sign of Re T(f_min)) are always printed, ugf_hz whenever |T| crosses 0 dB.
-    """
+    """DR8 phase margin, 180 deg plus the unwrapped phase of T at its one 0 dB crossing."""
     d = read_table(folder / "xloop.dat", ["t_re", "t_im"], axis="frequency")
     f = d["frequency"]
     T = d["t_re"] + 1j * d["t_im"]
@@ -342,6 +308,7 @@ def measure_xloop(folder):
         why.append(f"T({f[0]:g} Hz) has angle {angle0:.1f} deg, not real and positive: "
                    "not negative feedback as written")
 
+    # single downward 0 dB crossing, interpolated in log f
     db = 20 * np.log10(np.maximum(mag, 1e-300))
     above = db >= 0
     k = np.flatnonzero(above[:-1] != above[1:])
@@ -375,13 +342,7 @@ def measure_xloop(folder):
 
 
 def measure_enable(folder):
-    """Restart after each EN-low pulse, and the off current.
-
-    For pulse k, t_restartk_us runs from EN's rise to the last entry (before the next EN fall)
-    into the band: core envelope >= 90 % of its mean peak over the 2 us before EN fell, and
-    CLK toggling. t_restart_us is the worst pulse's; ioff_ua the mean idd over the second half
-    of the longest EN-low interval.
-    """
+    """Worst restart after the EN-low pulses, and the off current."""
     d = read_table(folder / "enable.dat", ["vdd", "en", "v1", "vreff", "clk", "idd"])
     t, vdd = d["time"], d["vdd"]
     t_end = float(t[-1])
@@ -398,6 +359,7 @@ def measure_enable(folder):
     c_rise, c_fall = edges(t, d["clk"], v_run / 2, CLK_HYST * v_run)
     ce = np.sort(np.concatenate((c_rise, c_fall)))
 
+    # restart after each pulse, against the amplitude before EN fell
     restart, why = {}, {}
     for k, (f, r) in enumerate(pulses, 1):
         name = f"t_restart{k}_us"
@@ -431,6 +393,7 @@ def measure_enable(folder):
     else:
         rep.put("t_restart_us", max(restart.values()) * 1e6)
 
+    # off current over the second half of the longest pulse
     f, r = max(pulses, key=lambda p: (p[1] if p[1] is not None else t_end) - p[0])
     r = t_end if r is None else r
     rep.put("ioff_ua", mean_over(t, d["idd"], (f + r) / 2, r) * 1e6)
@@ -469,7 +432,6 @@ def parser():
 
 
 def run(kind, folder, **opt):
-    """Measure one kind in `folder`; returns a Report (raises InputError on bad input)."""
     folder = Path(folder)
     if kind == "osc":
         return measure_osc(folder)

@@ -1,7 +1,6 @@
 # ==============================================================================
 # wave.py   strict wrdata reader and waveform primitives
 # ==============================================================================
-"""Readers refuse anything but complete ngspice `wrdata` tables with vector names."""
 
 import math
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 
 
 class InputError(Exception):
-    """The bench's output cannot be read honestly (missing, empty, truncated, garbled)."""
+    """Bench output that is missing, empty, truncated or garbled."""
 
 
 # ---------------------------------------------------------------------------------------------
@@ -18,14 +17,7 @@ class InputError(Exception):
 
 
 def read_table(path, columns, axis="time"):
-    """Read a wrdata file; return {name: float array} for `axis` and each name in `columns`.
-
-    Column names match case-insensitively; a name `x` also matches a vector written as `v(x)`.
-    Raises InputError for a missing or empty file, a header without the axis first, a missing
-    or twice-written column, a row with the wrong number of fields, a field that is not a
-    finite number, fewer than two rows, or an axis that runs backwards (a frequency axis must
-    also be positive and strictly increasing).
-    """
+    """{name: array} of a complete wrdata table with vector names, or InputError."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: file not found")
@@ -34,7 +26,7 @@ def read_table(path, columns, axis="time"):
     except (OSError, UnicodeDecodeError) as err:
         raise InputError(f"{path}: cannot read: {err}") from err
     lines = [(n, ln) for n, ln in enumerate(text.splitlines(), 1) if ln.strip()]
-    # Generated test inputs may open with comment lines; wrdata writes none.
+    # Test inputs may open with comment lines, which wrdata never writes.
     while lines and lines[0][1].lstrip().startswith("#"):
         lines.pop(0)
     if not lines:
@@ -44,6 +36,7 @@ def read_table(path, columns, axis="time"):
     if names[0] != axis:
         raise InputError(f"{path}: first column is '{header[0]}', expected '{axis}'")
 
+    # a name x also matches v(x), case-insensitively
     def find(name):
         want = name.lower()
         hits = [i for i, h in enumerate(names) if h == want]
@@ -55,6 +48,7 @@ def read_table(path, columns, axis="time"):
             raise InputError(f"{path}: column '{name}' appears {len(hits)} times")
         return hits[0]
 
+    # rows
     index = {name: find(name) for name in [axis, *columns]}
     rows = lines[1:]
     if len(rows) < 2:
@@ -74,6 +68,8 @@ def read_table(path, columns, axis="time"):
     if bad.any():
         k, j = np.argwhere(bad)[0]
         raise InputError(f"{path}:{rows[k][0]}: column '{header[j]}' is {data[k, j]}")
+
+    # axis
     out = {name: data[:, i].copy() for name, i in index.items()}
     x = out[axis]
     step = np.diff(x)
@@ -94,13 +90,10 @@ def read_table(path, columns, axis="time"):
 
 
 def edges(t, y, level, hyst):
-    """Rising and falling crossings of `level`, as interpolated times (two arrays).
+    """Interpolated rising and falling crossings of `level`, with a Schmitt band of +-hyst.
 
-    A Schmitt rule decides that an edge happened: y must go from below level - hyst to above
-    level + hyst (or back). The edge's time is the last crossing of `level` itself inside that
-    transition, linearly interpolated between the two samples around it. Edges alternate; a
-    glitch that does not traverse the band is no edge. The signal's state before its first
-    excursion out of the band is taken as given, so it makes no edge.
+    An edge must cross the whole band, and its time is the last crossing of `level` inside that
+    transition, so a glitch within the band makes no edge.
     """
     y = np.asarray(y, float)
     out = np.flatnonzero((y > level + hyst) | (y < level - hyst))
@@ -122,7 +115,6 @@ def edges(t, y, level, hyst):
 
 
 def cross_time(t, y, k, level):
-    """Time at which the segment from sample k to k+1 meets `level` (linear interpolation)."""
     dy = y[k + 1] - y[k]
     if dy == 0:
         return float(t[k])
@@ -130,7 +122,6 @@ def cross_time(t, y, k, level):
 
 
 def first_reach(t, y, level):
-    """First time y >= level (interpolated), or None if it never does."""
     hit = np.flatnonzero(np.asarray(y) >= level)
     if hit.size == 0:
         return None
@@ -141,11 +132,7 @@ def first_reach(t, y, level):
 
 
 def last_entry(t, y, lo, hi=math.inf):
-    """Start of the last stretch of y within [lo, hi] that lasts to the end of the record.
-
-    Returns the interpolated time at which y last entered the band and never left it, t[0]
-    if it was in the band throughout, or None if it is outside the band at the end.
-    """
+    """Start of the last stretch of y within [lo, hi] that lasts to the end, or None."""
     y = np.asarray(y, float)
     inside = (y >= lo) & (y <= hi)
     if not inside[-1]:
@@ -163,7 +150,6 @@ def last_entry(t, y, lo, hi=math.inf):
 
 
 def window(t, y, a, b):
-    """Samples of y over [a, b], with the end points interpolated in (a <= b inside the record)."""
     if not (t[0] <= a <= b <= t[-1]):
         raise InputError(f"window [{a}, {b}] lies outside the record [{t[0]}, {t[-1]}]")
     inner = (t > a) & (t < b)
@@ -173,7 +159,6 @@ def window(t, y, a, b):
 
 
 def mean_over(t, y, a, b):
-    """Time average of y over [a, b] (trapezoid rule on the samples, ends interpolated)."""
     tw, yw = window(t, y, a, b)
     if b <= a:
         raise InputError(f"empty averaging window [{a}, {b}]")
@@ -181,12 +166,10 @@ def mean_over(t, y, a, b):
 
 
 def ptp_over(t, y, a, b):
-    """Peak-to-peak of y over [a, b]."""
     return float(np.ptp(window(t, y, a, b)[1]))
 
 
 def max_abs_over(t, y, a, b):
-    """Largest |y| over [a, b]."""
     return float(np.max(np.abs(window(t, y, a, b)[1])))
 
 
@@ -195,11 +178,7 @@ def max_abs_over(t, y, a, b):
 
 
 def half_cycle_peaks(t, x, hyst):
-    """Peaks of |x| over each complete half-cycle of x about zero.
-
-    Half-cycles are delimited by the zero crossings of `edges` (band +-hyst). Returns the times
-    and values of the largest |x| sample of each half-cycle that lies wholly in the record.
-    """
+    """Times and values of the largest |x| in each complete half-cycle of x about zero."""
     rises, falls = edges(t, x, 0.0, hyst)
     c = np.sort(np.concatenate((rises, falls)))
     tp, ap = [], []
@@ -217,8 +196,7 @@ def half_cycle_peaks(t, x, hyst):
 def envelope_mean(tp, ap, a, b):
     """Time average over [a, b] of the envelope through the peaks (tp, ap).
 
-    The envelope is linear between peaks, zero before the first peak (no oscillation seen yet)
-    and held at the last peak after it.
+    The envelope counts as zero before the first peak and holds the last peak after it.
     """
     lo = max(a, float(tp[0]))
     if lo >= b:
@@ -229,10 +207,7 @@ def envelope_mean(tp, ap, a, b):
 
 
 def toggle_entry(edge_times, t_end, gap_max):
-    """Start of the last run of CLK edges, none further apart than gap_max, that reaches t_end.
-
-    Returns None when the last edge lies more than gap_max before t_end (CLK stopped).
-    """
+    """Start of the last run of CLK edges no further apart than gap_max that reaches t_end."""
     e = np.sort(np.asarray(edge_times, float))
     if e.size == 0 or t_end - e[-1] > gap_max:
         return None

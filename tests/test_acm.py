@@ -19,13 +19,13 @@ def test_phit():
 
 
 def test_h_exact_points():
-    # h(3) = 2 + ln(1) - 2 = 0; h(8) = 3 + ln(2) - 2
+    # h(3) = 0 and h(8) = 1 + ln 2
     assert acm.h(3.0) == pytest.approx(0.0, abs=1e-12)
     assert acm.h(8.0) == pytest.approx(1.0 + math.log(2.0), rel=1e-12)
 
 
 def test_h_limits():
-    # weak inversion: h(i) -> ln(i/2) - 1 (+ i/2); strong: sqrt(i) dominates
+    # ln(i/2) - 1 in weak inversion, sqrt(i) in strong inversion
     assert acm.h(1e-6) == pytest.approx(math.log(5e-7) - 1.0, abs=1e-5)
     assert acm.h(1e6) == pytest.approx(1004.9073, abs=1e-3)
     with pytest.raises(ValueError):
@@ -33,20 +33,20 @@ def test_h_limits():
 
 
 def test_tapped_weak_asymptote():
-    # eq. 11, i_f << 1: phit ln(1 + S2/S1); r = 4 -> ln 5, not ln(1 + 1/4)
+    # eq. 11 at i_f << 1 gives phit ln 5 for r = 4, not ln(1 + 1/4)
     v = acm.vch_tapped(1e-7, 4.0, PHIT27)
     assert v == pytest.approx(PHIT27 * math.log(5.0), rel=1e-5)
     assert acm.vch_tapped_weak(4.0, PHIT27) == pytest.approx(0.041627, rel=1e-4)
 
 
 def test_tapped_strong_asymptote():
-    # eq. 11, i_f >> 1: sqrt(i_f) (1 - 1/sqrt(1 + r)) = 552.79 at i_f = 1e6, r = 4 (0.15 % off)
+    # eq. 11 at i_f >> 1 gives sqrt(i_f) (1 - 1/sqrt(1 + r)) = 552.79 for r = 4
     v = acm.vch_tapped(1e6, 4.0, 1.0)
     assert v == pytest.approx(552.79, rel=0.01)
 
 
 def test_weak_pair_eq12():
-    # r = 5: phit ln(6 * 11) = 108.37 mV at 27 C; the swapped ratio 1/5 gives ln(1.2 * 1.4): 13.4 mV
+    # phit ln(6 * 11) = 108.37 mV at 27 C for r = 5, and 13.4 mV for the swapped ratio 1/5
     assert acm.vch_weak_pair(5.0, PHIT27) == pytest.approx(0.108365, rel=1e-4)
     assert acm.vch_weak_pair(0.2, PHIT27) == pytest.approx(0.013418, rel=1e-3)
 
@@ -54,12 +54,12 @@ def test_weak_pair_eq12():
 def test_eq13_typed():
     # (1 + 4) / (sqrt(5) - 1)^2 * ln(66)^2 = 3.27254 * 17.5532 = 57.444
     assert acm.if_eq13(4.0, 5.0) == pytest.approx(57.444, rel=1e-4)
-    # swapped ratios: 6 / (sqrt(6) - 1)^2 * ln(45)^2 = 41.4, not 57.4
+    # swapped ratios give 6 / (sqrt(6) - 1)^2 * ln(45)^2 = 41.4
     assert acm.if_eq13(5.0, 4.0) == pytest.approx(41.39, rel=2e-3)
 
 
 def test_exact_balance():
-    # eq. 10 = eq. 12 with h(): 35.27 for r1 = 4, r2 = 5, below eq. 13's 57.4
+    # 35.27 for r1 = 4 and r2 = 5, below the 57.4 of eq. 13
     i = acm.if_exact(4.0, 5.0)
     assert i == pytest.approx(35.27, abs=0.05)
     assert acm.vch_tapped(i, 4.0, PHIT27) == pytest.approx(acm.vch_weak_pair(5.0, PHIT27), rel=1e-9)
@@ -88,14 +88,14 @@ def test_sce_file_known(tmp_path):
     _write(tmp_path / "sce.dat", acm.vch_tapped(i_true, acm.R_STRONG, acm.phit(27.0)))
     fig = acm.sce_figures(tmp_path / "sce.dat")
     assert fig["if_sim"] == pytest.approx(i_true, rel=1e-6)
-    # the schematic's ratios, S2/S1 = 3 and S5/S4 = 5: eq. 10 = eq. 12 balance at 46.91
+    # balance at 46.91 with the schematic's S2/S1 = 3 and S5/S4 = 5
     assert fig["if_pred"] == pytest.approx(46.91, abs=0.05)
     assert fig["if_ratio"] == pytest.approx(30.0 / fig["if_pred"], rel=1e-9)
     assert fig["ix_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_sce_file_temperature_used(tmp_path):
-    # the same VCHS read at 85 C (larger phit) is a lower inversion level
+    # the same VCHS at 85 C is a lower level
     v = acm.vch_tapped(30.0, acm.R_STRONG, acm.phit(27.0))
     _write(tmp_path / "sce.dat", v, temp=85.0)
     assert acm.sce_figures(tmp_path / "sce.dat")["if_sim"] < 25.0
@@ -137,7 +137,7 @@ def test_cli_missing_file_fails(tmp_path, monkeypatch, capsys):
 
 
 def _units(sch_text, name):
-    """Unit count of instance NAME or NAME[k-1:0] in an xschem schematic's text, or None."""
+    """Units of instance NAME or NAME[k-1:0], or None."""
     m = re.search(r"name=" + name + r"(\[(\d+):0\])?[ }]", sch_text)
     if not m:
         return None
@@ -145,7 +145,7 @@ def _units(sch_text, name):
 
 
 def _effective(sch_text, name):
-    """Units of NAME, or of its strings of two (halves NAME + A and NAME + B) as units in parallel."""
+    """Units of NAME, counting its strings of two (NAME + A over NAME + B) as half a unit each."""
     n = _units(sch_text, name)
     if n is not None:
         return n
@@ -155,7 +155,7 @@ def _effective(sch_text, name):
 
 
 def test_sizes_follow_the_schematic():
-    # acm's unit counts must be those of xschem/presco_sce_core.sch, which CI netlists
+    # acm's unit counts must follow the drawn extractor
     sch = (Path(__file__).resolve().parents[1] / "xschem" / "presco_sce_core.sch").read_text()
     assert _effective(sch, "MS1") == acm.STRONG_S1_UNITS
     assert _effective(sch, "MS2") == acm.STRONG_S2_UNITS

@@ -19,7 +19,7 @@ from presco.wave import InputError, edges
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 1e6  # Hz
 T0 = 1 / F0
-EDGE = 2e-9  # CLK edge duration, s
+EDGE = 2e-9  # s; CLK edge
 
 
 # ---------------------------------------------------------------------------------------------
@@ -27,7 +27,7 @@ EDGE = 2e-9  # CLK edge duration, s
 
 
 def write_dat(path, cols):
-    """Write columns (dict, axis first) as ngspice `wrdata` with wr_singlescale, wr_vecnames."""
+    """Columns (axis first) as wrdata writes them with wr_singlescale and wr_vecnames."""
     names = list(cols)
     data = np.column_stack([np.asarray(cols[n], float) for n in names])
     with open(path, "w") as fh:
@@ -37,7 +37,7 @@ def write_dat(path, cols):
 
 
 def sample_times(t_end, per_us, extra, seed):
-    """Seeded random sample times on [0, t_end], plus every time in `extra` (corners, peaks)."""
+    """Seeded random times on [0, t_end], plus every time in `extra`."""
     rng = np.random.default_rng(seed)
     n = int(per_us * t_end * 1e6)
     t = np.concatenate(([0.0, t_end], rng.uniform(0, t_end, n), np.asarray(extra, float)))
@@ -46,7 +46,7 @@ def sample_times(t_end, per_us, extra, seed):
 
 
 def square_corners(rises, duty, period=T0):
-    """Corner times of a trapezoid clock whose mid-level crossings are `rises` and rise+duty*T."""
+    """Corners of a trapezoid clock that crosses mid-level at `rises` and duty periods later."""
     falls = np.asarray(rises) + duty * period
     c = [r + s * EDGE / 2 for r in rises for s in (-1, 1)]
     c += [f + s * EDGE / 2 for f in falls for s in (-1, 1)]
@@ -54,7 +54,7 @@ def square_corners(rises, duty, period=T0):
 
 
 def square(t, rises, falls, rail):
-    """Trapezoid clock, 0 .. rail, crossing rail/2 exactly at `rises` and `falls`."""
+    """Trapezoid clock from 0 to rail, crossing rail/2 exactly at `rises` and `falls`."""
     y = np.zeros_like(t)
     for r, f in zip(rises, falls):
         y = np.maximum(y, np.clip(np.minimum((t - r) / EDGE + 0.5, (f - t) / EDGE + 0.5), 0, 1))
@@ -71,8 +71,7 @@ def ramp(t, top, t_ramp):
 
 def make_osc(folder, period=T0, duty=0.45, n=30, vdd=3.3, amp=0.08, amp2=0.06, idd_base=30e-6,
              seed=1, noise=0.0, envelope=None, offset=0.0):
-    """An oscillator record: n CLK periods after a 2 us supply ramp, settled unless `envelope`
-    (a function of time) scales the core's amplitude."""
+    """n CLK periods after a 2 us supply ramp, with the core scaled by `envelope(t)` if given."""
     rises = 1.5e-6 + period * np.arange(n)
     t_end = rises[-1] + 0.7 * period
     corners, falls = square_corners(rises, duty, period)
@@ -93,8 +92,7 @@ def make_osc(folder, period=T0, duty=0.45, n=30, vdd=3.3, amp=0.08, amp2=0.06, i
     v1 = vreff + offset + g * amp * np.sin(th)
     v2 = vreff - g * amp2 * np.cos(th)      # v1 - v2 = amp sin + amp2 cos
     pb = 2.5 + 1.5e-3 * np.sin(th)
-    # idd: base plus a triangle of 20 uA, 4 ns base, on each rising edge (40 fC a period);
-    # 100 uA during the first microsecond (outside the window).
+    # idd with a 40 fC triangle on each rising edge, and 100 uA in the first microsecond
     idd = np.full_like(t, idd_base)
     for r in rises:
         idd += 20e-6 * np.clip(1 - np.abs(t - r) / EDGE, 0, None)
@@ -118,7 +116,7 @@ def test_osc_exact_figures(tmp_path):
     make_osc(tmp_path)
     v = run("osc", tmp_path).values
     assert v["freq_mhz"] == pytest.approx(1.0, rel=1e-7)
-    assert v["duty_pct"] == pytest.approx(45.0, abs=1e-5)  # 45, not 55: edges not swapped
+    assert v["duty_pct"] == pytest.approx(45.0, abs=1e-5)  # 45, not 55, so edges are not swapped
     assert v["swing_pct"] == pytest.approx(100.0, abs=1e-5)
     assert v["idd_ua"] == pytest.approx(30.04, rel=1e-7)   # whole periods only
     assert v["amp_mv"] == pytest.approx(80.0, rel=1e-6)
@@ -145,7 +143,7 @@ def test_osc_factor_two_fails_the_row(tmp_path, period):
 
 
 def test_osc_noisy_clock_edges(tmp_path):
-    """Seeded 20 mV noise on CLK: the Schmitt band keeps one edge per transition."""
+    """The Schmitt band keeps one edge a transition under 20 mV of seeded noise on CLK."""
     make_osc(tmp_path, noise=0.02, seed=7)
     v = run("osc", tmp_path).values
     assert v["freq_mhz"] == pytest.approx(1.0, rel=1e-4)
@@ -155,7 +153,7 @@ def test_osc_noisy_clock_edges(tmp_path):
 def test_osc_half_swing(tmp_path):
     make_osc(tmp_path)
     d = (tmp_path / "osc.dat").read_text().splitlines()
-    # rescale CLK to 0.2*VDD .. 0.8*VDD: swing 60 %, still a clock by the edge band
+    # CLK from 0.2 to 0.8 VDD, a 60 % swing that still crosses the edge band
     names = d[0].split()
     j = names.index("clk")
     out = [d[0]]
@@ -170,7 +168,7 @@ def test_osc_half_swing(tmp_path):
 
 
 def test_osc_growing_core_gives_no_figure(tmp_path):
-    """Amplitude still rising 25 % over the last 20 periods: a short record read too early."""
+    """A core still growing 25 % over the last 20 periods gives no figure."""
     make_osc(tmp_path, envelope=lambda t: 0.75 + 0.25 * np.clip(t / 31e-6, 0, 1))
     rep = run("osc", tmp_path)
     assert rep.values == {}
@@ -183,7 +181,7 @@ def test_osc_decaying_core_gives_no_figure(tmp_path):
 
 
 def test_osc_settle_time_of_a_growing_core(tmp_path):
-    """Envelope 1 - exp(-t/tau) enters the 10 % band at tau ln 10."""
+    """An envelope 1 - exp(-t/tau) enters the 10 % band at tau ln 10."""
     tau = 2e-6
     make_osc(tmp_path, envelope=lambda t: 1 - np.exp(-t / tau))
     v = run("osc", tmp_path).values
@@ -192,7 +190,7 @@ def test_osc_settle_time_of_a_growing_core(tmp_path):
 
 
 def test_osc_offset_core_is_settled(tmp_path):
-    """V1 centred 15 mV above VREFF: half-cycle peaks of 95 and 65 mV, steady, so figures."""
+    """V1 centred 15 mV above VREFF, with steady peaks of 95 and 65 mV, is settled."""
     make_osc(tmp_path, offset=0.015)
     v = run("osc", tmp_path).values
     assert v["freq_mhz"] == pytest.approx(1.0, rel=1e-7)
@@ -205,7 +203,7 @@ def test_osc_offset_core_growing_gives_no_figure(tmp_path):
 
 
 def test_osc_envelope_within_band_is_settled(tmp_path):
-    """6 % of growth across the window is inside the 10 % band: figures are given."""
+    """Growth of 6 % across the window lies inside the 10 % band."""
     make_osc(tmp_path, envelope=lambda t: 0.94 + 0.06 * np.clip(t / 31e-6, 0, 1))
     v = run("osc", tmp_path).values
     assert v["freq_mhz"] == pytest.approx(1.0, rel=1e-7)
@@ -286,7 +284,7 @@ def make_startup(folder, vdd=3.3, t_ramp=10e-6, t_end=60e-6, t_grow=5e-6, tau=5e
         c = square(t, rises, falls, 1.0) * vs
     elif clk == "high":
         c = vs.copy()
-    elif clk == "stops":  # last edge 3 us before the end: more than two periods of silence
+    elif clk == "stops":  # silent for the last 3 us
         keep = rises < t_end - 3.5e-6
         c = square(t, rises[keep], falls[keep], 1.0) * vs
     su = 2.5 * np.exp(-t / 3e-6) + su_end
@@ -308,7 +306,7 @@ def test_startup_normal(tmp_path):
 
 
 def test_startup_settled_before_3v_gives_zero(tmp_path):
-    make_startup(tmp_path, t_ramp=100e-6, t_end=150e-6)  # slow ramp: 90 % at 16.5 us, 3 V at 91 us
+    make_startup(tmp_path, t_ramp=100e-6, t_end=150e-6)  # 90 % at 16.5 us, 3 V at 91 us
     v = run("startup", tmp_path).values
     assert v["t_ready_us"] < v["t3_us"]
     assert v["t_start_us"] == 0.0
@@ -329,15 +327,15 @@ def test_startup_vdd_below_2v999(tmp_path):
 
 
 def test_startup_last_entry_after_a_dip(tmp_path):
-    """The amplitude enters the band, leaves it (dip to 80 % at 25 us), and re-enters."""
+    """The amplitude enters the band, dips to 80 % at 25 us and enters again."""
     make_startup(tmp_path, tau=2e-6, dip=25e-6)
     v = run("startup", tmp_path).values
-    re_entry = 25e-6 + 2e-6 * math.sqrt(2 * math.log(2))  # 0.2*g = 0.1: g = 1/2
+    re_entry = 25e-6 + 2e-6 * math.sqrt(2 * math.log(2))  # dip back to 10 % at g = 1/2
     assert v["t_ready_us"] == pytest.approx(re_entry * 1e6, abs=0.5)
 
 
 def test_startup_dead_core_with_clock(tmp_path):
-    """3 mV of core amplitude (CLK toggling anyway): dead, never 'ready at 0'."""
+    """A 3 mV core is dead even with CLK toggling, never ready at 0."""
     make_startup(tmp_path, amp=3e-3 + 1e-6, t_grow=-20e-6, t_ramp=100e-6, t_end=150e-6)
     rep = run("startup", tmp_path)
     assert "t_start_us" not in rep.values
@@ -429,7 +427,7 @@ def test_xstart_vdd_below_2v999(tmp_path):
 
 
 def test_xstart_dead_extractor(tmp_path):
-    """Final current of picoamps: 'settled' at once, but outside the eq. 13 window."""
+    """Picoamps settle at once but lie outside the eq. 13 window."""
     make_xstart(tmp_path, i_f=3e-12)
     rep = run("xstart", tmp_path, **WIN)
     assert "t_start_us" not in rep.values
@@ -445,8 +443,8 @@ def test_xstart_stuck_startup(tmp_path):
 def test_xstart_ringing_last_entry(tmp_path):
     make_xstart(tmp_path, ring=True)
     v = run("xstart", tmp_path, **WIN).values
-    # ix/i_f = 1 - exp(-x/2) cos(pi x/2); the band is 10 % about the measured final value F:
-    # the last x outside it, found on a fine grid
+    # last x outside 10 % of the measured final value F, on a fine grid
+    # for ix/i_f = 1 - exp(-x/2) cos(pi x/2)
     F = v["ix_final_ua"]
     x = np.linspace(0, 10, 200001)
     out = np.abs(1 - np.exp(-x / 2) * np.cos(np.pi * x / 2) - F) > 0.1 * F
@@ -493,7 +491,7 @@ def loop(a0, *p):
 @pytest.mark.parametrize("a0,p", [(1000.0, (1e3,)), (1e4, (10.0, 1e6)), (300.0, (1e3, 3e5))])
 def test_xloop_stable_known_margin(tmp_path, a0, p):
     T = loop(a0, *p)
-    if len(p) == 2:  # closed form: (1 + x/p1^2)(1 + x/p2^2) = a0^2 in x = f^2
+    if len(p) == 2:  # (1 + x/p1^2)(1 + x/p2^2) = a0^2 solved in x = f^2
         p1, p2 = p
         b = p1 ** 2 + p2 ** 2
         x = (-b + math.sqrt(b * b + 4 * p1 ** 2 * p2 ** 2 * (a0 ** 2 - 1))) / 2
@@ -520,7 +518,7 @@ def test_xloop_unstable_negative_margin(tmp_path):
 
 
 def test_xloop_wrapped_phase_no_false_pass(tmp_path):
-    """Three poles, -200 deg at the crossing: the wrapped angle would read +160 (PM 340)."""
+    """Three poles give -200 deg at the crossing, which a wrapped angle reads as +160 deg."""
     T = loop(2e3, 1e3, 3e5, 3e5)
     fu, pm = exact_pm(T)
     wrapped = 180 + math.degrees(np.angle(T(np.array([fu]))[0]))
@@ -556,7 +554,7 @@ def test_xloop_three_crossings(tmp_path):
 
 
 def test_xloop_grid_too_coarse(tmp_path):
-    """Three decades a step: -51 deg, then -258 deg would unwrap to +102 deg."""
+    """At three decades a step, -51 deg then -258 deg would unwrap to +102 deg."""
     f = np.logspace(0, 9, 4)
     write_loop(tmp_path, loop(1e5, 1e3, 1e4, 1e5)(f), f)
     rep = run("xloop", tmp_path)
@@ -575,13 +573,13 @@ def test_xloop_frequency_axis_must_increase(tmp_path):
 
 
 def make_enable(folder, delays=(1e-6, 5e-6), tau=2e-6, amp=0.08, never=False, seed=5):
-    """EN low 40.0-40.2 us and 100-200 us; the core restarts delays[k] after each EN rise."""
+    """EN low over 40.0-40.2 us and 100-200 us, the core back delays[k] after each EN rise."""
     t_end = 270e-6
     lows = [(40e-6, 40.2e-6), (100e-6, 200e-6)]
     k = np.arange(0, 2 * t_end * F0 + 2)
     peaks = (k + 0.5) / (2 * F0)
     en_c = [x + s * 5e-9 for lo in lows for x in lo for s in (-1, 1)]
-    # amplitude: grows from 1 us; zero while EN is low and for delays[k] after it rises
+    # amplitude zero while EN is low and for delays[k] after it rises
     starts = [1e-6] + [r + d for (_, r), d in zip(lows, delays)]
     cand = np.arange(0.25, t_end * F0 - 1) / F0
     t = sample_times(t_end, 20, np.concatenate((peaks, en_c, cand - EDGE / 2, cand + EDGE / 2,
@@ -606,7 +604,7 @@ def make_enable(folder, delays=(1e-6, 5e-6), tau=2e-6, amp=0.08, never=False, se
     live = amplitude(cand) > 3e-3
     rises = cand[live]
     c = square(t, rises, rises + 0.5 * T0, 3.3)
-    # idd: 35 uA running; EN low: 20 uA for 1 us, then 0.3 uA until 10 ns after EN rises
+    # idd 35 uA running, and with EN low 20 uA for 1 us, then 0.3 uA
     idd = np.full_like(t, 35e-6)
     for f, r in lows:
         idd[(t >= f) & (t < r + 10e-9)] = 0.3e-6
@@ -647,7 +645,7 @@ def test_enable_no_pulse(tmp_path):
 
 
 def test_xloop_low_frequency_angle(tmp_path):
-    """A sweep that starts above the dominant pole (T(f_min) at -45 deg) gives no margin."""
+    """A sweep that starts at the dominant pole, with T(f_min) at -45 deg, gives no margin."""
     write_loop(tmp_path, loop(1000.0, 1.0, 1e6)(FREQ))
     rep = run("xloop", tmp_path)
     assert "pm_deg" not in rep.values and "-45.0 deg" in rep.missing["pm_deg"]

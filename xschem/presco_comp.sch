@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {presco_comp: V1 - V2 comparator, rail-to-rail CLK} -200 -560 0 0 0 0.3 0.3 {}
-T {PMOS pair (T_C1, 6 uA) into an NMOS mirror, NMOS CS loaded by T_C2 (6 uA), NOR with ENB: CLK = (INP > INN) and EN} -200 -520 0 0 0 0.2 0.2 {}
+T {presco_comp: V1 - V2 comparator, rail-to-rail CLK} -200 -560 0 0 0.3 0.3 {}
+T {PMOS pair (T_C1, 6 uA) into an NMOS mirror, NMOS CS loaded by T_C2 (6 uA), NOR with ENB: CLK = (INP > INN) and EN} -200 -520 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -460 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -420 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -380 0 0 {name=p3 lab=EN}
@@ -33,7 +33,7 @@ C {lab_pin.sym} -100 400 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=MPA[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MPB[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {input units 8u/2u, 2 a side: W/L = 8 at 3 uA a side,
-32 um2 a side (sigma dVT ~ 1.1 mV); wells on the tail} -60 -260 0 0 0 0.2 0.2 {}
+32 um2 a side (sigma dVT ~ 1.1 mV); wells on the tail} -60 -260 0 0 0.2 0.2 {}
 N 120 -160 220 -160 {lab=T_C1}
 N 220 -160 320 -160 {lab=T_C1}
 N 220 -160 220 -200 {lab=T_C1}
@@ -50,7 +50,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=MNA l=2u w=4u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {mirror load 4u/2u (W/L = 2, 8 um2): moderate
 inversion keeps CD fast; sigma dVT ~ 2.5 mV,
-about 1.7 mV at the input} -60 250 0 0 0 0.2 0.2 {}
+about 1.7 mV at the input} -60 250 0 0 0.2 0.2 {}
 N 120 -70 120 140 {lab=CD}
 N 120 140 120 170 {lab=CD}
 N 80 200 80 140 {lab=CD}
@@ -80,7 +80,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNC[1:0] l=2u w=1u ng=1 m=1 mod
 T {CS 2 x 1u/2u (W/L 1 against 2 in the mirror, at 2x its
 current): the switching point sits higher on Y1, near the
 middle of the Y1 swing, so the two CLK delays nearly match;
-4 um2 of gate keeps Y1 fast} 660 230 0 0 0 0.2 0.2 {}
+4 um2 of gate keeps Y1 fast} 660 230 0 0 0.2 0.2 {}
 N 620 200 620 230 {lab=VSS}
 N 620 230 620 400 {lab=VSS}
 N 620 170 620 0 {lab=T_C2}
@@ -97,8 +97,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=MNO2 l=0.5u w=1u ng=1 m=1 mode
 T {NOR: series pull-up 1u/1u, about 10 ns into 200 fF. The weak
 pull-up delays the CLK rise on purpose: it offsets the
 remaining lag of the falling edge (Y1 falls further than it
-rises) and centres the duty over -20..85 C} 960 -180 0 0 0 0.2 0.2 {}
-T {ENB pull-down: CLK held low while EN is low} 1000 260 0 0 0 0.2 0.2 {}
+rises) and centres the duty over -20..85 C} 960 -180 0 0 0.2 0.2 {}
+T {ENB pull-down: CLK held low while EN is low} 1000 260 0 0 0.2 0.2 {}
 N 920 -300 920 -130 {lab=VDD}
 N 920 -130 920 -100 {lab=VDD}
 N 880 -100 850 -100 {lab=ENB}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1000 250 0 1 {name=l13 sig_type=std_logic lab=no}
 N 1000 330 1000 400 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=MPE l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MNE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {ENB inverter, near minimum} 1440 -160 0 0 0 0.2 0.2 {}
+T {ENB inverter, near minimum} 1440 -160 0 0 0.2 0.2 {}
 N 1420 -300 1420 -130 {lab=VDD}
 N 1420 -130 1420 -100 {lab=VDD}
 N 1420 -70 1420 50 {lab=ENB}
@@ -144,4 +144,4 @@ C {lab_pin.sym} 1300 50 0 0 {name=l15 sig_type=std_logic lab=EN}
 C {sg13g2_pr/cap_cpara.sym} 1500 110 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 N 1500 50 1500 80 {lab=ENB}
 N 1500 140 1500 400 {lab=VSS}
-T {wire loads 5 fF on CD, Y1, ENB and no} 1100 440 0 0 0 0.2 0.2 {}
+T {wire loads 5 fF on CD, Y1, ENB and no} 1100 440 0 0 0.2 0.2 {}

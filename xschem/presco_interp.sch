@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {presco_interp: PTAT-steered current interpolator} -200 -720 0 0 0 0.3 0.3 {}
-T {S = VT0 side of pair 0 + VT80 side of pair 80. DIA = DIB = 0.625 S sourced, DIN = 0.25 S sunk.} -200 -680 0 0 0 0.2 0.2 {}
+T {presco_interp: PTAT-steered current interpolator} -200 -720 0 0 0.3 0.3 {}
+T {S = VT0 side of pair 0 + VT80 side of pair 80. DIA = DIB = 0.625 S sourced, DIN = 0.25 S sunk.} -200 -680 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=VPTAT}
@@ -34,7 +34,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MA1T[1:0] l=2u w=4u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MA1B[1:0] l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MA2T[1:0] l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MA2B[1:0] l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pair 0: 4u/2u units, 2 in series x 2 in parallel a side (W/L = 2, 32 um2), steers over about +-0.2 V; wells on the tail} -60 -340 0 0 0 0.2 0.2 {}
+T {pair 0: 4u/2u units, 2 in series x 2 in parallel a side (W/L = 2, 32 um2), steers over about +-0.2 V; wells on the tail} -60 -340 0 0 0.2 0.2 {}
 N 20 -260 60 -260 {lab=T_I0}
 N 60 -260 120 -260 {lab=T_I0}
 N 120 -260 220 -260 {lab=T_I0}
@@ -73,7 +73,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MB1T[1:0] l=2u w=4u ng=1 m=1 m
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MB1B[1:0] l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MB2T[1:0] l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MB2B[1:0] l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pair 80: same units as pair 0} 340 -340 0 0 0 0.2 0.2 {}
+T {pair 80: same units as pair 0} 340 -340 0 0 0.2 0.2 {}
 N 420 -260 460 -260 {lab=T_I80}
 N 460 -260 520 -260 {lab=T_I80}
 N 520 -260 620 -260 {lab=T_I80}
@@ -112,7 +112,7 @@ N 220 100 620 100 {lab=SUM}
 N 620 100 780 100 {lab=SUM}
 N 780 100 920 100 {lab=SUM}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MND[1:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS diode, 2 units 4u/4u: Vgs about 0.9 V at S = 3 uA} 940 340 0 0 0 0.2 0.2 {}
+T {NMOS diode, 2 units 4u/4u: Vgs about 0.9 V at S = 3 uA} 940 340 0 0 0.2 0.2 {}
 N 920 100 920 200 {lab=SUM}
 C {lab_pin.sym} 920 100 0 1 {name=l16 sig_type=std_logic lab=SUM}
 N 920 200 920 270 {lab=SUM}
@@ -127,7 +127,7 @@ N 780 290 780 500 {lab=VSS}
 N 920 200 1060 200 {lab=SUM}
 N 1060 200 1260 200 {lab=SUM}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 300 0 0 {name=MNO[1:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy of S for the PMOS mirror, 1:1} 1140 340 0 0 0 0.2 0.2 {}
+T {copy of S for the PMOS mirror, 1:1} 1140 340 0 0 0.2 0.2 {}
 N 1060 200 1060 300 {lab=SUM}
 N 1060 300 1080 300 {lab=SUM}
 N 1120 300 1120 330 {lab=VSS}
@@ -135,7 +135,7 @@ N 1120 330 1120 500 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 300 0 0 {name=MNN l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {half-width unit, 0.25 S sunk from the nl tail:
 its current rises less than the lin tails, so eps falls
-with temperature and the swing stays flat} 1340 340 0 0 0 0.2 0.2 {}
+with temperature and the swing stays flat} 1340 340 0 0 0.2 0.2 {}
 N 1260 200 1260 300 {lab=SUM}
 N 1260 300 1280 300 {lab=SUM}
 N 1320 300 1320 330 {lab=VSS}
@@ -147,7 +147,7 @@ N 1120 270 1120 -260 {lab=PD}
 N 1120 -260 1120 -340 {lab=PD}
 N 1120 -340 1120 -370 {lab=PD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -400 0 0 {name=MPD[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS diode, 4 units 4u/4u (about 1 uA a unit at 85 C)} 1140 -470 0 0 0 0.2 0.2 {}
+T {PMOS diode, 4 units 4u/4u (about 1 uA a unit at 85 C)} 1140 -470 0 0 0.2 0.2 {}
 N 1120 -500 1120 -430 {lab=VDD}
 N 1120 -430 1120 -400 {lab=VDD}
 N 1080 -400 1060 -400 {lab=PD}
@@ -164,7 +164,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MPA[4:0] l=4u w=2u ng=1 m=1 m
 T {5 half-width units 2u/4u on the
 4-unit diode: DIA = 0.625 S into the
 lin A tail (15 mirror units + 0.625 S
-flattens f over -20..85 C)} 1440 -660 0 0 0 0.2 0.2 {}
+flattens f over -20..85 C)} 1440 -660 0 0 0.2 0.2 {}
 N 1520 -500 1520 -430 {lab=VDD}
 N 1520 -430 1520 -400 {lab=VDD}
 N 1460 -340 1460 -400 {lab=PD}
@@ -173,7 +173,7 @@ N 1520 -370 1520 -250 {lab=DIA}
 N 1520 -250 1900 -250 {lab=DIA}
 C {lab_pin.sym} 1900 -250 0 1 {name=l14 sig_type=std_logic lab=DIA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -400 0 0 {name=MPB[4:0] l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {same as MPA: DIB = 0.625 S into lin B} 1740 -470 0 0 0 0.2 0.2 {}
+T {same as MPA: DIB = 0.625 S into lin B} 1740 -470 0 0 0.2 0.2 {}
 N 1720 -500 1720 -430 {lab=VDD}
 N 1720 -430 1720 -400 {lab=VDD}
 N 1660 -340 1660 -400 {lab=PD}
@@ -181,4 +181,4 @@ N 1660 -400 1680 -400 {lab=PD}
 N 1720 -370 1720 -300 {lab=DIB}
 N 1720 -300 1900 -300 {lab=DIB}
 C {lab_pin.sym} 1900 -300 0 1 {name=l15 sig_type=std_logic lab=DIB}
-T {wire loads 5 fF on SUM and PD} 700 420 0 0 0 0.2 0.2 {}
+T {wire loads 5 fF on SUM and PD} 700 420 0 0 0.2 0.2 {}

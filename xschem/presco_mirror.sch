@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {presco_mirror: cascode bias legs and tail copies} -200 -420 0 0 0 0.3 0.3 {}
+T {presco_mirror: cascode bias legs and tail copies} -200 -420 0 0 0.3 0.3 {}
 T {PMOS unit 3u/4u at 0.5 uA (if ~ 26, L >= 2u for output conductance), NMOS unit 2u/5u at 0.5 uA (if ~ 20).
-One unit size for every copy, so every count is an integer. EN low: PB, NBC, PBL to VDD; NB, PBC to VSS.} -200 -380 0 0 0 0.2 0.2 {}
+One unit size for every copy, so every count is an integer. EN low: PB, NBC, PBL to VDD; NB, PBC to VSS.} -200 -380 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=EN}
@@ -23,7 +23,7 @@ C {iopin.sym} -400 180 0 0 {name=p13 lab=T_I0}
 C {iopin.sym} -400 220 0 0 {name=p14 lab=T_I80}
 C {iopin.sym} -400 260 0 0 {name=p15 lab=T_C1}
 C {iopin.sym} -400 300 0 0 {name=p16 lab=T_C2}
-T {enable} 0 -200 0 0 0 0.25 0.25 {}
+T {enable} 0 -200 0 0 0.25 0.25 {}
 N -100 -100 20 -100 {lab=VDD}
 N 20 -100 320 -100 {lab=VDD}
 N 320 -100 520 -100 {lab=VDD}
@@ -38,7 +38,7 @@ N 1120 250 1200 250 {lab=VSS}
 C {lab_pin.sym} -100 250 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MINP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=MINN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {ENB inverter, minimum size, no static current} 40 -60 0 0 0 0.2 0.2 {}
+T {ENB inverter, minimum size, no static current} 40 -60 0 0 0.2 0.2 {}
 N 20 -100 20 -30 {lab=VDD}
 N 20 -30 20 0 {lab=VDD}
 N 20 30 20 80 {lab=ENB}
@@ -58,7 +58,7 @@ C {sg13g2_pr/cap_cpara.sym} 150 150 0 0 {name=CW5 model=cparasitic C=3f spicepre
 N 150 80 150 120 {lab=ENB}
 N 150 180 150 250 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MOFFPB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {EN low: PB to VDD, all copies off} 340 -60 0 0 0 0.2 0.2 {}
+T {EN low: PB to VDD, all copies off} 340 -60 0 0 0.2 0.2 {}
 N 320 -100 320 -30 {lab=VDD}
 N 320 -30 320 0 {lab=VDD}
 N 320 30 320 70 {lab=PB}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 320 70 0 0 {name=l5 sig_type=std_logic lab=PB}
 N 280 0 250 0 {lab=EN}
 C {lab_pin.sym} 250 0 0 0 {name=l6 sig_type=std_logic lab=EN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MOFFPBL l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {EN low: PBL to VDD} 540 30 0 0 0 0.2 0.2 {}
+T {EN low: PBL to VDD} 540 30 0 0 0.2 0.2 {}
 N 520 -100 520 -30 {lab=VDD}
 N 520 -30 520 0 {lab=VDD}
 N 520 30 520 70 {lab=PBL}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 520 70 0 0 {name=l7 sig_type=std_logic lab=PBL}
 N 480 0 450 0 {lab=EN}
 C {lab_pin.sym} 450 0 0 0 {name=l8 sig_type=std_logic lab=EN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MOFFNBC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {EN low: NBC to VDD, NMOS cascodes open (DR6)} 740 -60 0 0 0 0.2 0.2 {}
+T {EN low: NBC to VDD, NMOS cascodes open (DR6)} 740 -60 0 0 0.2 0.2 {}
 N 720 -100 720 -30 {lab=VDD}
 N 720 -30 720 0 {lab=VDD}
 N 720 30 720 70 {lab=NBC}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 720 70 0 0 {name=l9 sig_type=std_logic lab=NBC}
 N 680 0 650 0 {lab=EN}
 C {lab_pin.sym} 650 0 0 0 {name=l10 sig_type=std_logic lab=EN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 150 0 0 {name=MOFFNB l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {EN low: NB to VSS, sinks off} 940 180 0 0 0 0.2 0.2 {}
+T {EN low: NB to VSS, sinks off} 940 180 0 0 0.2 0.2 {}
 N 920 120 920 80 {lab=NB}
 C {lab_pin.sym} 920 80 0 0 {name=l11 sig_type=std_logic lab=NB}
 N 920 150 920 180 {lab=VSS}
@@ -90,14 +90,14 @@ N 920 180 920 250 {lab=VSS}
 N 880 150 850 150 {lab=ENB}
 C {lab_pin.sym} 850 150 0 0 {name=l12 sig_type=std_logic lab=ENB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 150 0 0 {name=MOFFPBC l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {EN low: PBC to VSS, PMOS cascodes open (DR6)} 1140 100 0 0 0 0.2 0.2 {}
+T {EN low: PBC to VSS, PMOS cascodes open (DR6)} 1140 100 0 0 0.2 0.2 {}
 N 1120 120 1120 80 {lab=PBC}
 C {lab_pin.sym} 1120 80 0 0 {name=l13 sig_type=std_logic lab=PBC}
 N 1120 150 1120 180 {lab=VSS}
 N 1120 180 1120 250 {lab=VSS}
 N 1080 150 1050 150 {lab=ENB}
 C {lab_pin.sym} 1050 150 0 0 {name=l14 sig_type=std_logic lab=ENB}
-T {bias legs, 0.5 uA each} 0 340 0 0 0 0.25 0.25 {}
+T {bias legs, 0.5 uA each} 0 340 0 0 0.25 0.25 {}
 N -200 400 20 400 {lab=VDD}
 N 20 400 420 400 {lab=VDD}
 N 420 400 820 400 {lab=VDD}
@@ -124,13 +124,13 @@ N 1300 1000 1400 1000 {lab=VSS}
 C {lab_pin.sym} -200 1000 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {NB leg: no PBC cascode,
 so NB never waits for PBC,
-which NB itself makes} -300 440 0 0 0 0.2 0.2 {}
+which NB itself makes} -300 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MNBP l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=MNBNC l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 850 0 0 {name=MNBN l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {unit, gate PB only} 40 470 0 0 0 0.2 0.2 {}
-T {cascode unit, as in the amplifier} 80 680 0 0 0 0.2 0.2 {}
-T {NB: NMOS unit diode through its cascode, if ~ 20} 80 880 0 0 0 0.2 0.2 {}
+T {unit, gate PB only} 40 470 0 0 0.2 0.2 {}
+T {cascode unit, as in the amplifier} 80 680 0 0 0.2 0.2 {}
+T {NB: NMOS unit diode through its cascode, if ~ 20} 80 880 0 0 0.2 0.2 {}
 N 20 400 20 470 {lab=VDD}
 N 20 470 20 500 {lab=VDD}
 N 20 530 20 600 {lab=NB}
@@ -158,13 +158,13 @@ N 20 780 120 780 {lab=nb_b}
 N 120 840 120 1000 {lab=VSS}
 T {NBC leg: NMOS diode of 12 units
 in series (S/12), so the sinks keep
-about 0.25 V of Vds} 300 300 0 0 0 0.2 0.2 {}
+about 0.25 V of Vds} 300 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 500 0 0 {name=MNBCP l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 700 0 0 {name=MNBCN[11:0] l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 880 0 0 {name=MNBCSW l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {unit, gate PB only (no PBC: no deadlock)} 440 440 0 0 0 0.2 0.2 {}
-T {12 units in series} 480 680 0 0 0 0.2 0.2 {}
-T {opens the leg when EN is low} 440 910 0 0 0 0.2 0.2 {}
+T {unit, gate PB only (no PBC: no deadlock)} 440 440 0 0 0.2 0.2 {}
+T {12 units in series} 480 680 0 0 0.2 0.2 {}
+T {opens the leg when EN is low} 440 910 0 0 0.2 0.2 {}
 N 420 400 420 470 {lab=VDD}
 N 420 470 420 500 {lab=VDD}
 N 420 530 420 600 {lab=NBC}
@@ -190,15 +190,15 @@ C {sg13g2_pr/cap_cpara.sym} 520 630 0 0 {name=CW3 model=cparasitic C=5f spicepre
 N 520 660 520 1000 {lab=VSS}
 T {PBC leg: PMOS diode of 10 units
 in series (S/10), so the copies keep
-about 0.35 V of Vsd} 700 300 0 0 0 0.2 0.2 {}
+about 0.35 V of Vsd} 700 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=MPBCSW l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 650 0 0 {name=MPBCP[9:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MPBCNC l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 920 0 0 {name=MPBCN l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {opens the leg when EN is low} 840 470 0 0 0 0.2 0.2 {}
-T {10 units in series} 880 620 0 0 0 0.2 0.2 {}
-T {cascode unit} 880 770 0 0 0 0.2 0.2 {}
-T {sink unit} 880 950 0 0 0 0.2 0.2 {}
+T {opens the leg when EN is low} 840 470 0 0 0.2 0.2 {}
+T {10 units in series} 880 620 0 0 0.2 0.2 {}
+T {cascode unit} 880 770 0 0 0.2 0.2 {}
+T {sink unit} 880 950 0 0 0.2 0.2 {}
 N 820 400 820 470 {lab=VDD}
 N 820 470 820 500 {lab=VDD}
 N 820 530 820 560 {lab=pbc_sw}
@@ -230,13 +230,13 @@ C {sg13g2_pr/cap_cpara.sym} 920 890 0 0 {name=CW7 model=cparasitic C=2f spicepre
 N 820 860 920 860 {lab=pbc_b}
 N 920 920 920 1000 {lab=VSS}
 T {PBL leg: local PMOS diode that
-feeds only the comparator tails (DR7)} 1100 300 0 0 0 0.2 0.2 {}
+feeds only the comparator tails (DR7)} 1100 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MPBLP l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MPBLNC l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 920 0 0 {name=MPBLN l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {PMOS unit diode: PBL} 1240 440 0 0 0 0.2 0.2 {}
-T {cascode unit} 1280 770 0 0 0 0.2 0.2 {}
-T {sink unit} 1280 950 0 0 0 0.2 0.2 {}
+T {PMOS unit diode: PBL} 1240 440 0 0 0.2 0.2 {}
+T {cascode unit} 1280 770 0 0 0.2 0.2 {}
+T {sink unit} 1280 950 0 0 0.2 0.2 {}
 N 1220 400 1220 470 {lab=VDD}
 N 1220 470 1220 500 {lab=VDD}
 N 1220 530 1220 560 {lab=PBL}
@@ -263,7 +263,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=MPBLD[7:0] l=10u w=10u ng=1 m=
 T {PBL decoupling, 8 x 10u/10u in inversion (~4 pF):
 the 24 copy units couple each comparator edge
 into PBL through Cgd; without it PBL stepped 30 mV
-and the T_C2 rise lagged the fall} 1500 480 0 0 0 0.2 0.2 {}
+and the T_C2 rise lagged the fall} 1500 480 0 0 0.2 0.2 {}
 N 1420 400 1420 470 {lab=VDD}
 N 1420 470 1420 500 {lab=VDD}
 N 1420 530 1460 530 {lab=VDD}
@@ -275,7 +275,7 @@ N 1360 500 1380 500 {lab=PBL}
 C {sg13g2_pr/cap_cpara.sym} 1300 620 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
 N 1300 560 1300 590 {lab=PBL}
 N 1300 650 1300 1000 {lab=VSS}
-T {tail copies: PB unit over its PBC cascode unit} 0 1090 0 0 0 0.25 0.25 {}
+T {tail copies: PB unit over its PBC cascode unit} 0 1090 0 0 0.25 0.25 {}
 N -200 1150 20 1150 {lab=VDD}
 N 20 1150 60 1150 {lab=VDD}
 N 60 1150 320 1150 {lab=VDD}
@@ -303,7 +303,7 @@ C {lab_pin.sym} -200 1480 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1250 0 0 {name=MAMPP[1:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1370 0 0 {name=MAMPC[1:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2 units: 1 uA,
-extractor amplifier} 70 1190 0 0 0 0.2 0.2 {}
+extractor amplifier} 70 1190 0 0 0.2 0.2 {}
 N 20 1150 20 1220 {lab=VDD}
 N 20 1220 20 1250 {lab=VDD}
 N 20 1280 20 1310 {lab=t_amp_a}
@@ -325,7 +325,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 1370 0 0 {name=MLINAC[14:0] l=4u w=3u ng=1 m=
 T {15 units: 7.5 uA, lin A (plus DIA);
 the copies follow I_X, which rises
 about 30 % over 50 K, and carry most
-of the temperature correction} 370 1190 0 0 0 0.2 0.2 {}
+of the temperature correction} 370 1190 0 0 0.2 0.2 {}
 N 320 1150 320 1220 {lab=VDD}
 N 320 1220 320 1250 {lab=VDD}
 N 320 1280 320 1310 {lab=t_lina_a}
@@ -345,7 +345,7 @@ N 220 1370 220 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MLINBP[14:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1370 0 0 {name=MLINBC[14:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {15 units: 7.5 uA,
-lin B (plus DIB)} 670 1190 0 0 0 0.2 0.2 {}
+lin B (plus DIB)} 670 1190 0 0 0.2 0.2 {}
 N 620 1150 620 1220 {lab=VDD}
 N 620 1220 620 1250 {lab=VDD}
 N 620 1280 620 1310 {lab=t_linb_a}
@@ -365,7 +365,7 @@ N 520 1370 520 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1250 0 0 {name=MNLP[6:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1370 0 0 {name=MNLC[6:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {7 units: 3.5 uA, limiter
-(less the 0.25 S that DIN sinks)} 970 1190 0 0 0 0.2 0.2 {}
+(less the 0.25 S that DIN sinks)} 970 1190 0 0 0.2 0.2 {}
 N 920 1150 920 1220 {lab=VDD}
 N 920 1220 920 1250 {lab=VDD}
 N 920 1280 920 1310 {lab=t_nl_a}
@@ -385,7 +385,7 @@ N 820 1370 820 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1250 0 0 {name=MI0P[3:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1370 0 0 {name=MI0C[3:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {4 units: 2 uA,
-interpolator pair 0 C} 1270 1190 0 0 0 0.2 0.2 {}
+interpolator pair 0 C} 1270 1190 0 0 0.2 0.2 {}
 N 1220 1150 1220 1220 {lab=VDD}
 N 1220 1220 1220 1250 {lab=VDD}
 N 1220 1280 1220 1310 {lab=t_i0_a}
@@ -405,7 +405,7 @@ N 1120 1370 1120 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1250 0 0 {name=MI80P[3:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1370 0 0 {name=MI80C[3:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {4 units: 2 uA,
-interpolator pair 80 C} 1570 1190 0 0 0 0.2 0.2 {}
+interpolator pair 80 C} 1570 1190 0 0 0.2 0.2 {}
 N 1520 1150 1520 1220 {lab=VDD}
 N 1520 1220 1520 1250 {lab=VDD}
 N 1520 1280 1520 1310 {lab=t_i80_a}
@@ -425,7 +425,7 @@ N 1420 1370 1420 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1250 0 0 {name=MC1P[11:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {12 units on PBL: 6 uA comparator
 first stage, no cascode, so the
-comparator edges reach only PBL} 1700 1350 0 0 0 0.2 0.2 {}
+comparator edges reach only PBL} 1700 1350 0 0 0.2 0.2 {}
 N 1820 1150 1820 1220 {lab=VDD}
 N 1820 1220 1820 1250 {lab=VDD}
 N 1820 1280 1820 1310 {lab=T_C1}
@@ -434,7 +434,7 @@ N 1780 1250 1760 1250 {lab=PBL}
 C {lab_pin.sym} 1760 1250 0 0 {name=l62 sig_type=std_logic lab=PBL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1250 0 0 {name=MC2P[11:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {12 units on PBL: 6 uA,
-comparator CS stage load} 2060 1190 0 0 0 0.2 0.2 {}
+comparator CS stage load} 2060 1190 0 0 0.2 0.2 {}
 N 2020 1150 2020 1220 {lab=VDD}
 N 2020 1220 2020 1250 {lab=VDD}
 N 2020 1280 2020 1310 {lab=T_C2}
@@ -449,4 +449,4 @@ C {sg13g2_pr/cap_cpara.sym} 2400 1380 0 0 {name=CW1 model=cparasitic C=10f spice
 N 2400 1350 2400 1320 {lab=PBC}
 C {lab_pin.sym} 2400 1320 0 0 {name=l66 sig_type=std_logic lab=PBC}
 N 2400 1410 2400 1480 {lab=VSS}
-T {estimated wire loads: 10 fF on the long PB and PBC lines, 5 fF on NB, NBC, PBL, 2-3 fF on inner nodes} 1700 1540 0 0 0 0.2 0.2 {}
+T {estimated wire loads: 10 fF on the long PB and PBC lines, 5 fF on NB, NBC, PBL, 2-3 fF on inner nodes} 1700 1540 0 0 0.2 0.2 {}

@@ -4,60 +4,99 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=INN}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=OUT}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=TAIL}
-T {presco_ota_lin: source-degenerated PMOS transconductor, G = gm1/(1+gm1*Rd) ~ 12.8 uS at 8.8 uA tail at 27 C (6 uA mirror + DIA = 1.5*S from presco_interp)} 0 -260 0 0 0 0.25 0.25 {}
-T {Iout into OUT = G*(INP-INN); diode side of the load on the INP branch. All n-wells on TAIL (DR11).} 0 -230 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MDA l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=SA}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=TAIL}
-T {degeneration, ohmic (gate at VSS, |Vgs| ~ 2 V): Rd ~ 30 kOhm, gm1*Rd ~ 0.6; W trims G} 60 -40 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MDB l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=TAIL}
-C {lab_pin.sym} 620 30 0 1 {name=l6 lab=SB}
-C {lab_pin.sym} 580 0 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=l8 lab=TAIL}
-T {same unit as MDA (matched Rd)} 660 -40 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPA[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l9 lab=SA,pa}
-C {lab_pin.sym} 20 230 0 1 {name=l10 lab=pa,DA}
-C {lab_pin.sym} -20 200 0 0 {name=l11 lab=INP}
-C {lab_pin.sym} 20 200 0 1 {name=l12 lab=TAIL}
-T {input unit 8u/2u, 2 in series: W/L = 2, if ~ 10-20 at 4 uA; 32 um2 per side, sigma(dVT) ~ 1.1 mV} 60 160 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MPB[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l13 lab=SB,pb}
-C {lab_pin.sym} 620 230 0 1 {name=l14 lab=pb,OUT}
-C {lab_pin.sym} 580 200 0 0 {name=l15 lab=INN}
-C {lab_pin.sym} 620 200 0 1 {name=l16 lab=TAIL}
-T {same unit as MPA, matched pair} 660 160 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 450 0 0 {name=MNA[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 420 0 1 {name=l17 lab=DA,na[2:0]}
-C {lab_pin.sym} 20 480 0 1 {name=l18 lab=na[2:0],VSS}
-C {lab_pin.sym} -20 450 0 0 {name=l19 lab=DA}
-C {lab_pin.sym} 20 450 0 1 {name=l20 lab=VSS}
-T {load unit 4u/4u, 4 in series: W/L = 1/4, strong inversion (Vgs ~ 1.15 V) so gm_load/G ~ 1; 64 um2 sets offset ~ 1 mV} 60 410 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 450 0 0 {name=MNB[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 420 0 1 {name=l21 lab=OUT,nb[2:0]}
-C {lab_pin.sym} 620 480 0 1 {name=l22 lab=nb[2:0],VSS}
-C {lab_pin.sym} 580 450 0 0 {name=l23 lab=DA}
-C {lab_pin.sym} 620 450 0 1 {name=l24 lab=VSS}
-T {mirror output, same unit as MNA; L = 16 um total for low gds} 660 410 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l25 lab=TAIL}
-C {lab_pin.sym} 1200 30 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 120 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 90 0 1 {name=l27 lab=SA}
-C {lab_pin.sym} 1200 150 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 240 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 210 0 1 {name=l29 lab=SB}
-C {lab_pin.sym} 1200 270 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 360 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 330 0 1 {name=l31 lab=DA}
-C {lab_pin.sym} 1200 390 0 1 {name=l32 lab=VSS}
-T {wire loads 5 fF on internal nets} 1150 -60 0 0 0 0.25 0.25 {}
+T {presco_ota_lin: degenerated PMOS transconductor} -320 -400 0 0 0.3 0.3 {}
+T {G = gm1/(1 + gm1 Rd) = 12.87 uS at tt, 27 C on a 7.55 uA tail (15 mirror units + DIA = 0.625 S from presco_interp).
+Iout into OUT = G (INP - INN), diode side of the load on the INP branch. All n-wells on TAIL (DR11), VDD unused.} -320 -360 0 0 0.2 0.2 {}
+C {iopin.sym} -120 -280 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -120 440 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -100 80 0 0 {name=p3 lab=INP}
+C {ipin.sym} 580 80 0 1 {name=p4 lab=INN}
+C {iopin.sym} 560 190 0 0 {name=p5 lab=OUT}
+C {iopin.sym} -120 -200 0 1 {name=p6 lab=TAIL}
+N -120 -200 20 -200 {lab=TAIL}
+N 20 -200 120 -200 {lab=TAIL}
+N 120 -200 220 -200 {lab=TAIL}
+N 220 -200 360 -200 {lab=TAIL}
+N 360 -200 460 -200 {lab=TAIL}
+N -120 440 -80 440 {lab=VSS}
+N -80 440 240 440 {lab=VSS}
+N 240 440 560 440 {lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -120 0 0 {name=MDA l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {degeneration, ohmic (gate on VSS,
+|Vgs| ~ 2 V): Rd ~ 30 kOhm,
+gm1 Rd ~ 0.6, W trims G} -160 -150 0 1 0.2 0.2 {}
+N 20 -200 20 -150 {lab=TAIL}
+N 20 -150 20 -120 {lab=TAIL}
+N -20 -120 -60 -120 {lab=VSS}
+C {lab_pin.sym} -60 -120 0 0 {name=l1 sig_type=std_logic lab=VSS}
+N 20 -90 20 -60 {lab=SA}
+N 20 -60 20 -20 {lab=SA}
+C {lab_pin.sym} 20 -20 0 1 {name=l2 sig_type=std_logic lab=SA}
+N 20 -60 -80 -60 {lab=SA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -120 0 1 {name=MDB l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same unit as MDA (matched Rd)} 640 -150 0 0 0.2 0.2 {}
+N 460 -200 460 -150 {lab=TAIL}
+N 460 -150 460 -120 {lab=TAIL}
+N 500 -120 540 -120 {lab=VSS}
+C {lab_pin.sym} 540 -120 0 1 {name=l3 sig_type=std_logic lab=VSS}
+N 460 -90 460 -60 {lab=SB}
+N 460 -60 460 -20 {lab=SB}
+C {lab_pin.sym} 460 -20 0 0 {name=l4 sig_type=std_logic lab=SB}
+N 460 -60 560 -60 {lab=SB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 80 0 0 {name=MPA[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input 2 x 8u/2u in series (W/L = 2),
+if ~ 10-20 at 3.8 uA a side; 32 um2
+a side, sigma(dVT) ~ 1.1 mV} -160 50 0 1 0.2 0.2 {}
+N 20 50 20 20 {lab=SA,pa}
+C {lab_pin.sym} 20 20 0 1 {name=l5 sig_type=std_logic lab=SA,pa}
+N 20 110 20 150 {lab=pa,DA}
+C {lab_pin.sym} 20 150 0 1 {name=l6 sig_type=std_logic lab=pa,DA}
+N -20 80 -100 80 {lab=INP}
+N 20 80 120 80 {lab=TAIL}
+N 120 80 120 -200 {lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 80 0 1 {name=MPB[1:0] l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same unit as MPA, matched pair} 640 50 0 0 0.2 0.2 {}
+N 460 50 460 20 {lab=SB,pb}
+C {lab_pin.sym} 460 20 0 0 {name=l7 sig_type=std_logic lab=SB,pb}
+N 460 110 460 150 {lab=pb,OUT}
+C {lab_pin.sym} 460 150 0 0 {name=l8 sig_type=std_logic lab=pb,OUT}
+N 500 80 580 80 {lab=INN}
+N 460 80 360 80 {lab=TAIL}
+N 360 80 360 -200 {lab=TAIL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 300 0 1 {name=MNA[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {load 4 x 4u/4u in series (W/L = 1/4):
+strong inversion, Vgs ~ 1.15 V, so
+gm_load/G ~ 1; 64 um2 keeps the
+offset near 1 mV} -160 270 0 1 0.2 0.2 {}
+N 20 270 20 240 {lab=DA,na[2:0]}
+C {lab_pin.sym} 20 240 0 1 {name=l9 sig_type=std_logic lab=DA,na[2:0]}
+N 20 330 20 360 {lab=na[2:0],VSS}
+C {lab_pin.sym} 20 360 0 1 {name=l10 sig_type=std_logic lab=na[2:0],VSS}
+N 20 300 -80 300 {lab=VSS}
+N -80 300 -80 440 {lab=VSS}
+N 60 300 160 300 {lab=DA}
+N 160 300 240 300 {lab=DA}
+N 240 300 420 300 {lab=DA}
+N 160 300 160 260 {lab=DA}
+C {lab_pin.sym} 160 260 3 1 {name=l11 sig_type=std_logic lab=DA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 300 0 0 {name=MNB[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror output, same unit as MNA,
+L = 16 um in all for low gds} 640 270 0 0 0.2 0.2 {}
+N 460 270 460 240 {lab=OUT,nb[2:0]}
+C {lab_pin.sym} 460 240 0 0 {name=l12 sig_type=std_logic lab=OUT,nb[2:0]}
+N 460 330 460 360 {lab=nb[2:0],VSS}
+C {lab_pin.sym} 460 360 0 0 {name=l13 sig_type=std_logic lab=nb[2:0],VSS}
+N 460 300 560 300 {lab=VSS}
+N 560 300 560 440 {lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 220 -170 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+N 220 -140 220 -120 {lab=VSS}
+C {lab_pin.sym} 220 -120 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -80 -30 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+N -80 0 -80 20 {lab=VSS}
+C {lab_pin.sym} -80 20 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 560 -30 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+N 560 0 560 20 {lab=VSS}
+C {lab_pin.sym} 560 20 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 330 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+N 240 360 240 440 {lab=VSS}
+T {wire loads 5 fF on TAIL, SA, SB and DA} 160 480 0 0 0.2 0.2 {}

@@ -4,42 +4,62 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=INN}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=OUT}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=TAIL}
-T {presco_ota_nl: plain PMOS pair near weak inversion, the Van der Pol limiter: Gh = 2.35..2.55 G, vL close to sqrt(3)*n*phit} 0 -260 0 0 0 0.25 0.25 {}
-T {Iout into OUT = Gh*(INP-INN)*(1-((INP-INN)/(2vL))^2); n-wells on the common source TAIL (DR11).} 0 -230 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MPA[1:0] l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l1 lab=TAIL}
-C {lab_pin.sym} 20 130 0 1 {name=l2 lab=DA}
-C {lab_pin.sym} -20 100 0 0 {name=l3 lab=INP}
-C {lab_pin.sym} 20 100 0 1 {name=l4 lab=TAIL}
-T {input unit 10u/0.5u, 2 in parallel: W/L = 40, if ~ 1.5 at 1.6 uA per side, gm/Id ~ 20/V: Gh0 ~ 32 uS, small-signal eps ~ 0.45 at 27 C} 60 60 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=MPB[1:0] l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 1 {name=l5 lab=TAIL}
-C {lab_pin.sym} 620 130 0 1 {name=l6 lab=OUT}
-C {lab_pin.sym} 580 100 0 0 {name=l7 lab=INN}
-C {lab_pin.sym} 620 100 0 1 {name=l8 lab=TAIL}
-T {same unit as MPA, matched pair} 660 60 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 350 0 0 {name=MNA[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 320 0 1 {name=l9 lab=DA,na[2:0]}
-C {lab_pin.sym} 20 380 0 1 {name=l10 lab=na[2:0],VSS}
-C {lab_pin.sym} -20 350 0 0 {name=l11 lab=DA}
-C {lab_pin.sym} 20 350 0 1 {name=l12 lab=VSS}
-T {load unit 4u/4u, 4 in series: strong inversion, gm_load small against Gh} 60 310 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 350 0 0 {name=MNB[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 320 0 1 {name=l13 lab=OUT,nb[2:0]}
-C {lab_pin.sym} 620 380 0 1 {name=l14 lab=nb[2:0],VSS}
-C {lab_pin.sym} 580 350 0 0 {name=l15 lab=DA}
-C {lab_pin.sym} 620 350 0 1 {name=l16 lab=VSS}
-T {mirror output, same unit as MNA} 660 310 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l17 lab=TAIL}
-C {lab_pin.sym} 1200 30 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 120 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 90 0 1 {name=l19 lab=DA}
-C {lab_pin.sym} 1200 150 0 1 {name=l20 lab=VSS}
-T {wire loads 5 fF on internal nets} 1150 -60 0 0 0 0.25 0.25 {}
+T {presco_ota_nl: Van der Pol limiter} -320 -200 0 0 0.3 0.3 {}
+T {Plain PMOS pair near weak inversion into an NMOS mirror: Gh = 30.0 uS = 2.33 G, vL = 120 mV (cubic fit) at tt, 27 C.
+Iout into OUT = Gh (INP - INN) (1 - ((INP - INN)/(2 vL))^2). All n-wells on the common source TAIL (DR11), VDD unused.} -320 -160 0 0 0.2 0.2 {}
+C {iopin.sym} -120 -80 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -120 440 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -100 60 0 0 {name=p3 lab=INP}
+C {ipin.sym} 580 60 0 1 {name=p4 lab=INN}
+C {iopin.sym} 560 180 0 0 {name=p5 lab=OUT}
+C {iopin.sym} -120 0 0 1 {name=p6 lab=TAIL}
+N -120 0 20 0 {lab=TAIL}
+N 20 0 220 0 {lab=TAIL}
+N 220 0 460 0 {lab=TAIL}
+N -120 440 -80 440 {lab=VSS}
+N -80 440 240 440 {lab=VSS}
+N 240 440 560 440 {lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MPA[1:0] l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input 2 x 10u/0.5u in parallel (W/L = 40),
+1.76 uA a side at tt (if ~ 1.6), gm/Id ~ 17/V} -160 30 0 1 0.2 0.2 {}
+N 20 0 20 30 {lab=TAIL}
+N 20 30 20 60 {lab=TAIL}
+N -20 60 -100 60 {lab=INP}
+N 20 90 20 180 {lab=DA}
+N 20 180 160 180 {lab=DA}
+C {lab_pin.sym} 20 180 0 0 {name=l1 sig_type=std_logic lab=DA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 60 0 1 {name=MPB[1:0] l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {same unit as MPA, matched pair} 640 30 0 0 0.2 0.2 {}
+N 460 0 460 30 {lab=TAIL}
+N 460 30 460 60 {lab=TAIL}
+N 500 60 580 60 {lab=INN}
+N 460 90 460 180 {lab=OUT}
+N 460 180 560 180 {lab=OUT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 300 0 1 {name=MNA[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {load 4 x 4u/4u in series, strong
+inversion: gm of the load small
+against Gh} -160 270 0 1 0.2 0.2 {}
+N 20 270 20 240 {lab=DA,na[2:0]}
+C {lab_pin.sym} 20 240 0 1 {name=l2 sig_type=std_logic lab=DA,na[2:0]}
+N 20 330 20 360 {lab=na[2:0],VSS}
+C {lab_pin.sym} 20 360 0 1 {name=l3 sig_type=std_logic lab=na[2:0],VSS}
+N 20 300 -80 300 {lab=VSS}
+N -80 300 -80 440 {lab=VSS}
+N 60 300 160 300 {lab=DA}
+N 160 300 240 300 {lab=DA}
+N 240 300 420 300 {lab=DA}
+N 160 180 160 300 {lab=DA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 300 0 0 {name=MNB[3:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror output, same unit as MNA} 640 270 0 0 0.2 0.2 {}
+N 460 270 460 240 {lab=OUT,nb[2:0]}
+C {lab_pin.sym} 460 240 0 0 {name=l4 sig_type=std_logic lab=OUT,nb[2:0]}
+N 460 330 460 360 {lab=nb[2:0],VSS}
+C {lab_pin.sym} 460 360 0 0 {name=l5 sig_type=std_logic lab=nb[2:0],VSS}
+N 460 300 560 300 {lab=VSS}
+N 560 300 560 440 {lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 220 30 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+N 220 60 220 80 {lab=VSS}
+C {lab_pin.sym} 220 80 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 330 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+N 240 360 240 440 {lab=VSS}
+T {wire loads 5 fF on TAIL and DA} 160 480 0 0 0.2 0.2 {}

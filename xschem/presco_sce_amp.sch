@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {presco_sce_amp: extractor amplifier, PMOS-input folded cascode} -800 -760 0 0 0 0.3 0.3 {}
+T {presco_sce_amp: extractor amplifier, PMOS-input folded cascode} -800 -760 0 0 0.3 0.3 {}
 T {INP = VCHS sits on the diode side of the load, so INP up raises OUT (= PB), which closes the extractor's loop negatively.
-Each mV of input-referred offset moves I_X by about 2.6 % against VCHW = 109 mV, so the sinks and loads that set it are sized for area.} -800 -720 0 0 0 0.2 0.2 {}
+Each mV of input-referred offset moves I_X by about 2.6 % against VCHW = 109 mV, so the sinks and loads that set it are sized for area.} -800 -720 0 0 0.2 0.2 {}
 C {iopin.sym} -800 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -800 -520 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -800 -480 0 0 {name=p3 lab=EN}
@@ -36,7 +36,7 @@ N 60 -520 60 -600 {lab=VDD}
 N -20 -520 -80 -520 {lab=EN}
 C {lab_pin.sym} -80 -520 0 0 {name=l3 sig_type=std_logic lab=EN}
 N 20 -490 20 -180 {lab=PG}
-T {EN low: load off, OUT left to the mirror's pull-up} -200 -660 0 0 0 0.2 0.2 {}
+T {EN low: load off, OUT left to the mirror's pull-up} -200 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -520 0 0 {name=M7A[1:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -440 0 0 {name=M7B[1:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 -600 220 -550 {lab=VDD}
@@ -54,14 +54,14 @@ N 140 -440 140 -180 {lab=PG}
 T {load, diode side: 2 strings of 2 x 3u/4u (W/L 0.75 of one unit, 48 um2), 0.5 uA
 same W/L as one mirror unit, so its VSD fits the PBC bias at every corner
 (one string of two left M7 short of headroom: the loop settled unbalanced at ss_cold)
-3 x 3 units cost 17 deg of phase margin (PG node)} 300 -560 0 0 0 0.2 0.2 {}
+3 x 3 units cost 17 deg of phase margin (PG node)} 300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -240 0 0 {name=M9 l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 -410 220 -270 {lab=LA}
 C {lab_wire.sym} 220 -300 0 1 {name=l6 sig_type=std_logic lab=LA}
 N 220 -240 260 -240 {lab=VDD}
 N 180 -240 160 -240 {lab=PBC}
 C {lab_pin.sym} 160 -240 0 0 {name=l7 sig_type=std_logic lab=PBC}
-T {wide-swing cascode unit} 300 -250 0 0 0 0.2 0.2 {}
+T {wide-swing cascode unit} 300 -250 0 0 0.2 0.2 {}
 N 220 -210 220 -180 {lab=PG}
 N 20 -180 140 -180 {lab=PG}
 N 140 -180 220 -180 {lab=PG}
@@ -73,7 +73,7 @@ N 180 -100 140 -100 {lab=NBC}
 C {lab_pin.sym} 140 -100 0 0 {name=l9 sig_type=std_logic lab=NBC}
 N 220 -100 260 -100 {lab=VSS}
 C {lab_pin.sym} 260 -100 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {NMOS cascode unit, 0.5 uA} 300 -110 0 0 0 0.2 0.2 {}
+T {NMOS cascode unit, 0.5 uA} 300 -110 0 0 0.2 0.2 {}
 N 220 -70 220 120 {lab=FA}
 C {lab_wire.sym} 220 40 0 1 {name=l11 sig_type=std_logic lab=FA}
 N 220 120 220 150 {lab=FA}
@@ -93,7 +93,7 @@ N 260 180 260 260 {lab=VSS}
 N 260 260 260 360 {lab=VSS}
 T {folding sink: 8 strings of 2 x 4u/20u (W/L 0.8, two NB units), 1 uA, 1280 um2
 its gm equals the pair's, so only area lowers its offset share
-(2 x 2u/5u gave about 2.4 mV)} 300 150 0 0 0 0.2 0.2 {}
+(2 x 2u/5u gave about 2.4 mV)} 300 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 60 0 0 {name=M1[7:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -220 60 -300 60 {lab=INP}
 C {lab_pin.sym} -300 60 0 0 {name=l13 sig_type=std_logic lab=INP}
@@ -106,7 +106,7 @@ N -180 0 -140 0 {lab=TAIL}
 N -180 90 -180 120 {lab=FA}
 N -180 120 220 120 {lab=FA}
 T {INP pair half: 8 x 4u/4u (128 um2), 0.5 uA, moderate inversion, well on TAIL
-16 units cost 5 deg of phase margin for 0.1 mV} -480 130 0 0 0 0.2 0.2 {}
+16 units cost 5 deg of phase margin for 0.1 mV} -480 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -520 0 0 {name=M8A[1:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -440 0 0 {name=M8B[1:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 620 -600 620 -550 {lab=VDD}
@@ -121,7 +121,7 @@ N 540 -520 580 -520 {lab=PG}
 N 540 -440 580 -440 {lab=PG}
 N 540 -520 540 -440 {lab=PG}
 N 540 -440 540 -180 {lab=PG}
-T {load, output side: as the diode side} 700 -530 0 0 0 0.2 0.2 {}
+T {load, output side: as the diode side} 700 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -240 0 0 {name=M10 l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 620 -410 620 -270 {lab=LB}
 C {lab_wire.sym} 620 -300 0 1 {name=l17 sig_type=std_logic lab=LB}
@@ -133,7 +133,7 @@ N 620 -160 620 -130 {lab=OUT}
 N 620 -160 1000 -160 {lab=OUT}
 C {lab_pin.sym} 1000 -160 0 1 {name=l19 sig_type=std_logic lab=OUT}
 T {No added compensation: OUT drives PB (about 3 pF of mirror gates),
-the dominant pole; see doc/notes/sce-loop-phase.md} 700 -250 0 0 0 0.2 0.2 {}
+the dominant pole; see doc/notes/sce-loop-phase.md} 700 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=M6 l=5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 580 -100 540 -100 {lab=NBC}
 C {lab_pin.sym} 540 -100 0 0 {name=l20 sig_type=std_logic lab=NBC}
@@ -156,7 +156,7 @@ N 620 180 660 180 {lab=VSS}
 N 620 260 660 260 {lab=VSS}
 N 660 180 660 260 {lab=VSS}
 N 660 260 660 360 {lab=VSS}
-T {folding sink, output side: as M3} 700 190 0 0 0 0.2 0.2 {}
+T {folding sink, output side: as M3} 700 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 60 0 0 {name=M2[7:0] l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 780 60 720 60 {lab=INN}
 C {lab_pin.sym} 720 60 0 0 {name=l24 sig_type=std_logic lab=INN}
@@ -168,4 +168,4 @@ N 860 60 860 0 {lab=TAIL}
 N 820 0 860 0 {lab=TAIL}
 N 820 90 820 120 {lab=FB}
 N 820 120 620 120 {lab=FB}
-T {INN pair half: as M1} 880 50 0 0 0 0.2 0.2 {}
+T {INN pair half: as M1} 880 50 0 0 0.2 0.2 {}
