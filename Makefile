@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists model layout test check signoff pending junction crossings long curves \
+.PHONY: all osc netlists model layout test check signoff pending junction crossings sweep long curves \
         curves-sweep clean
 
 all: osc
@@ -87,6 +87,11 @@ $(BLOCKS):
 	  echo "blocks: signoff sim exit $$?"
 	mv $@.tmp $@
 
+# Model frequency from -20 to 85 C in 5 C steps at each corner, block parameters taken at
+# each temperature, with the whole circuit at -20, 27 and 85 C (about an hour on two cores).
+sweep: netlists model layout
+	python3 -m presco.sweep doc/model_sweep.csv --out build/sweep -j 2
+
 junction: netlists model
 	signoff sim signoff/presco.toml junction --corner tt --samples 0 --at temp=85
 
@@ -108,7 +113,7 @@ SPEC_RUN    ?= build/signoff/presco/spec
 COMMIT      := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 SPEC_LABEL  ?= signoff run at $(COMMIT)
 RUN_LABEL   ?= signoff sim at $(COMMIT)
-SWEEP_CSV   ?= build/sweep/sweep.csv
+SWEEP_CSV   ?= doc/model_sweep.csv
 SWEEP_LABEL ?= make sweep at $(COMMIT)
 CURVE_JOBS  ?= 2
 CURVES      := python3 -m presco.curves
