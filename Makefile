@@ -60,13 +60,15 @@ crossings: netlists model layout
 	    > build/crossings/$$corner.log 2>&1; echo "$$corner at $$temp C: signoff sim exit $$?"; \
 	done
 
-# Long records and the jitter estimate on the model at tt, run once outside CI. BLOCKS holds
-# the blocks bench's printed lines at tt. It is made once, so delete it after a design change;
-# a file placed there by hand is used as it is.
-BLOCKS  ?= build/blocks/tt.log
+# Long records and the jitter estimate on the model at tt, run once outside CI, on block
+# parameters that the blocks bench gives first (its printed lines go to BLOCKS). A missed row
+# still leaves the figures, and presco.records refuses a file that lacks one.
+BLOCKS  := build/blocks/tt.log
 RECORDS := build/records
-long: netlists model $(BLOCKS)
-	@mkdir -p doc/records
+long: netlists model layout
+	@mkdir -p doc/records $(dir $(BLOCKS))
+	signoff sim signoff/presco.toml blocks --corner tt --samples 0 > $(BLOCKS) || \
+	  echo "blocks: signoff sim exit $$?"
 	@set -o pipefail; status=0; \
 	PRESCO_BLOCKS=$(abspath $(BLOCKS)) signoff sim signoff/records/presco_records.toml long jitter \
 	  --corner tt --samples 0 -j 2 --out $(RECORDS) | tee build/long.log || status=$$?; \
@@ -79,13 +81,6 @@ long: netlists model $(BLOCKS)
 	png=$$(find $(RECORDS)/spec/long -name long.png | head -1); \
 	if [ -n "$$png" ]; then cp $$png doc/records/spectrum.png; else echo "no spectrum plot"; status=1; fi; \
 	exit $$status
-
-# A missed row still leaves the figures; presco.records refuses a file that lacks one.
-$(BLOCKS):
-	@mkdir -p $(dir $@)
-	signoff sim signoff/presco.toml blocks --corner tt --samples 0 > $@.tmp || \
-	  echo "blocks: signoff sim exit $$?"
-	mv $@.tmp $@
 
 # Model frequency from -20 to 85 C in 5 C steps at each corner, block parameters taken at
 # each temperature, with the whole circuit at -20, 27 and 85 C (about an hour on two cores).

@@ -24,8 +24,8 @@ notes.
    * - DR2
      - The model's C read with the core live is wrong by about a quarter
      - serious
-     - C1 and C2 each with both core nodes held (R11)
-     - not built: the model is on signoff/pending
+     - C1 and C2 each from Im(Y)/omega with both core nodes held by sources that follow VREFF, every load attached, stepped over the swing; the transfer terms C12 and C21 taken from the same steps (doc/notes/model-c-cross-terms.md)
+     - model bench prints c1_pf, c2_pf, c12_ff, c21_ff at every corner; row model_agree in CI, missed (3.5-6.0 %, pending with three recorded attempts)
    * - DR3
      - The MOS capacitor leaves inversion at the planned swing
      - serious
@@ -139,8 +139,8 @@ notes.
    * - R11
      - The model needs the extractor's settled operating point, and C read with V2 grounded latches
      - serious
-     - for the model bench
-     - not built: the model is on signoff/pending
+     - the model and blocks benches take the bias from the 300 us operating-point transient, print vchs_mv and vchw_mv and give no figure when they differ by more than 0.2 mV; C read with both core nodes held, half a step off VREFF (doc/notes/model-cv-metastable-point.md)
+     - model and blocks benches in CI (VCHS - VCHW within 0.01 mV at every corner)
    * - R12
      - A shorter osc record can measure a growing oscillation
      - serious
@@ -154,5 +154,5 @@ notes.
    * - R14
      - A fault in a block the model reads cannot fail model_agree
      - moderate
-     - block-parameter bench with design-window rows
-     - not built: on signoff/pending (fault-model)
+     - blocks bench (G, Gh, vL, C1, C2, C12, C21 only) with project rows blocks_g, blocks_gh, blocks_c1, blocks_c2 on 10 % windows about their tt values
+     - fault tests/faults/mcap_unit_missing.patch (presco_mcap with four units) on blocks_c1 in CI; by hand at tt C1 fell from 2.17 to 1.81 pF

@@ -524,11 +524,11 @@ def extract_blocks(run, bias, res, with_model):
     res.params, res.model = params, out
     f = res.figures
     f.update({"g_us": 1e6 * params["g"], "gh_us": 1e6 * params["gh"], "vl_mv": 1e3 * params["vl"],
-              "c1_pf": 1e12 * params["c1"], "c2_pf": 1e12 * params["c2"]})
+              "c1_pf": 1e12 * params["c1"], "c2_pf": 1e12 * params["c2"],
+              "c12_ff": 1e15 * params["c12"], "c21_ff": 1e15 * params["c21"]})
     if with_model:
         f.update({"g_a_us": 1e6 * params["g_a"], "g_b_us": 1e6 * params["g_b"],
-                  "g_flat_pct": params["g_flat_pct"], "c12_ff": 1e15 * params["c12"],
-                  "c21_ff": 1e15 * params["c21"],
+                  "g_flat_pct": params["g_flat_pct"],
                   "fit_span_mv": 1e3 * params["span"], "eps": params["gh"] / params["g"] - 2,
                   "model_freq_mhz": out["freq"] / 1e6, "model_amp_mv": 1e3 * out["amp_1"],
                   "model_v2_mv": 1e3 * out["amp_2"], "model_v12_mv": 1e3 * out["amp_u"],
@@ -553,8 +553,9 @@ def block_parameters(folder=None):
 # ---------------------------------------------------------------------------------------------
 # Command line
 
-BLOCK_FIGURES = ["vchs_mv", "vchw_mv", "g_us", "gh_us", "vl_mv", "c1_pf", "c2_pf"]
-MODEL_FIGURES = ["g_a_us", "g_b_us", "g_flat_pct", "c12_ff", "c21_ff", "fit_span_mv", "eps",
+BLOCK_FIGURES = ["vchs_mv", "vchw_mv", "g_us", "gh_us", "vl_mv", "c1_pf", "c2_pf", "c12_ff",
+                 "c21_ff"]
+MODEL_FIGURES = ["g_a_us", "g_b_us", "g_flat_pct", "fit_span_mv", "eps",
                  "model_freq_mhz", "model_amp_mv", "model_v2_mv", "model_v12_mv",
                  "model_pass_pct"]
 OSC_FIGURES = ["freq_mhz", "amp_mv", "v12_mv", "freq_err_pct"]

@@ -45,7 +45,8 @@ NEGATIVE_MAX = 0.01    # negative contributions over the total at f0, before the
 
 PARAMETERS = {"g": ("g_us", 1e-6, "uS"), "gh": ("gh_us", 1e-6, "uS"),
               "vl": ("vl_mv", 1e-3, "mV"), "c1": ("c1_pf", 1e-12, "pF"),
-              "c2": ("c2_pf", 1e-12, "pF")}
+              "c2": ("c2_pf", 1e-12, "pF"), "c12": ("c12_ff", 1e-15, "fF"),
+              "c21": ("c21_ff", 1e-15, "fF")}
 OTAS = {"a": "lin A on V1", "b": "lin B on V2", "n": "limiter on V1"}
 
 
@@ -58,7 +59,7 @@ class SimulationError(Exception):
 
 
 def parameters_from_lines(text):
-    """SI parameters (g, gh, vl, c1, c2) from the `blocks` bench's printed lines.
+    """SI parameters (g, gh, vl, c1, c2, c12, c21) from the `blocks` bench's printed lines.
 
     Takes `g_us = 12.9` lines and the `blocks tt: g_us=12.9, ...` summary alike. A missing
     name, a name given twice with different values, or a value that is not finite and positive
@@ -88,13 +89,16 @@ def parameters_from_lines(text):
 
 
 def check_parameters(p):
-    """The parameter dict as floats; its keys must be exactly g, gh, vl, c1, c2."""
+    """The parameter dict as floats; its keys must be exactly those of PARAMETERS."""
     if set(p) != set(PARAMETERS):
         raise InputError(f"block parameters {sorted(p)}, expected {sorted(PARAMETERS)}")
     out = {k: float(p[k]) for k in PARAMETERS}
     for k, v in out.items():
-        if not (math.isfinite(v) and v > 0):
-            raise InputError(f"block parameter {k} = {v} is not finite and positive")
+        if not math.isfinite(v):
+            raise InputError(f"block parameter {k} = {v} is not finite")
+        # transfer capacitances may take either sign
+        if k not in ("c12", "c21") and v <= 0:
+            raise InputError(f"block parameter {k} = {v} is not positive")
     return out
 
 
@@ -269,7 +273,7 @@ def model_deck(p, t_stop, step, noise=None):
         "long record of the Van der Pol model",
         include_line("SIGNOFF_HEADER"),
         f".model vdp presco_vdp g={p['g']:.6e} gh={p['gh']:.6e} vl={p['vl']:.6e} "
-        f"c1={p['c1']:.6e} c2={p['c2']:.6e}",
+        f"c1={p['c1']:.6e} c2={p['c2']:.6e} c12={p['c12']:.6e} c21={p['c21']:.6e}",
         "n1 v1 v2 0 vdp",
     ]
     if noise:
@@ -405,7 +409,7 @@ def echoed(log, name):
 
 def run_record(folder, name, p, step, noise=None):
     """One long record of the model: its periods, amplitudes and spectrum."""
-    f0 = p["g"] / (2 * math.pi * math.sqrt(p["c1"] * p["c2"]))
+    f0 = p["g"] / (2 * math.pi * math.sqrt(p["c1"] * p["c2"] - p["c12"] * p["c21"]))
     t_stop = T_SETTLE + (CYCLES + 2) / f0 * 1.05 + T_SPARE
     log, seconds = ngspice(folder, name, model_deck(p, t_stop, step, noise))
     d = read_table(folder / "long.dat", ["v12"])

@@ -89,16 +89,19 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_block_parameters():
-    text = "# comment g_us = 1\ng_us = 12.5\ngh_us = 30\nvl_mv = 120\nc1_pf = 2\nc2_pf = 2.1\n"
+    text = ("# comment g_us = 1\ng_us = 12.5\ngh_us = 30\nvl_mv = 120\nc1_pf = 2\nc2_pf = 2.1\n"
+            "c12_ff = 670\nc21_ff = -36\n")
     p = parameters_from_lines(text + "blocks tt: g_us=12.5, gh_us=30\n")
     assert p == pytest.approx({"g": 12.5e-6, "gh": 30e-6, "vl": 0.12, "c1": 2e-12,
-                               "c2": 2.1e-12})
+                               "c2": 2.1e-12, "c12": 670e-15, "c21": -36e-15})
     with pytest.raises(InputError):
         parameters_from_lines(text.replace("c2_pf = 2.1\n", ""))
     with pytest.raises(InputError):
         parameters_from_lines(text + "g_us = 13\n")
     with pytest.raises(InputError):
         parameters_from_lines(text.replace("vl_mv = 120", "vl_mv = nan"))
+    with pytest.raises(InputError):
+        parameters_from_lines(text.replace("c1_pf = 2", "c1_pf = -2"))
 
 
 def write_raw(path, freq, vectors, points=None):

@@ -25,19 +25,20 @@ header's (`.option seed=1`), so a record repeats exactly.
 
 ## 2. Block parameters
 
-The records in this document use the parameters in the next table. G, Gh and vL come from
-`benches/ota.sp` at tt, 27 C, with its bench tails set to the currents that the `sce` bench
-measures (7.552 uA for each linear OTA, 3.524 uA for the limiter, 2.014 uA for each
-interpolator pair). C1 and C2 are set so that the model runs at the schematic's frequency from
-the `osc` bench (1.0081 MHz). They are placeholders until `presco.model` gives the
-Im(Y)/ω values.
+The records in this document use the parameters in the next table, printed by the `blocks`
+bench at tt, 27 C at the start of `make long` (commit 088c010 with the records' own changes,
+schematic with the extracted extractor, `build/blocks/tt.log`). They are the parameters of the
+model bench (`doc/datasheet.md`, section 6).
 
-| parameter | value | source |
-|---|---|---|
-| G | 12.871 uS | schematic, ota.sp at the sce tails |
-| Gh | 30.013 uS | schematic, cubic fit over ±140 mV |
-| vL | 119.82 mV | schematic, cubic fit over ±140 mV |
-| C1, C2 | 2.0175 pF | fitted to the schematic osc frequency |
+| parameter | value |
+|---|---|
+| G | 12.887 uS |
+| Gh | 26.371 uS |
+| vL | 155.0 mV |
+| C1 | 2.1746 pF |
+| C2 | 1.6944 pF |
+| C12 | 660.1 fF |
+| C21 | −54.2 fF |
 
 ## 3. Long record
 
@@ -47,27 +48,23 @@ All figures of the next table come from the model, `make long` at tt, 27 C (run 
 | quantity | step 5 ns | step 2.5 ns |
 |---|---|---|
 | periods | 10 000 | 10 000 |
-| mean period | 991.953 ns | 991.711 ns |
-| rms period spread | 4.48 ps | 0.83 ps |
-| rms cycle-to-cycle | 8.32 ps | 1.39 ps |
-| V1 peak about VREFF | 144.9 mV | |
-| V1 − V2 peak | 104.5 mV | |
-| 2nd harmonic | −159 dBc | |
-| 3rd harmonic | −27.7 dBc | |
-| 4th harmonic | −164 dBc | |
-| 5th harmonic | −51.0 dBc | |
-| ngspice run time | 14 s | 27 s |
+| mean period | 942.921 ns | 942.663 ns |
+| rms period spread | 2.25 ps | 0.14 ps |
+| rms cycle-to-cycle | 4.30 ps | 0.10 ps |
+| V1 peak about VREFF | 167.1 mV | |
+| V1 − V2 peak | 115.1 mV | |
+| 2nd harmonic | −224 dBc | |
+| 3rd harmonic | −32.4 dBc | |
+| 4th harmonic | −211 dBc | |
+| 5th harmonic | −60.4 dBc | |
+| ngspice run time | 14 s | 31 s |
 
-The period spread falls by a factor of 5.4 when the step is halved, so it is numerical. The
-noiseless model has no spread of its own, and 4.5 ps is the floor of every 5 ns record. The mean
-period moves by 0.24 ns (0.024 %) with the step. The even harmonics sit at the window's floor,
-because the model's nonlinearity is odd. The spectrum of both records is shown in
-`doc/records/spectrum.png`. Its non-harmonic lines near −92 dBc (5.4 MHz) and −105 dBc (1.4 MHz)
-appear only with the 5 ns step and are numerical as well.
-
-The model's V1 peak is 145 mV against 159 mV from the schematic `osc` bench at tt, 27 C. The
-difference comes from vL, which is a DC cubic fit, and from the MOS capacitors' C-V, which the
-model does not hold.
+The period spread falls by a factor of 16 when the step is halved, so it is numerical, and the
+noiseless model has no spread of its own. The mean period moves by 0.26 ns (0.027 %) with the
+step. The even harmonics sit at the window's floor, because the model's nonlinearity is odd. The
+spectrum of both records is shown in `doc/records/spectrum.png`. The model runs at 1.0605 MHz,
+5.2 % above the transistors' 1.0081 MHz, as the model bench finds (`signoff/pending`, row
+model_agree). Its V1 peak is 167 mV against 159 mV on the transistors.
 
 ## 4. Noise densities
 
@@ -88,24 +85,22 @@ terminals, so their densities agree. The replayed sources are 5.14 nA (lin A, li
 
 ## 5. Period jitter estimate
 
-The next table gives the period jitter over the noisy long record. It is an estimate from
-`.noise` densities replayed in the model, not a transient noise result, because ngspice's
-devices are silent in a transient.
+The next table gives the period jitter over the noisy long record (`doc/records/jitter.csv`).
+It is an estimate from `.noise` densities replayed in the model, not a transient noise result,
+because ngspice's devices are silent in a transient.
 
 | quantity | value |
 |---|---|
 | periods | 10 000 |
-| mean period | 991.79 ns |
-| rms period jitter (estimate) | 764 ps (770 ppm) |
-| rms cycle-to-cycle jitter (estimate) | 1071 ps |
-| noiseless spread, same step | 4.5 ps |
-| run time, `.noise` (three outputs) | 103 s |
+| mean period | 942.74 ns |
+| rms period jitter (estimate) | 601 ps (637 ppm) |
+| rms cycle-to-cycle jitter (estimate) | 846 ps |
+| noiseless spread, same step | 2.2 ps |
+| run time, `.noise` (three outputs) | 130 s |
 | run time, noisy record | 24 s |
 
-The cycle-to-cycle figure is √2 times the period jitter within 1 %, as white noise gives. A hand
-estimate with a sinusoidal impulse sensitivity, σ_T² = S·T / (4 C² A² ω²) at each node with
-A1 = 145 mV and A2 = A1/√2, gives 0.55 ns, the same order. With 10 000 periods, the statistical
-uncertainty of the rms figure is about 0.7 %.
+The cycle-to-cycle figure is 1.41 times the period jitter, as white noise gives. With 10 000
+periods, the statistical uncertainty of the rms figure is about 0.7 %.
 
 ## 6. Limits of the estimate
 
@@ -120,7 +115,7 @@ the cycle, and VREFF's own noise is left out as common to the whole core.
 
 `make long` runs the benches `long` and `jitter` of `signoff/records/presco_records.toml` at tt
 and copies their records and the spectrum into `doc/records/`. The block parameters are read
-from `build/blocks/tt.log` (printed `g_us`, `gh_us`, `vl_mv`, `c1_pf`, `c2_pf` lines, comments
-allowed), which is made by the `blocks` bench when it is missing. Any failed simulation, missing
+from `build/blocks/tt.log`, which the `blocks` bench writes first on every run (printed `g_us`,
+`gh_us`, `vl_mv`, `c1_pf`, `c2_pf`, `c12_ff`, `c21_ff` lines). Any failed simulation, missing
 parameter or unreadable file stops the run, writes a `failed` line into the record and makes
-`make long` exit non-zero. The whole target takes about 2.5 minutes on two cores.
+`make long` exit non-zero. The whole target takes about 5 minutes on two cores.
