@@ -43,12 +43,15 @@ VT80 CLK`, AO joined to PB). `presco_sce_core` and `presco_sce_amp` are drawn in
 
 ## Results
 
-Every row of the locked limits and the project's own rows, from one CI run: `.ci/run` in a fresh
+The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the
+curves, the model, the jitter estimate and the porting note. The table below holds each row's
+worst figure. The transistor figures come from one CI run: `.ci/run` in a fresh
 clone of commit 11187c9 (2026-12-23, empty HOME, no standard input; 23 min 14 s in all on 8 cores,
 1278 s for the spec check; `signoff run signoff/presco.toml` ends `SIGNOFF OPEN`,
 `signoff run signoff/sce.toml` ends `SIGNOFF PASS`). The extractor core and amplifier are
 simulated from their extracted layout (capacitance only) in every bench; the other blocks are
-schematics with the kit's junction areas and estimated wire loads. No figure comes from a model.
+schematics with the kit's junction areas and estimated wire loads. The model rows come from the
+`model` and `blocks` benches at commit 088c010 (`signoff sim`, same netlists).
 Corners: tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -20 C), ff_hot (ff, bcs, 3.6 V,
 85 C); rows with temperatures run each corner at -20, 27 and 85 C. "Worst" is the figure nearest
 its limit, at the place named.
@@ -69,35 +72,43 @@ its limit, at the place named.
 | startup | <= 50 us | 7.24 us | ff_hot | met |
 | xloop_pm | >= 45 deg | 64.47 deg | tt (65.4 at most) | met |
 | xstart | <= 50 us | 5.60 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
-| model_agree | <= 3 % | none | - | pending: the model is not built |
+| model_agree | <= 3 % | 6.01 % (3.54-6.01 %) | ss_cold | pending, three recorded attempts |
 | duty_mc (project) | 42-58 % in every sample | 47.19-53.41 % | tt, 30 samples | met |
 | duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.02 %, sigma 1.51 %: 46.49 to 55.55 % | ss_cold, 30 samples | met |
 | sigma_cold (project) | <= 3 % | 1.34 % | ss_cold, 30 samples | met |
 | sce_if (project) | 0.8-1.25 | 1.011-1.027 | all | met |
 | enable_restart (project) | <= 50 us | 15.8 us | ff_hot | met |
 | enable_ioff (project) | <= 1 uA | 0.0127 uA | ff_hot | met |
-| amp (project) | <= 100 mV | 138-164 mV | ff_hot, 27 C worst | pending |
+| amp (project) | <= 100 mV | 138-164 mV | ff_hot, 27 C worst | pending, three recorded attempts |
 | su_off (project) | <= 250 mV | 26.1 mV | ff_hot, -20 C | met |
 | sce.toml xloop_pm (project) | >= 45 deg | 64.47 / 65.40 / 64.64 deg at tt / ss_cold / ff_hot | extracted cells alone | met; DRC 0 errors, LVS match |
+| blocks_g (project) | 11.6-14.2 uS | 12.15-13.06 uS | ss_cold / ff_hot | met |
+| blocks_gh (project) | 23.7-29.0 uS | 24.57-26.81 uS | ss_cold / ff_hot | met |
+| blocks_c1 (project) | 1.96-2.39 pF | 2.09-2.28 pF | ss_cold / ff_hot | met |
+| blocks_c2 (project) | 1.52-1.86 pF | 1.62-1.77 pF | ss_cold / ff_hot | met |
 
-Both planted faults were caught in that run: the extractor amplifier's inputs swapped in
-`spice/presco_sce.spice` (xloop_pm gives no figure) and one weak S4 group's gate on the wrong net
-in `layout/presco_sce.tcl` (LVS fails). Areas: presco_sce_core 35 996 um2, presco_sce_amp
-23 734 um2. The crossings outside CI are in `doc/crossings.md`, the review findings with their
-runs in `doc/design_review.rst`, and the mismatch shares in `doc/notes/mismatch-shares.md`. Not
-run: the model, its sweep and long records, the jitter estimate (see `signoff/pending`).
+Three planted faults: the extractor amplifier's inputs swapped in `spice/presco_sce.spice`
+(xloop_pm gives no figure), one weak S4 group's gate on the wrong net in
+`layout/presco_sce.tcl` (LVS fails), and presco_mcap with four capacitor units in place of five
+(blocks_c1 falls to 1.81 pF at tt, below its window). Areas: presco_sce_core 35 996 um2,
+presco_sce_amp 23 734 um2. The crossings outside CI are in `doc/crossings.md`, the review
+findings with their runs in `doc/design_review.rst`, the mismatch shares in
+`doc/notes/mismatch-shares.md`, and the model's long records and jitter estimate in
+`doc/records.md`.
 
 ## Set-up and use
 
     make            # netlists and layout, then the osc bench at typical, 27 C; names the rows it misses
-    make check      # what CI runs: netlists, layout, pytest, `signoff run` on each configuration, the pending list
+    make check      # what CI runs: netlists, model, layout, pytest, `signoff run` on each configuration, the pending list
 
 Other targets: `make netlists`, `make layout` (Magic writes `build/layout/*.gds`), `make test`
 (pytest), `make junction` (the junction-area check of `doc/notes/junction-areas.md`), `make
-crossings` (each block's shortest bench at the five crossings of `doc/crossings.md`, outside CI)
-and `make curves` (the supply sweep and the C-V bench into `build/curves/`, then the datasheet
-PNGs in `doc/`, reading the sign-off run folder `SPEC_RUN`, by default the one that `make check`
-leaves). `make curves-sweep` plots the model's temperature sweep from `SWEEP_CSV`.
+crossings` (each block's shortest bench at the five crossings of `doc/crossings.md`, outside CI),
+`make sweep` (the model from -20 to 85 C in 5 C steps at each corner, with the transistor
+points, into `doc/model_sweep.csv`), `make long` (10 000 periods of the model at tt and the
+jitter estimate, into `doc/records/`) and `make curves` (the supply sweep and the C-V bench into
+`build/curves/`, then the datasheet PNGs in `doc/`, reading the sign-off run folder `SPEC_RUN`,
+by default the one that `make check` leaves). `make curves-sweep` plots `doc/model_sweep.csv`.
 One bench at one corner while designing: `signoff sim signoff/presco.toml BENCH --corner tt
 --samples 0`. CI is `.ci/run`: it installs what it uses (Debian `make` and `patch` if missing,
 `requirements.txt` with pip) and calls `make check`; it passes with an empty HOME (xschem gets its
@@ -119,7 +130,8 @@ stands in `signoff/pending`, which CI prints.
 | `spice/` | the SPICE levels above the leaves |
 | `layout/` | `presco_sce.tcl` (Magic), `png.py` (the layout picture) |
 | `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap`, `core`, `interp`, `comp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
-| `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `curves.py` (datasheet curves) |
+| `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches), `fit.py` (G, cubic and large-signal C fits), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
 | `tests/` | pytest for `presco` (inputs generated at run time); `faults/` the planted faults |
 | `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `sce.toml` (the drawn cells, kind analog), `crossings/` (corners run outside CI), `pending` |
-| `doc/` | `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `notes/` (design failures, each with cause and fix), `layout_sce.png`; the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |
+| `model/` | `presco_vdp.va`, the Van der Pol model (OpenVAF, compiled by `make model` into `build/model/`) |
+| `doc/` | `datasheet.md`, `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `records.md` and `records/` (long records, jitter estimate), `model_sweep.csv`, `attempts/` (recorded attempts at the open rows), `notes/` (design failures, each with cause and fix), `layout_sce.png`; the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |

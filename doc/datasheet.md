@@ -1,0 +1,268 @@
+# PRESCO 1 MHz untrimmed frequency reference, IHP SG13G2
+
+## 1. Description
+
+PRESCO is an on-chip 1 MHz clock for the serial LVDS address-event link of an event-based vision
+sensor. It needs no crystal and no trim. The clock comes from an OTA-C Van der Pol oscillator
+whose transconductors run at inversion levels fixed by a specific-current extractor, so that the
+frequency f = G / (2π·C) is set by mobility, thermal voltage and size ratios. No threshold voltage
+and no resistor sets it. The capacitors are sg13_hv NMOS devices biased near the gate voltage of
+the extractor's strong branch. A current interpolator, steered by the sensor's PTAT voltage,
+corrects the remaining temperature drift. A two-stage comparator squares the core's output into a
+rail-to-rail clock.
+
+The block diagram below shows the five analog blocks and the nets between them.
+
+```
+ EN ─────────┬──────────────────────┬─────────────────────────┬─────────────────┐
+             ▼                      ▼                         ▼                 ▼
+ ┌──────────────────┐ VCHS,VCHW ┌────────────────┐ PB,PBC,NB,NBC ┌───────────────┐ tails
+ │ presco_sce_core  │──────────►│ presco_sce_amp │──────────────►│ presco_mirror │───────►
+ │ tapped branches, │◄── PB ────│ folded cascode │               │ cascode copies│ PBL leg
+ │ start-up         │           └────────────────┘               └───────────────┘
+ └───┬──────────────┘
+     │ VREF ─► pass device ─► VREFF (presco_sce_cap)
+     ▼                                VPTAT, VT0, VT80 ─► presco_interp ─► ΔI into the tails
+ ┌────────────────────────────── presco_osc ───────────────────────────────────────┐
+ │ lin A: −G·(V1 − VREFF) → V1    lin B: G·(V1 − V2) → V2    limiter: Gh(V1 − V2) → V1 │
+ │ presco_mcap on V1 and on V2                                                       │
+ └──────────────────────────────────┬────────────────────────────────────────────────┘
+                                    ▼ V1, V2
+                         presco_comp: PMOS pair, NMOS CS stage, NOR with EN ─► CLK
+```
+
+## 2. Pins
+
+The pins of `presco_top` are listed in port order.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 3.0–3.6 V | supply |
+| VSS | ground | 0 V | the only ground, every substrate tie |
+| EN | input | CMOS, 0 / VDD | high runs; low turns the bias off, holds CLK low and leaves leakage only |
+| VPTAT | input | 4.0 mV/K · T (1.013 V at −20 °C, 1.433 V at 85 °C) | temperature channel of the sensor, gate input |
+| VT0 | input | 1.0926 V | VPTAT at 0 °C, lower crossover of the correction, gate input |
+| VT80 | input | 1.4126 V | VPTAT at 80 °C, upper crossover of the correction, gate input |
+| CLK | output | rail to rail | clock, rated for a 200 fF load |
+
+## 3. Operating conditions
+
+The figures of this datasheet hold under the conditions in the next table.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| temperature | −20 | 27 | 85 | °C |
+| CLK load | | 200 | | fF |
+| source resistance of EN, VPTAT, VT0, VT80 | | 10 | | kΩ |
+| VDD ramp from 0 V | 10 µs | | 1 ms | |
+
+Three corners are judged: tt (typical devices, 3.3 V, 27 °C), ss_cold (slow devices with wcs
+passives, 3.0 V, −20 °C) and ff_hot (fast devices with bcs passives, 3.6 V, 85 °C). Rows over
+temperature run each corner at −20, 27 and 85 °C. Five further crossings of process, supply,
+passives and temperature were run once outside CI (`doc/crossings.md`).
+
+## 4. Electrical characteristics
+
+Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
+11187c9 (`signoff run signoff/presco.toml`), except model_agree, which comes from the model
+bench (`signoff sim signoff/presco.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit
+088c010). The extractor core and amplifier are simulated from
+their extracted layout (capacitance only) in every bench, and the other blocks from their
+schematics. The circuit has not changed since that run. Min and max are taken over the corners
+and temperatures that each row names, and typ is tt at 27 °C.
+
+| parameter | row | limit | min | typ | max | unit | where min / max |
+|---|---|---|---|---|---|---|---|
+| frequency, typical | freq_typ | 0.95–1.05 | | 1.0081 | | MHz | tt, 27 °C |
+| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.97632 | 1.0081 | 1.0116 | MHz | ss_cold 85 °C / ff_hot 27 °C |
+| spread about typical | goal spread_pct | ≤ 10 | | | 3.15 | % | ss_cold 85 °C |
+| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.97632 | | 1.0116 | MHz | met |
+| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.088 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 1.06 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.34 | % | ss_cold |
+| duty cycle | duty | 42–58 | 48.93 | 50.37 | 51.20 | % | ss_cold 85 °C / tt −20 °C |
+| duty cycle, 30 samples | duty_mc | 42–58 | 47.19 | | 53.41 | % | tt, 27 °C |
+| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 46.49 | 51.02 | 55.55 | % | ss_cold |
+| CLK swing as a share of VDD | swing | ≥ 95 | 100.12 | 100.15 | | % | ff_hot −20 °C |
+| supply current | idd | < 50 | | 43.23 | | µA | tt, 27 °C |
+| start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.36 | 6.70 | 7.24 | µs | ss_cold / ff_hot |
+| extractor start-up, 10 µs ramp | xstart | ≤ 50 | 4.54 | 4.64 | 5.60 | µs | ss_cold / ff_hot |
+| extractor start-up, 1 ms ramp | xstart | ≤ 50 | | 0 | | µs | every corner |
+| extractor loop phase margin | xloop_pm | ≥ 45 | 64.47 | 64.47 | 65.40 | deg | tt / ss_cold |
+| restart after EN low | enable_restart | ≤ 50 | 11.9 | 12.6 | 15.8 | µs | ss_cold / ff_hot |
+| supply current, EN low | enable_ioff | ≤ 1 | 0.0040 | 0.0076 | 0.0127 | µA | ss_cold / ff_hot |
+| strong-branch inversion level, simulated over predicted | sce_if | 0.8–1.25 | 1.011 | 1.019 | 1.027 | | ff_hot / ss_cold |
+| start-up gate over the settled window | su_off | ≤ 250 | 9.2 | 15.3 | 26.1 | mV | ss_cold 85 °C / ff_hot −20 °C |
+| V1 peak about VREFF | amp | ≤ 100 | 138.0 | 159.1 | 164.0 | mV | not met, see section 10 |
+| model frequency against transistors | model_agree | ≤ 3 | 3.54 | 5.24 | 6.01 | % | ff_hot / ss_cold, not met, section 6 |
+
+The supply current at the other corners is 29.9 µA (ss_cold, −20 °C, 3.0 V) to 59.7 µA (ff_hot,
+85 °C, 3.6 V). The idd row applies at tt, 27 °C only. The frequency over temperature is, in MHz:
+
+| corner | −20 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| tt | 0.98918 | 1.00809 | 0.98591 |
+| ss_cold | 0.98121 | 0.99963 | 0.97632 |
+| ff_hot | 0.99159 | 1.01162 | 0.99387 |
+
+## 5. Typical curves
+
+Each curve names its run and its source in its caption line. They are generated by
+`make curves` (`presco/curves.py`), and the temperature sweep by `make sweep`.
+
+Frequency against temperature at each corner, from the model sweep, with the transistor points:
+
+![frequency against temperature](freq_temp.png)
+
+Frequency against supply at tt, 27 °C, with the ±1.5 % window of the supply row:
+
+![frequency against supply](freq_vdd.png)
+
+Start-up at tt, 27 °C, from a 10 µs supply ramp:
+
+![start-up](startup.png)
+
+Frequency under mismatch, 30 fixed-seed samples at tt and at ss_cold:
+
+![mismatch histogram](freq_mismatch.png)
+
+C–V curve of presco_mcap with the bias point and the swing:
+
+![MOS capacitor](mcap_cv.png)
+
+## 6. Model
+
+The model `model/presco_vdp.va` (OpenVAF) holds the core's state equations about VREFF, with
+u = V1 − V2:
+
+    C1·dV1/dt − C12·dV2/dt = −G·V1 + Gh·u·(1 − (u / 2vL)²)
+    C2·dV2/dt − C21·dV1/dt = G·u
+
+The transfer capacitances C12 and C21 carry the limiter's excess phase, which acts at V1 like a
+capacitor to V2. Without them the model's damping and so its swing come out nine times too
+small (`doc/notes/model-c-cross-terms.md`). The model has no comparator, and its deck measures
+the frequency from the crossings of V1 − V2.
+
+The `model` bench takes every parameter from block simulations at the corner. The extractor's
+operating point comes from a 300 µs operating-point transient, and the figures are void when
+VCHS and VCHW differ by more than 0.2 mV. The mirror and interpolator are then held at that
+bias, so the blocks carry their in-circuit tails. G is the DC slope of lin A and lin B at
+VREFF. Gh and vL come from a least-squares odd cubic fit of the limiter's output current over
+twice the model's swing of u. C1, C2, C12 and C21 are Im(Y)/ω at 1 MHz with both core nodes held
+by sources that follow VREFF and every load attached, stepped over ±220 mV and taken as first
+harmonics at the model's own amplitudes. The swing comes from the model in seven passes, so the
+`blocks` bench needs no whole-circuit run. The next table gives the parameters and the
+agreement at each corner (commit 088c010, schematic with the extracted extractor).
+
+| corner | G (µS) | Gh (µS) | vL (mV) | C1 (pF) | C2 (pF) | C12 (fF) | C21 (fF) | model f (MHz) | transistor f (MHz) | error (%) | model V1 (mV) | transistor V1 (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.887 | 26.371 | 155.0 | 2.1746 | 1.6944 | 660 | −54 | 1.0609 | 1.0081 | 5.24 | 167.0 | 159.1 |
+| ss_cold | 12.146 | 24.568 | 133.7 | 2.0897 | 1.6237 | 641 | −70 | 1.0402 | 0.98121 | 6.01 | 142.8 | 138.0 |
+| ff_hot | 13.056 | 26.810 | 165.4 | 2.2797 | 1.7689 | 686 | −42 | 1.0291 | 0.99387 | 3.54 | 173.3 | 152.1 |
+
+The model runs 3.5–6.0 % above the transistors at every corner, against the 3 % of the row
+model_agree, which therefore stays open. Three recorded attempts (`doc/attempts/model_agree-1.md`
+to `-3.md`) place the gap in the core. G and Gh at 1 MHz lie 0.5–4 % below their DC slopes, and
+C read along the limit cycle, with both nodes moving, is 4.6 % larger at V1 than the tables
+that step one node at a time. Those two effects account for most of the gap. The model follows
+the transistors' temperature and corner trends, as the sweep in section 5 shows.
+
+The `blocks` bench prints the parameters alone and carries the project rows blocks_g,
+blocks_gh, blocks_c1 and blocks_c2 on windows of 10 % about their tt values. A capacitor unit
+missing from presco_mcap moves the model's frequency and the transistors' alike, so model_agree
+cannot catch it, but it drops C1 from 2.17 to 1.81 pF at tt and fails blocks_c1.
+
+## 7. Period jitter
+
+The period jitter is an estimate, not a transient noise result. The output noise current of
+each OTA was taken from `.noise` at its operating point (schematic, tt, 27 °C, sparse solver),
+with the output held at VREFF. The white levels at 1 MHz were replayed in the model as seeded
+gaussian `trrandom` current sources, lin A and the limiter on V1 and lin B on V2, over a record
+of 10 000 periods (`make long`, `doc/records.md`). The next table gives the result.
+
+| quantity | value |
+|---|---|
+| output noise current at 1 MHz, lin A and lin B | 1.03 pA/√Hz |
+| output noise current at 1 MHz, limiter | 1.04 pA/√Hz |
+| flicker corner, lin A and lin B / limiter | 10 kHz / 26 kHz |
+| rms period jitter (estimate) | 601 ps (637 ppm of the period) |
+| rms cycle-to-cycle jitter (estimate) | 846 ps |
+| numerical floor of the record | 2.2 ps |
+
+Flicker noise is not replayed, so wander over many periods is not in these figures. The
+model's frequency is 5 % above the transistors', which the jitter figure inherits to first
+order.
+
+## 8. Inversion level
+
+The strong branch of the extractor is set by size ratios alone (S2/S1 = 3, S5/S4 = 5). The
+exact balance of the channel-voltage equations with the ACM interpolation function predicts an
+inversion level of 46.9; the strong-inversion asymptote of the reference (eq. 13) gives 70.2.
+The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of 11187c9,
+extracted extractor).
+
+| corner | simulated i_f | simulated / predicted | VCHW simulated | VCHW predicted | I_X |
+|---|---|---|---|---|---|
+| tt | 47.79 | 1.019 | 109.18 mV | 108.37 mV | 1.007 µA |
+| ss_cold | 48.17 | 1.027 | 92.38 mV | 91.40 mV | 0.738 µA |
+| ff_hot | 47.42 | 1.011 | 129.87 mV | 129.31 mV | 1.301 µA |
+
+VCHS equals VCHW within 0.01 mV at every corner.
+
+## 9. Layout
+
+The extractor core and its amplifier are drawn in Magic (`layout/presco_sce.tcl`): the unit
+devices of both branches in one common-centroid array with dummies at its ends, the amplifier's
+input pair and folding sinks common-centroid, guard rings, and ports labelled on metal.
+`signoff run signoff/sce.toml` checks them with DRC (0 errors), LVS (match) and the loop's phase
+margin on the extracted cells. presco_sce_core covers 35 996 µm² and presco_sce_amp 23 734 µm².
+The other blocks are schematics.
+
+![layout of the extractor](layout_sce.png)
+
+## 10. Open rows
+
+The V1 peak (row amp, 100 mV) is missed with 138–164 mV. The MOS capacitor leaves strong
+inversion on the low half-cycle, so the frequency and the duty follow the amplitude. Three
+recorded attempts at the limiter (`doc/attempts/amp-1.md` to `amp-3.md`) reached 103.7 mV at
+tt, 27 °C at best, and each moved the frequency by about 6 %. The swing needs a change of
+structure, such as a larger C2 than C1 or an amplitude loop on the limiter's tail.
+
+The model's agreement with the transistors (row model_agree, 3 %) is missed with 3.5–6.0 %, as
+section 6 describes, after three recorded attempts at the model.
+
+## 11. Porting note
+
+PRESCO ports the oscillator of "OTA-C oscillator with low frequency variations for on-chip clock
+generation in serial LVDS-AER links" (Zamarreño-Ramos, Serrano-Gotarredona, Linares-Barranco)
+from a 90 nm process with 2.5 V devices to IHP SG13G2 sg13_hv devices at 3.3 V. The model
+follows the method of "Designing SRCOs by combining SPICE and Verilog-A", section 4, with state
+equations in place of followers. The next table lists each change and its reason.
+
+| change | reason |
+|---|---|
+| sg13_hv devices, PSP models, 3.3 V supply | the process kit on hand; the thick-oxide devices keep the dynamic range, as the 2.5 V devices did |
+| 1 MHz in place of 226 kHz and 136 kHz | the sensor's link; G is about four times larger and C is about 1.7 pF a node |
+| strong branch at i_f ≈ 47 (S2/S1 = 3) | keeps the MOS capacitor in inversion with VREF − VT0 well above the swing |
+| capacitors on VREFF, VREF through a long-L pass device onto 6 pF | lin A's gate capacitance would inject the oscillation into VREF |
+| folded-cascode amplifier with a wide-swing PMOS cascode load (PBC) | the amplifier's output must sit near VDD − 0.8 V |
+| 2 pF on VCHW | the weak branch's positive-feedback path through the amplifier's INN cost phase margin |
+| start-up device gated by EN, release sensed on its gate SU | the extractor has a dead DC solution; EN low must not deadlock the cascodes |
+| n-wells of every pair on its source | a well on VDD makes G follow VDD through the slope factor |
+| source degeneration only (the reference's implementation I) | implementation I had the tighter corner spread and the lower power of the two in the reference |
+| correction steered by the sensor's VPTAT input, with VT0 and VT80 from the bench | the sensor provides the temperature channel; the reference senses temperature in the extractor and takes V0 and V80 from a bandgap |
+| correction into lin A, lin B (+0.625 S) and out of the limiter (−0.25 S) | G of the degenerated pair follows the tail current with an exponent of about 0.3, so the tails must span about 2 times, and the limiter's eps must hold |
+| two-stage comparator with its own bias leg PBL, delays equalised | rail-to-rail clock into 200 fF, with no kick on PB at each edge |
+
+The claims of the reference were checked as follows.
+
+| claim of the reference | figure there | here | reproduced |
+|---|---|---|---|
+| corner spread, Table I | −1.6 to +0.1 % (implementation I), −3.5 to +3.1 % (implementation II) | −3.15 to +0.35 % over three corners and three temperatures | yes, within implementation II's range, not as tight as implementation I |
+| frequency sigma under mismatch | 2.57 % and 2.14 % | 1.06 % at tt, 1.34 % at ss_cold (30 samples); 2.76 % in the first cut | yes, and lower after the extractor amplifier was resized |
+| power | 86.3 µW and 105.9 µW at 2.5 V (34.5 and 42.3 µA) | 142.7 µW at 3.3 V (43.2 µA), with a comparator that drives 200 fF | yes in current; the power is higher by the supply ratio |
+| supply sensitivity | ±0.18 % and ±0.44 % | −0.042 % and +0.046 % about 3.3 V over 3.0–3.6 V | yes |
+| residual after temperature correction | −0.62 to +0.09 % and −0.66 to +0.29 % | −2.2 % at tt over −20 to 85 °C | no: f(T) here is concave with its peak near 27 °C, and the two-crossover correction removes only its slope; the range here is also wider |
+| V1 amplitude | 96.7 to 152.7 mV | 138 to 164 mV | yes, and like the reference it exceeds 100 mV |
+| model agreement | described as good, with no figure | 3.5–6.0 % above the transistors | not comparable: the reference gives no figure, and the 3 % here is missed |
