@@ -1,7 +1,6 @@
 # ==============================================================================
 # curves.py   datasheet curves from sweeps and sign-off runs
 # ==============================================================================
-"""`python3 -m presco.curves KIND ... --run LABEL`; every input is read strictly (InputError)."""
 
 import argparse
 import csv

@@ -1,14 +1,6 @@
 # ==============================================================================
 # fit.py   block parameters from DC sweeps and C-V tables
 # ==============================================================================
-"""Fits that turn block simulations into the Van der Pol model's parameters.
-
-  G        slope of I(u) at u = 0, and its spread over the swing
-  Gh, vL   least-squares odd cubic I = a1 u + a3 u^3 over |u| <= span:
-           Gh = a1, vL = sqrt(-a1 / (4 a3))  (I = Gh u (1 - (u / 2vL)^2))
-  C        first-harmonic value of C(v) for v = A sin(theta): the mean of C weighted by
-           cos^2(theta), the square of the slope, over one period
-"""
 
 import numpy as np
 

@@ -1,15 +1,6 @@
 # ==============================================================================
 # model.py   Van der Pol model against the transistors
 # ==============================================================================
-"""Command benches `python3 -m presco.model MODE` (signoff runs them in $SIGNOFF_DIR).
-
-  blocks  bias, then G, Gh, vL, C1, C2 from block simulations at the corner
-  point   blocks, then the model's frequency and amplitudes
-  model   point, and the whole circuit's osc deck at the same corner: freq_err_pct
-
-A figure that cannot be given honestly is left out with a line `# no NAME: reason`, and the
-exit status stays 0. A failed simulation or an unreadable output exits 1.
-"""
 
 import argparse
 import math

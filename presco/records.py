@@ -1,7 +1,6 @@
 # ==============================================================================
 # records.py   long model records and the period-jitter estimate
 # ==============================================================================
-"""Command benches `python3 -m presco.records long|jitter --blocks FILE [--out DIR]`."""
 
 import argparse
 import csv

@@ -1,11 +1,6 @@
 # ==============================================================================
 # sweep.py   model frequency over temperature at each corner
 # ==============================================================================
-"""`python3 -m presco.sweep OUT.csv`: the records bench `sweep` (block parameters and the
-model's frequency) at every 5 C from -20 to 85 C, and the osc bench of presco.toml at -20, 27
-and 85 C, at each corner. Exits 1 when a point gave no figure; the table is written anyway,
-with that cell empty.
-"""
 
 import argparse
 import subprocess
