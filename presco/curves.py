@@ -21,7 +21,8 @@ from presco.wave import InputError, read_table  # noqa: E402
 SWEEP_COLUMNS = ["corner", "temp_c", "g_us", "gh_us", "vl_mv", "c1_pf", "c2_pf",
                  "model_freq_mhz", "freq_mhz"]
 SWEEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
-SWEEP_TEMPS = sorted(set(range(-20, 90, 5)) | {27})     # C; 27 carries the typical point
+MODEL_TEMPS = list(range(-20, 90, 5))                    # C; the model's 5 C grid
+SWEEP_TEMPS = sorted(set(MODEL_TEMPS) | {27})            # C; 27 carries the typical point
 TRANSISTOR_TEMPS = [-20, 27, 85]                         # C
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 VDD_POINTS = [3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6]          # V
@@ -62,7 +63,8 @@ def read_text(path):
 
 
 def read_sweep(path):
-    """The model sweep: (generator line, {corner: {temp: (model MHz, transistor MHz or None)}})."""
+    """The model sweep: (generator line, {corner: {temp: (model MHz or None, transistor MHz or
+    None)}}); the model's cells may be empty only off its 5 C grid."""
     lines = read_text(path).splitlines()
     if not lines or not lines[0].startswith("#") or not lines[0].lstrip("# ").strip():
         raise InputError(f"{path}: first line must be a comment naming the generator")
@@ -87,9 +89,13 @@ def read_sweep(path):
         temp = int(temp)
         if temp in out[corner]:
             raise InputError(f"{where}: {corner} at {temp} C appears twice")
-        for name in SWEEP_COLUMNS[2:8]:
-            number(field[name], f"{where} {name}")
-        model = number(field["model_freq_mhz"], f"{where} model_freq_mhz")
+        # 27 C lies off the model's grid: its row holds the transistor point alone
+        if temp not in MODEL_TEMPS and not any(field[n].strip() for n in SWEEP_COLUMNS[2:8]):
+            model = None
+        else:
+            for name in SWEEP_COLUMNS[2:8]:
+                number(field[name], f"{where} {name}")
+            model = number(field["model_freq_mhz"], f"{where} model_freq_mhz")
         transistor = field["freq_mhz"].strip()
         transistor = number(transistor, f"{where} freq_mhz") if transistor else None
         out[corner][temp] = (model, transistor)
@@ -293,8 +299,8 @@ def plot_sweep(csv_path, png, label):
     ax.text(-20, LIMITS[0] + 0.004, "freq_min 0.855 MHz", fontsize=7, color="#666666")
     ax.text(-20, LIMITS[1] - 0.012, "freq_max 1.155 MHz", fontsize=7, color="#666666")
     for corner in SWEEP_CORNERS:
-        temps = np.array(SWEEP_TEMPS)
-        model = np.array([data[corner][t][0] for t in SWEEP_TEMPS])
+        temps = np.array(MODEL_TEMPS)
+        model = np.array([data[corner][t][0] for t in MODEL_TEMPS])
         colour = COLOURS[corner]
         ax.plot(temps, model, color=colour, linewidth=1.4, label=f"{corner} model")
         marks = [(t, f) for t, (_, f) in sorted(data[corner].items()) if f is not None]

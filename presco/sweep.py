@@ -50,19 +50,26 @@ def main(argv=None):
     p.add_argument("csv", help="table to write")
     p.add_argument("--out", default="build/sweep", help="run folders")
     p.add_argument("-j", "--jobs", type=int, default=2)
+    p.add_argument("--collect", action="store_true", help="tabulate the run folders only")
     args = p.parse_args(argv)
     out = ROOT / args.out
     rows, gaps = [], []
     for corner in CORNERS:
         model_out = out / f"{corner}_model"
         osc_out = out / f"{corner}_osc"
-        signoff(RECORDS, "sweep", corner, TEMPS, model_out, args.jobs)
-        signoff(CONFIG, "osc", corner, OSC_TEMPS, osc_out, args.jobs)
-        for temp in TEMPS:
-            values, where = figures(model_out, "sweep", corner, temp, "command.log")
+        if not args.collect:
+            signoff(RECORDS, "sweep", corner, TEMPS, model_out, args.jobs)
+            signoff(CONFIG, "osc", corner, OSC_TEMPS, osc_out, args.jobs)
+        for temp in sorted(set(TEMPS) | set(OSC_TEMPS)):
             row = [corner, str(temp)]
+            if temp in TEMPS:
+                values, where = figures(model_out, "sweep", corner, temp, "command.log")
+            else:
+                values, where = None, ""
             for name in COLUMNS:
-                if name in values:
+                if values is None:
+                    row.append("")
+                elif name in values:
                     row.append(f"{values[name]:.6g}")
                 else:
                     row.append("")

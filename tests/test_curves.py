@@ -199,3 +199,20 @@ def test_vdd_points(tmp_path):
 def test_vdd_missing_point(tmp_path):
     with pytest.raises(InputError, match="supply points"):
         curves.vdd_points(vdd_folder(tmp_path, curves.VDD_POINTS[:-1]))
+
+
+def test_sweep_typical_row_may_hold_the_transistor_point_alone(tmp_path):
+    text = sweep_text().replace("tt,27,12.5,30,80,2,2,1.002700,", "tt,27,,,,,,,")
+    path = tmp_path / "sweep.csv"
+    path.write_text(text)
+    _, data = curves.read_sweep(path)
+    assert data["tt"][27][0] is None
+    assert data["tt"][27][1] == pytest.approx(1.005 * 1.0027, rel=1e-5)
+
+
+def test_sweep_empty_model_cell_on_the_grid_fails(tmp_path):
+    text = sweep_text().replace("tt,25,12.5,30,80,2,2,1.002500,", "tt,25,,,,,,,")
+    path = tmp_path / "sweep.csv"
+    path.write_text(text)
+    with pytest.raises(InputError):
+        curves.read_sweep(path)
