@@ -84,8 +84,9 @@ long: netlists model layout
 
 # Model frequency from -20 to 85 C in 5 C steps at each corner, block parameters taken at
 # each temperature, with the whole circuit at -20, 27 and 85 C (about an hour on two cores).
+SWEEP_JOBS ?= 2
 sweep: netlists model layout
-	python3 -m presco.sweep doc/model_sweep.csv --out build/sweep -j 2
+	python3 -m presco.sweep doc/model_sweep.csv --out build/sweep -j $(SWEEP_JOBS)
 
 junction: netlists model
 	signoff sim signoff/presco.toml junction --corner tt --samples 0 --at temp=85
