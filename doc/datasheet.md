@@ -65,9 +65,9 @@ passives and temperature were run once outside CI (`doc/crossings.md`).
 ## 4. Electrical characteristics
 
 Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
-11187c9 (`signoff run signoff/presco.toml`), except model_agree, which comes from the model
-bench (`signoff sim signoff/presco.toml model --corner tt,ss_cold,ff_hot --samples 0` at commit
-088c010). The extractor core and amplifier are simulated from
+11187c9 (`signoff run signoff/presco.toml`), except model_agree and the blocks rows, which come
+from the model bench (`signoff sim signoff/presco.toml model --corner tt,ss_cold,ff_hot
+--samples 0` at commit 088c010). The extractor core and amplifier are simulated from
 their extracted layout (capacitance only) in every bench, and the other blocks from their
 schematics. The circuit has not changed since that run. Min and max are taken over the corners
 and temperatures that each row names, and typ is tt at 27 °C.
@@ -77,7 +77,7 @@ and temperatures that each row names, and typ is tt at 27 °C.
 | frequency, typical | freq_typ | 0.95–1.05 | | 1.0081 | | MHz | tt, 27 °C |
 | frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.97632 | 1.0081 | 1.0116 | MHz | ss_cold 85 °C / ff_hot 27 °C |
 | spread about typical | goal spread_pct | ≤ 10 | | | 3.15 | % | ss_cold 85 °C |
-| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.97632 | | 1.0116 | MHz | met |
+| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.97632 | 1.0081 | 1.0116 | MHz | ss_cold 85 °C / ff_hot 27 °C |
 | frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.088 | | % | tt, 27 °C |
 | frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 1.06 | | % | tt, 27 °C |
 | frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.34 | % | ss_cold |
@@ -96,6 +96,10 @@ and temperatures that each row names, and typ is tt at 27 °C.
 | start-up gate over the settled window | su_off | ≤ 250 | 9.2 | 15.3 | 26.1 | mV | ss_cold 85 °C / ff_hot −20 °C |
 | V1 peak about VREFF | amp | ≤ 100 | 138.0 | 159.1 | 164.0 | mV | not met, see section 10 |
 | model frequency against transistors | model_agree | ≤ 3 | 3.54 | 5.24 | 6.01 | % | ff_hot / ss_cold, not met, section 6 |
+| G of lin A and lin B, model parameter | blocks_g | 11.6–14.2 | 12.146 | 12.887 | 13.056 | µS | ss_cold / ff_hot |
+| Gh of the limiter, model parameter | blocks_gh | 23.7–29.0 | 24.568 | 26.371 | 26.810 | µS | ss_cold / ff_hot |
+| C1, model parameter | blocks_c1 | 1.96–2.39 | 2.0897 | 2.1746 | 2.2797 | pF | ss_cold / ff_hot |
+| C2, model parameter | blocks_c2 | 1.52–1.86 | 1.6237 | 1.6944 | 1.7689 | pF | ss_cold / ff_hot |
 
 The supply current at the other corners is 29.9 µA (ss_cold, −20 °C, 3.0 V) to 59.7 µA (ff_hot,
 85 °C, 3.6 V). The idd row applies at tt, 27 °C only. The frequency over temperature is, in MHz:
