@@ -117,7 +117,8 @@ Each curve names its run and its source in its caption line. They are generated 
 
 Frequency against temperature at each corner, from the model (`make sweep` at commit 088c010,
 block parameters taken at every 5 °C, `doc/model_sweep.csv`), with the transistor points of the
-osc bench from the same run:
+osc bench from the same run. `make sweep` in a fresh clone of commit 4764d25 wrote the same CSV
+to the last digit:
 
 ![frequency against temperature](freq_temp.png)
 
@@ -186,7 +187,8 @@ The period jitter is an estimate, not a transient noise result. The output noise
 each OTA was taken from `.noise` at its operating point (schematic, tt, 27 °C, sparse solver),
 with the output held at VREFF. The white levels at 1 MHz were replayed in the model as seeded
 gaussian `trrandom` current sources, lin A and the limiter on V1 and lin B on V2, over a record
-of 10 000 periods (`make long`, `doc/records.md`). The next table gives the result.
+of 10 000 periods (`make long`, `doc/records.md`). The next table gives the result. A fresh
+clone of commit 4764d25 gave the same figures, run times aside.
 
 | quantity | value |
 |---|---|

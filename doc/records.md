@@ -118,4 +118,5 @@ and copies their records and the spectrum into `doc/records/`. The block paramet
 from `build/blocks/tt.log`, which the `blocks` bench writes first on every run (printed `g_us`,
 `gh_us`, `vl_mv`, `c1_pf`, `c2_pf`, `c12_ff`, `c21_ff` lines). Any failed simulation, missing
 parameter or unreadable file stops the run, writes a `failed` line into the record and makes
-`make long` exit non-zero. The whole target takes about 5 minutes on two cores.
+`make long` exit non-zero. The whole target takes about 5 minutes on two cores. `make long` in a fresh clone of commit
+4764d25 wrote the same records as the ones committed here, run times aside.
