@@ -65,7 +65,7 @@ notes.
      - CI time and the weak branch's instance count
      - serious
      - weak branch at I_X/16 with 40 weak units per leg; osc record cut to 50 us (R8)
-     - CI of 11187c9: 23 min 14 s on 8 cores, spec check 1278 s
+     - CI of 57e3c84: 34 min 0 s on 8 cores, spec check 1869 s (23 min 14 s for 11187c9, before the model benches)
    * - DR11
      - Extractor amplifier headroom; pair wells on VDD
      - serious
@@ -114,18 +114,18 @@ notes.
    * - R6
      - Leaf schematics written by a Python writer, labels only
      - style
-     - writer removed; every leaf changed here drawn with wires in xschem
-     - ``xschem/*.sch`` of sce_core, sce_amp, sce_cap, mirror, interp, comp
+     - writer removed; every leaf drawn with wires in xschem
+     - all nine ``xschem/*.sch``; mcap, ota_lin and ota_nl redrawn last with netlists equal to the ones before, device for device
    * - R7
      - Multi-line file summaries, long comments
      - style
-     - one ruled banner per file, bare-label comments, in every file touched
-     - reading of the files
+     - one ruled banner per file, bare-label comments, no file summaries
+     - style pass over ``presco/``, ``tests/``, ``.ci/run``, ``pytest.ini``, ``requirements.txt`` and ``.gitignore``; benches and SPICE levels in the earlier pass
    * - R8
      - CI time grows past 30 minutes
      - moderate
      - osc and supply records cut from 85 to 50 us, from the slowest envelope settling over 84 runs (20.8 us) plus 20 periods
-     - osc prints t_settle_us (worst 16.2 us over the crossings); CI of 11187c9 took 23 min 14 s on 8 cores
+     - osc prints t_settle_us (worst 16.2 us over the crossings); CI of 11187c9 took 23 min 14 s on 8 cores, CI of 57e3c84 with the model benches 34 min 0 s, over the 30 min target (see README)
    * - R9
      - Benches sensed the start-up through a device probe that extraction renumbers
      - serious

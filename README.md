@@ -45,13 +45,14 @@ VT80 CLK`, AO joined to PB). `presco_sce_core` and `presco_sce_amp` are drawn in
 
 The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the
 curves, the model, the jitter estimate and the porting note. The table below holds each row's
-worst figure. The transistor figures come from one CI run: `.ci/run` in a fresh
-clone of commit 11187c9 (2026-12-23, empty HOME, no standard input; 23 min 14 s in all on 8 cores,
-1278 s for the spec check; `signoff run signoff/presco.toml` ends `SIGNOFF OPEN`,
-`signoff run signoff/sce.toml` ends `SIGNOFF PASS`). The extractor core and amplifier are
-simulated from their extracted layout (capacitance only) in every bench; the other blocks are
-schematics with the kit's junction areas and estimated wire loads. The model rows come from the
-`model` and `blocks` benches at commit 088c010 (`signoff sim`, same netlists).
+worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit 57e3c84
+(2026-12-23, empty HOME, no standard input; 34 min 0 s in all on 8 cores, 1869 s for the spec
+check; `signoff run signoff/presco.toml` ends `SIGNOFF OPEN`, `signoff run signoff/sce.toml`
+ends `SIGNOFF PASS`). Every transistor figure equals the one of the earlier run of commit
+11187c9, since the circuit has not changed. The extractor core and amplifier are simulated from
+their extracted layout (capacitance only) in every bench; the other blocks are schematics with
+the kit's junction areas and estimated wire loads. The model rows come from the `model` and
+`blocks` benches of the same run.
 Corners: tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -20 C), ff_hot (ff, bcs, 3.6 V,
 85 C); rows with temperatures run each corner at -20, 27 and 85 C. "Worst" is the figure nearest
 its limit, at the place named.
@@ -95,6 +96,28 @@ presco_sce_amp 23 734 um2. The crossings outside CI are in `doc/crossings.md`, t
 findings with their runs in `doc/design_review.rst`, the mismatch shares in
 `doc/notes/mismatch-shares.md`, and the model's long records and jitter estimate in
 `doc/records.md`.
+
+## CI time
+
+The CI run of 57e3c84 took 34 min 0 s on 8 cores, over the 30 min target. The spec check took
+1869 s, the two faults of presco.toml 84 s and the sce configuration 88 s. The next table gives
+the simulation time of each bench, summed over its runs from the run folders' file times.
+
+| bench | runs | time summed over runs |
+|---|---|---|
+| osc | 69 (9 corner points, 60 mismatch samples) | 150 min |
+| enable | 3 | 34 min |
+| xstart | 6 | 26 min |
+| startup | 3 | 14 min |
+| model | 3 | 8.6 min |
+| supply | 1 (three supplies in one deck) | 5.7 min |
+| blocks | 3 | 3.8 min |
+| xloop | 3 | 3.2 min |
+| sce | 3 | 1.9 min |
+
+The sum, 247 min, is the 31 min span of the spec check on 8 cores, so the check is bound by
+simulation time. The model and blocks benches add 12 min of it. The osc run at tt, 27 C took
+148 s in this run, 132 s alone on the same machine afterwards and 119 s in the run of 11187c9.
 
 ## Set-up and use
 

@@ -65,12 +65,11 @@ passives and temperature were run once outside CI (`doc/crossings.md`).
 ## 4. Electrical characteristics
 
 Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
-11187c9 (`signoff run signoff/presco.toml`), except model_agree and the blocks rows, which come
-from the model bench (`signoff sim signoff/presco.toml model --corner tt,ss_cold,ff_hot
---samples 0` at commit 088c010). The extractor core and amplifier are simulated from
-their extracted layout (capacitance only) in every bench, and the other blocks from their
-schematics. The circuit has not changed since that run. Min and max are taken over the corners
-and temperatures that each row names, and typ is tt at 27 °C.
+57e3c84 (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
+Its transistor figures equal those of the earlier run of commit 11187c9, because the circuit has
+not changed. The extractor core and amplifier are simulated from their extracted layout
+(capacitance only) in every bench, and the other blocks from their schematics. Min and max are
+taken over the corners and temperatures that each row names, and typ is tt at 27 °C.
 
 | parameter | row | limit | min | typ | max | unit | where min / max |
 |---|---|---|---|---|---|---|---|
@@ -160,7 +159,7 @@ twice the model's swing of u. C1, C2, C12 and C21 are Im(Y)/ω at 1 MHz with bot
 by sources that follow VREFF and every load attached, stepped over ±220 mV and taken as first
 harmonics at the model's own amplitudes. The swing comes from the model in seven passes, so the
 `blocks` bench needs no whole-circuit run. The next table gives the parameters and the
-agreement at each corner (commit 088c010, schematic with the extracted extractor).
+agreement at each corner (CI run of commit 57e3c84, schematic with the extracted extractor).
 
 | corner | G (µS) | Gh (µS) | vL (mV) | C1 (pF) | C2 (pF) | C12 (fF) | C21 (fF) | model f (MHz) | transistor f (MHz) | error (%) | model V1 (mV) | transistor V1 (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -208,7 +207,7 @@ order.
 The strong branch of the extractor is set by size ratios alone (S2/S1 = 3, S5/S4 = 5). The
 exact balance of the channel-voltage equations with the ACM interpolation function predicts an
 inversion level of 46.9; the strong-inversion asymptote of the reference (eq. 13) gives 70.2.
-The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of 11187c9,
+The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of 57e3c84,
 extracted extractor).
 
 | corner | simulated i_f | simulated / predicted | VCHW simulated | VCHW predicted | I_X |
