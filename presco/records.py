@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from presco.model import INPUTS
 from presco.wave import InputError, edges, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -321,14 +322,7 @@ ven  en 0 {{vdd}}
 xsce vdd 0 en pb pb pbc nb nbc t_amp vref vreff presco_sce
 xmir vdd 0 en pb pbc nb nbc pbl t_amp t_lina t_linb t_nl t_i0 t_i80 t_c1 t_c2 presco_mirror
 
-bptat vptat_s 0 v = {{kptat}} * (temper + 273.15)
-rptat vptat_s vptat 10k
-vt0   vt0_s 0 {{vt0}}
-rt0   vt0_s vt0 10k
-vt80  vt80_s 0 {{vt80}}
-rt80  vt80_s vt80 10k
-xint vdd 0 vptat vt0 vt80 t_i0 t_i80 t_lina t_linb t_nl presco_interp
-
+{INPUTS}
 ehold hold 0 vreff 0 1
 xla vdd 0 hold qa qa t_lina presco_ota_lin
 vpa qa hold 0
