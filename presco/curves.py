@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from presco.measure import N_PERIODS, settled_clock  # noqa: E402
-from presco.wave import InputError, read_table  # noqa: E402
+from presco.wave import InputError, mean_over, read_table, window  # noqa: E402
 
 SWEEP_COLUMNS = ["corner", "temp_c", "g_us", "gh_us", "vl_mv", "c1_pf", "c2_pf",
                  "model_freq_mhz", "freq_mhz"]
@@ -27,6 +27,7 @@ TRANSISTOR_TEMPS = [-20, 27, 85]                         # C
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 VDD_POINTS = [3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6]          # V
 SAMPLES = 30
+GRID_PER_PERIOD = 1000                                   # supply current resampling
 
 BAND = (0.95, 1.05)          # MHz, typical row and stretch row
 LIMITS = (0.855, 1.155)      # MHz, freq_min and freq_max
@@ -246,6 +247,28 @@ def mismatch_samples(spec, corner):
     return freqs
 
 
+def supply_current(t, idd, clk, vdd):
+    """Supply current over the settled clock window: mean, peak, the means with CLK high and
+    low, and the amplitude of its component at the clock frequency, all in A.
+
+    The simulator's steps are uneven, so the window is resampled on an even grid before the
+    means and the first Fourier coefficient are taken over its whole periods.
+    """
+    w = settled_clock(t, vdd, clk)
+    if isinstance(w, str):
+        raise InputError(f"no settled clock window: {w}")
+    r, _, v = w
+    a, b = float(r[0]), float(r[-1])
+    grid_t = np.linspace(a, b, N_PERIODS * GRID_PER_PERIOD, endpoint=False)
+    current = np.interp(grid_t, t, idd)
+    high = np.interp(grid_t, t, clk) > v / 2
+    if high.all() or not high.any():
+        raise InputError("CLK does not cross half the supply in the settled window")
+    first = 2 * np.mean(current * np.exp(-2j * np.pi * N_PERIODS * (grid_t - a) / (b - a)))
+    return {"mean": mean_over(t, idd, a, b), "peak": float(window(t, idd, a, b)[1].max()),
+            "clk_high": float(current[high].mean()), "clk_low": float(current[~high].mean()),
+            "first": float(abs(first)), "freq": N_PERIODS / (b - a), "start": a}
+
 def cv_points(path):
     """(volts, pF) from the mcap bench's `cv V V C pF` lines."""
     points = []
@@ -373,6 +396,34 @@ def plot_startup(folder, png, label):
                      f"{temp:g} C, 10 us supply ramp. {label}.", "startup")
 
 
+def plot_idd(folder, png, label):
+    folder = Path(folder)
+    corner, vdd_set, temp = run_point(folder)
+    d = read_table(folder / "osc.dat", ["vdd", "clk", "idd"])
+    s = supply_current(d["time"], d["idd"], d["clk"], d["vdd"])
+    first_edge = s["start"] - 0.1 / s["freq"]
+    keep = (d["time"] >= first_edge) & (d["time"] <= first_edge + 2 / s["freq"])
+    t = (d["time"][keep] - s["start"]) * 1e6
+    fig, axes = new_figure(height=4.0, rows=2, sharex=True)
+    axes[0].plot(t, d["idd"][keep] * 1e6, color=COLOURS["tt"], linewidth=0.8)
+    axes[0].axhline(s["mean"] * 1e6, color="black", linewidth=0.9, linestyle="--")
+    axes[0].set_title(f"mean {s['mean'] * 1e6:.2f} uA, peak {s['peak'] * 1e6:.1f} uA, "
+                      f"CLK high {s['clk_high'] * 1e6:.1f} uA, CLK low {s['clk_low'] * 1e6:.1f} uA, "
+                      f"{s['freq'] / 1e6:.3f} MHz component {s['first'] * 1e6:.2f} uA peak",
+                      fontsize=7.5)
+    axes[0].set_ylabel("IDD (uA)", fontsize=8)
+    axes[1].plot(t, d["clk"][keep], color=COLOURS["ss_cold"], linewidth=0.8)
+    axes[1].set_ylabel("CLK (V)", fontsize=8)
+    axes[-1].set_xlabel("time from a rising CLK edge (us)", fontsize=9)
+    for ax in axes:
+        grid(ax)
+    print(f"idd mean {s['mean'] * 1e6:.3f} uA, peak {s['peak'] * 1e6:.2f} uA, clk_high "
+          f"{s['clk_high'] * 1e6:.2f} uA, clk_low {s['clk_low'] * 1e6:.2f} uA, first "
+          f"{s['first'] * 1e6:.3f} uA at {s['freq'] / 1e6:.5f} MHz")
+    finish(fig, png, f"Transistors ({netlist_source(folder)}): osc bench at {corner}, "
+                     f"{vdd_set:g} V, {temp:g} C, two settled periods. {label}.", "idd")
+
+
 def plot_mismatch(spec, png, label):
     spec = Path(spec)
     fig, axes = new_figure(height=4.4, rows=2, sharex=True)
@@ -448,6 +499,8 @@ def parser():
          ("folder", "signoff sim --out folder of the osc runs at 3.0 to 3.6 V"))
     kind("startup", "start-up waveform of one osc run",
          ("folder", "one osc run folder (osc.dat, run.sp, cells.spice)"))
+    kind("idd", "supply current over two settled periods of one osc run",
+         ("folder", "one osc run folder (osc.dat, run.sp, cells.spice)"))
     kind("mismatch", "frequency histograms of the mismatch samples",
          ("spec", "a sign-off run's spec folder"))
     s = kind("cv", "C-V curve of the MOS capacitor",
@@ -465,6 +518,8 @@ def main(argv=None):
             plot_vdd(args.folder, args.png, args.run)
         elif args.kind == "startup":
             plot_startup(args.folder, args.png, args.run)
+        elif args.kind == "idd":
+            plot_idd(args.folder, args.png, args.run)
         elif args.kind == "mismatch":
             plot_mismatch(args.spec, args.png, args.run)
         else:
