@@ -11,7 +11,14 @@ import pytest
 from presco import acm
 from presco.wave import InputError
 
+CASES = Path(__file__).resolve().parent / "cases" / "sce"
 PHIT27 = 0.02586493    # kT/q at 300.15 K, volts
+
+
+def case(name):
+    path = CASES / f"{name}.dat"
+    assert path.is_file(), f"{path}: no such case"
+    return path
 
 
 def test_phit():
@@ -76,17 +83,10 @@ def test_inversion_below_weak_floor_fails():
         acm.if_from_vch(0.030, 4.0, PHIT27)     # below phit ln 5 = 41.6 mV
 
 
-def _write(path, vchs, rows=50, temp=27.0, header="time vchs vchw ix tk"):
-    lines = [header]
-    for k in range(rows):
-        lines.append(f"{k * 1e-6:.6e} {vchs:.9e} {0.1084:.6e} {1.0e-6:.6e} {temp:.3f}")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def test_sce_file_known(tmp_path):
+def test_sce_file_known():
+    """VCHS of i_f = 30 at 27 C, with 1 uA in ix."""
     i_true = 30.0
-    _write(tmp_path / "sce.dat", acm.vch_tapped(i_true, acm.R_STRONG, acm.phit(27.0)))
-    fig = acm.sce_figures(tmp_path / "sce.dat")
+    fig = acm.sce_figures(case("known"))
     assert fig["if_sim"] == pytest.approx(i_true, rel=1e-6)
     # balance at 46.91 with the schematic's S2/S1 = 3 and S5/S4 = 5
     assert fig["if_pred"] == pytest.approx(46.91, abs=0.05)
@@ -94,11 +94,9 @@ def test_sce_file_known(tmp_path):
     assert fig["ix_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
-def test_sce_file_temperature_used(tmp_path):
+def test_sce_file_temperature_used():
     # the same VCHS at 85 C is a lower level
-    v = acm.vch_tapped(30.0, acm.R_STRONG, acm.phit(27.0))
-    _write(tmp_path / "sce.dat", v, temp=85.0)
-    assert acm.sce_figures(tmp_path / "sce.dat")["if_sim"] < 25.0
+    assert acm.sce_figures(case("hot"))["if_sim"] < 25.0
 
 
 def test_sce_file_missing(tmp_path):
@@ -106,28 +104,20 @@ def test_sce_file_missing(tmp_path):
         acm.sce_figures(tmp_path / "sce.dat")
 
 
-def test_sce_file_garbled(tmp_path):
-    p = tmp_path / "sce.dat"
-    _write(p, 0.109)
-    text = p.read_text().splitlines()
-    text[10] = "1.0e-5 0.109 garbage 1e-6 27"
-    p.write_text("\n".join(text) + "\n")
+def test_sce_file_garbled():
     with pytest.raises(InputError):
-        acm.sce_figures(p)
+        acm.sce_figures(case("garbled"))
 
 
-def test_sce_file_missing_column(tmp_path):
-    p = tmp_path / "sce.dat"
-    _write(p, 0.109, header="time vchs vchw ix temp")
+def test_sce_file_missing_column():
+    """The temperature column is named temp, not tk."""
     with pytest.raises(InputError):
-        acm.sce_figures(p)
+        acm.sce_figures(case("missing_column"))
 
 
-def test_sce_file_dead_extractor(tmp_path):
-    p = tmp_path / "sce.dat"
-    _write(p, 0.0)
+def test_sce_file_dead_extractor():
     with pytest.raises(InputError):
-        acm.sce_figures(p)
+        acm.sce_figures(case("dead"))
 
 
 def test_cli_missing_file_fails(tmp_path, monkeypatch, capsys):

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,8 +12,15 @@ from presco.records import (noise_sigma, noise_summary, parameters_from_lines, p
                             read_ascii_raw, rising_crossings, spectrum)
 from presco.wave import InputError, read_table
 
+CASES = Path(__file__).resolve().parent / "cases"
 F = 1.0e6
 AMP = 0.1
+
+
+def case(*parts):
+    path = CASES.joinpath(*parts)
+    assert path.is_file(), f"{path}: no such case"
+    return path
 
 
 def sine_record(cycles, per_cycle=200, phase=0.3, third_dbc=None, seed=1):
@@ -78,14 +86,11 @@ def test_spectrum_needs_its_periods():
 # Files
 
 
-def test_garbled_record_fails(tmp_path):
-    path = tmp_path / "long.dat"
-    path.write_text(" time v12\n 0.0 0.0\n 1e-9 0.01\n 2e-9 garbage\n")
+def test_garbled_record_fails():
     with pytest.raises(InputError):
-        read_table(path, ["v12"])
-    path.write_text(" time v12\n 0.0 0.0\n 1e-9\n")
+        read_table(case("long", "garbage.dat"), ["v12"])
     with pytest.raises(InputError):
-        read_table(path, ["v12"])
+        read_table(case("long", "short_row.dat"), ["v12"])
 
 
 def test_block_parameters():
@@ -104,38 +109,17 @@ def test_block_parameters():
         parameters_from_lines(text.replace("c1_pf = 2", "c1_pf = -2"))
 
 
-def write_raw(path, freq, vectors, points=None):
-    names = ["frequency", *vectors]
-    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points or len(freq)}", "Variables:"]
-    lines += [f"\t{i}\t{n}\tnone" for i, n in enumerate(names)]
-    lines.append("Values:")
-    for k, f in enumerate(freq):
-        lines.append(f" {k}\t{f:.6e}")
-        lines += [f"\t{vectors[n][k]:.6e}" for n in vectors]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def test_noise_density_and_corner(tmp_path):
-    freq = np.logspace(1, 8, 71)
+def test_noise_density_and_corner():
+    """A white density of 1e-24 V^2/Hz with a 20 kHz flicker corner."""
     white, knee = 1e-24, 20e3
-    part = white * (1 + knee / freq)
-    path = tmp_path / "noise.raw"
-    write_raw(path, freq, {"onoise_spectrum": part, "onoise_m1": part})
-    d = noise_summary(read_ascii_raw(path), "test")
+    d = noise_summary(read_ascii_raw(case("noise", "known.raw")), "test")
     assert d["white"] == pytest.approx(white * (1 + knee / F), rel=1e-6)
     assert d["corner"] == pytest.approx(knee, rel=0.05)
     assert noise_sigma(1e-24, 20e-9) == pytest.approx(math.sqrt(1e-24 * 25e6))
 
 
-def test_negative_noise_and_truncated_raw_fail(tmp_path):
-    freq = np.logspace(1, 8, 71)
-    total = np.full(71, 1e-24)
-    path = tmp_path / "noise.raw"
-    write_raw(path, freq, {"onoise_spectrum": total, "onoise_m1": 1.1 * total,
-                           "onoise_sw": -0.1 * total})
+def test_negative_noise_and_truncated_raw_fail():
     with pytest.raises(InputError, match="negative"):
-        noise_summary(read_ascii_raw(path), "test")
-    write_raw(path, freq, {"onoise_spectrum": total}, points=72)
+        noise_summary(read_ascii_raw(case("noise", "negative.raw")), "test")
     with pytest.raises(InputError, match="truncated"):
-        read_ascii_raw(path)
+        read_ascii_raw(case("noise", "truncated.raw"))

@@ -154,7 +154,7 @@ stands in `signoff/pending`, which CI prints.
 | `layout/` | `presco_sce.tcl` (Magic), `png.py` (the layout picture) |
 | `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap`, `core`, `interp`, `comp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
 | `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches), `fit.py` (G, cubic and large-signal C fits), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
-| `tests/` | pytest for `presco` (inputs generated at run time); `faults/` the planted faults |
+| `tests/` | pytest for `presco`, `cases/` (the synthetic input records that the tests read, written by `make_cases.py`, rerun with `python3 -m tests.make_cases` and compared byte for byte by a test) and `faults/` (the planted faults). There is no `fixtures/`, because no test input is taken from elsewhere. |
 | `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `sce.toml` (the drawn cells, kind analog), `crossings/` (corners run outside CI), `pending` |
 | `model/` | `presco_vdp.va`, the Van der Pol model (OpenVAF, compiled by `make model` into `build/model/`) |
 | `doc/` | `datasheet.md`, `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `records.md` and `records/` (long records, jitter estimate), `model_sweep.csv`, `attempts/` (recorded attempts at the open rows), `notes/` (design failures, each with cause and fix), `layout_sce.png`; the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |
