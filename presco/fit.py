@@ -1,107 +1,82 @@
 # ==============================================================================
-# fit.py   block parameters from DC sweeps and C-V tables
+# fit.py   describing-function fits of the core's elements
 # ==============================================================================
 
 import numpy as np
 
-from presco.wave import InputError, read_table
+from presco.wave import InputError
 
-SLOPE_HALF_WIDTH = 10e-3  # V; the slope at zero is a straight fit over |u| <= this
-MIN_FIT_POINTS = 4        # points a fit must hold on each side of zero
-HARMONIC_POINTS = 720     # samples of theta over one period
-
-
-# ---------------------------------------------------------------------------------------------
-# Reading
-
-
-def read_sweep(path, axis, columns):
-    """A wrdata sweep table as {name: array}; raises InputError unless every value is there.
-
-    The axis must increase strictly, since the fits interpolate on it.
-    """
-    table = read_table(path, columns, axis=axis)
-    if np.any(np.diff(table[axis]) <= 0):
-        raise InputError(f"{path}: sweep axis '{axis}' does not increase strictly")
-    return table
+MIN_POINTS_PER_PERIOD = 50  # time points a record must hold in each period
+MIN_PHASE = 0.05            # rad; least lag between two drives for a two-coefficient split
 
 
 # ---------------------------------------------------------------------------------------------
-# Transconductance
+# Fundamentals
 
 
-def _window(u, half, what):
-    inside = np.abs(u) <= half * (1 + 1e-9)
-    if np.sum(inside & (u > 0)) < MIN_FIT_POINTS or np.sum(inside & (u < 0)) < MIN_FIT_POINTS:
-        raise InputError(f"{what}: fewer than {MIN_FIT_POINTS} sweep points each side of zero "
-                         f"within +-{half * 1e3:.4g} mV")
-    if u.min() > -half * (1 - 1e-6) or u.max() < half * (1 - 1e-6):
-        raise InputError(f"{what}: sweep covers {u.min() * 1e3:.4g} .. {u.max() * 1e3:.4g} mV, "
-                         f"+-{half * 1e3:.4g} mV needed")
-    return inside
-
-
-def slope(u, i, span):
-    """G = dI/du at u = 0, and its flatness over |u| <= span.
-
-    Returns (G, low_pct, high_pct), the lowest and highest local slope over the span as a
-    percentage off G.
+def fundamental(t, x, freq, start, periods):
+    """Complex amplitude X of x(t) = Re(X exp(j w t)) + harmonics over `periods` whole
+    periods from `start`, by trapezoidal integration on the record's own time points.
     """
-    u = np.asarray(u, float)
-    i = np.asarray(i, float)
-    at_zero = _window(u, SLOPE_HALF_WIDTH, "slope at zero")
-    g = np.polyfit(u[at_zero], i[at_zero], 1)[0]
-    if g == 0:
-        raise InputError("slope at zero is 0")
-    inside = _window(u, span, "flatness")
-    local = np.gradient(i, u)[inside]
-    return g, 100 * (local.min() / g - 1), 100 * (local.max() / g - 1)
-
-
-def odd_cubic(u, i, span):
-    """Least-squares I = a1 u + a3 u^3 over |u| <= span; returns (a1, a3).
-
-    The current is made odd first, (I(u) - I(-u)) / 2 on the sweep's own grid mirrored by
-    interpolation, so that an offset or an even part does not leak into a1 and a3.
-    """
-    u = np.asarray(u, float)
-    i = np.asarray(i, float)
-    inside = _window(u, span, "cubic fit")
-    x = u[inside]
-    y = 0.5 * (i[inside] - np.interp(-x, u, i))
-    basis = np.column_stack((x, x ** 3))
-    (a1, a3), *_ = np.linalg.lstsq(basis, y, rcond=None)
-    return float(a1), float(a3)
-
-
-def limiter(u, i, span):
-    """Gh and vL of I = Gh u (1 - (u / 2vL)^2) fitted over |u| <= span."""
-    a1, a3 = odd_cubic(u, i, span)
-    if a1 <= 0 or a3 >= 0:
-        raise InputError(f"limiter fit a1 = {a1:.4g} A/V, a3 = {a3:.4g} A/V^3: "
-                         "not a limiting transconductance (a1 > 0, a3 < 0 needed)")
-    return a1, float(np.sqrt(-a1 / (4 * a3)))
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if t.shape != x.shape or t.ndim != 1:
+        raise InputError("time and signal differ in length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise InputError("record holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise InputError("record time does not increase strictly")
+    if freq <= 0 or periods < 1:
+        raise InputError(f"frequency {freq:g} Hz over {periods} periods")
+    stop = start + periods / freq
+    if t[0] > start + 1e-15 or t[-1] < stop * (1 - 1e-9):
+        raise InputError(f"record covers {t[0] * 1e6:.4g} .. {t[-1] * 1e6:.4g} us, "
+                         f"{start * 1e6:.4g} .. {stop * 1e6:.4g} us needed")
+    inside = (t > start) & (t < stop)
+    if np.sum(inside) < MIN_POINTS_PER_PERIOD * periods:
+        raise InputError(f"{np.sum(inside)} time points over {periods} periods, "
+                         f"{MIN_POINTS_PER_PERIOD} a period needed")
+    tw = np.concatenate(([start], t[inside], [stop]))
+    xw = np.interp(tw, t, x)
+    y = xw * np.exp(-2j * np.pi * freq * tw)
+    return complex(2 * freq / periods * np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(tw)))
 
 
 # ---------------------------------------------------------------------------------------------
-# Capacitance
+# Element admittances
 
 
-def first_harmonic_c(v, c, amplitude, centre=0.0):
-    """First-harmonic C of the table c(v) for v = centre + amplitude sin(theta).
+def split_load(current, v_self, v_other, omega):
+    """(k_self, k_other) in F of a node load I = -j w (k_self V_self - k_other V_other).
 
-    The charge current C(v) dv/dt has a fundamental of C1 * amplitude * omega with
-    C1 = mean(C cos^2) / mean(cos^2); amplitude 0 gives c(centre).
+    current is the load's fundamental into its node. One complex current gives both real
+    coefficients only because the two node voltages are not in phase.
     """
-    v = np.asarray(v, float)
-    c = np.asarray(c, float)
-    if amplitude < 0:
-        raise InputError(f"negative amplitude {amplitude:g} V")
-    low, high = centre - amplitude, centre + amplitude
-    if low < v.min() - 1e-9 or high > v.max() + 1e-9:
-        raise InputError(f"C-V table covers {v.min():.4g} .. {v.max():.4g} V, "
-                         f"the swing needs {low:.4g} .. {high:.4g} V")
-    theta = (np.arange(HARMONIC_POINTS) + 0.5) * 2 * np.pi / HARMONIC_POINTS
-    weight = np.cos(theta) ** 2
-    return float(np.sum(np.interp(centre + amplitude * np.sin(theta), v, c) * weight)
-                 / np.sum(weight))
+    if omega <= 0:
+        raise InputError(f"angular frequency {omega:g}")
+    lag = np.angle(v_other / v_self) if v_self != 0 and v_other != 0 else 0.0
+    if abs(np.sin(lag)) < np.sin(MIN_PHASE):
+        raise InputError(f"node voltages {np.degrees(lag):.3g} deg apart: "
+                         "too close in phase to split a load")
+    z = 1j * current / omega
+    a = np.array([[v_self.real, -v_other.real], [v_self.imag, -v_other.imag]])
+    k_self, k_other = np.linalg.solve(a, [z.real, z.imag])
+    return float(k_self), float(k_other)
+
+
+def limiter(amplitudes, gn):
+    """Gh and vL of I = Gh u (1 - (u / 2vL)^2) from its describing function at two or more
+    amplitudes: the fundamental at amplitude A is Gh A (1 - 3 A^2 / (16 vL^2)), a straight
+    line in A^2, fitted by least squares.
+    """
+    a2 = np.asarray(amplitudes, float) ** 2
+    gn = np.asarray(gn, float)
+    if a2.shape != gn.shape or a2.size < 2:
+        raise InputError("limiter fit needs the fundamental at two or more amplitudes")
+    if np.ptp(a2) < 0.05 * np.max(a2):
+        raise InputError("limiter amplitudes too close together to fit")
+    slope, gh = np.polyfit(a2, gn, 1)
+    if gh <= 0 or slope >= 0:
+        raise InputError(f"limiter fit Gh = {gh:.4g} A/V, slope {slope:.4g} A/V^3: "
+                         "not a limiting transconductance (Gh > 0, falling with amplitude)")
+    return float(gh), float(np.sqrt(-3 * gh / (16 * slope)))

@@ -16,7 +16,7 @@ import numpy as np
 
 from presco import fit
 from presco import measure
-from presco.wave import InputError
+from presco.wave import InputError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -29,15 +29,17 @@ MODEL_OSDI = ROOT / "build" / "model" / "presco_vdp.osdi"
 # left 0.2 mV off its balance already takes 0.5 % of the model's 3 % budget.
 VCH_BOUND = 0.2e-3         # V
 TAIL_MATCH = 0.005         # held bias must give the loop's own tail currents to 0.5 %
-SWEEP_SPAN = 0.40          # V; DC sweep of V1 about VREFF
-SWEEP_STEP = 2e-3          # V
-# C-V steps sit half a step off VREFF: at V1 = V2 exactly the comparator rests at its
-# metastable point, whose Miller input capacitance no passing swing sees.
-CV_STEP = 0.04             # V
-CV_STEPS = 12              # +-220 mV about VREFF
-F_AC = 1e6                 # Hz; Im(Y) / omega is read at the nominal frequency
-SMALL_SPAN = 0.05          # V; cubic fit of the first pass, before any swing is known
-PASSES = 6                 # model passes after the first (see swing())
+DF_RUN = 2                 # periods of each driven run, the last one read
+DF_STEP = 2e-9             # s; largest time step of the driven runs
+LIMITER_SCALE = 0.8        # second drive of each pass, for the limiter's slope in A^2
+PASSES = 4                 # describing function and model, alternately
+PASS_MOVE = 1e-3           # the last pass may move f, V1 and V2 by this share at most
+# A node's element currents sum to the drive's own current: at the fixed point they cancel,
+# and their sum, the residual, is given as a share of the capacitor current w C |V|.
+RESIDUAL_SHARE = 0.02
+AMMETER_CLOSURE = 1e-3     # ammeters against the drive current, share of the latter
+# first drive: V1 at the design's swing, V2 at the linear core's ratio and lag for C2/C1 = 0.78
+START = {"freq": 1e6, "a1": 0.160, "a2": 0.120, "lag": 0.72}
 MODEL_STOP = 60e-6         # s
 MODEL_STEP = 1e-9          # s
 MODEL_RISES = (30, 40, 50) # rising zero crossings of V1 - V2: two windows of ten periods
@@ -224,31 +226,13 @@ let vchw = v(xsce.vchw)
 """
 
 
-def cv_steps():
-    return [(k + 0.5 - CV_STEPS / 2) * CV_STEP for k in range(CV_STEPS)]
-
-
-def cv_table(node, other, column, cross):
-    """AC steps of core node `node` over CV_SPAN, the other node AC-grounded at VREFF."""
-    w = f"(2*pi*{F_AC:g})"
-    lines = [f"alter @vd{other}[acmag] = 0", f"alter vd{other} dc = 0",
-             f"alter @vd{node}[acmag] = 1"]
-    for k, d in enumerate(cv_steps()):
-        lines += [f"alter vd{node} dc = {d:.6g}",
-                  f"ac lin 1 {F_AC:g} {F_AC:g}",
-                  f"let const.{column}[{k}] = -imag(i(vd{node}))/{w}",
-                  f"let const.{cross}[{k}] = imag(i(vd{other}))/{w}",
-                  "destroy"]
-    lines += [f"alter vd{node} dc = 0", f"alter @vd{node}[acmag] = 0"]
-    return "\n".join(lines)
-
-
 def held_core(run, bias, title):
     """Mirror, interpolator, core and comparator at the held bias, both core nodes held by
-    sources that follow VREFF (vd1, vd2), each OTA output through an ammeter.
+    sources that follow VREFF (vd1, vd2), every element's pin on V1 or V2 through an ammeter.
 
     The bias nodes are held at the loop's operating point, so the mirror and the interpolator
-    give the in-circuit tails with no loop left for Newton.
+    give the in-circuit tails with no loop left for Newton. Each ammeter reads the current
+    that its element drives into the core node.
     """
     held = "\n".join(f"vh_{n} {n} 0 {bias[n]:.12g}" for n in BIAS_NODES)
     return header(run, f"{title}, {run.where()}") + f"""\
@@ -261,19 +245,27 @@ xmir vdd 0 en pb pbc nb nbc pbl t_amp t_lina t_linb t_nl t_i0 t_i80 t_c1 t_c2 pr
 {INPUTS}
 {TAILS}
 * core as presco_osc
-xla vdd 0 vreff v1 la_o la_t presco_ota_lin
+xla vdd 0 vreff la_o la_o la_t presco_ota_lin
 vla la_o v1 0
-xlb vdd 0 v1 v2 lb_o lb_t presco_ota_lin
+xlb vdd 0 lb_p lb_o lb_o lb_t presco_ota_lin
+vlbp lb_p v1 0
 vlb lb_o v2 0
-xnl vdd 0 v1 v2 nl_o nl_t presco_ota_nl
+xnl vdd 0 nl_o nl_n nl_o nl_t presco_ota_nl
 vnl nl_o v1 0
-xc1 v1 0 presco_mcap
-xc2 v2 0 presco_mcap
-xw1 v1 0 cparasitic C=10f
-xw2 v2 0 cparasitic C=10f
+vnln nl_n v2 0
+xc1 mc1 0 presco_mcap
+vmc1 mc1 v1 0
+xc2 mc2 0 presco_mcap
+vmc2 mc2 v2 0
+xw1 w1 0 cparasitic C=10f
+vw1 w1 v1 0
+xw2 w2 0 cparasitic C=10f
+vw2 w2 v2 0
 
 * comparator and clock load
-xcmp vdd 0 en v1 v2 clk c1_t c2_t presco_comp
+xcmp vdd 0 en cm_p cm_n clk c1_t c2_t presco_comp
+vcmp cm_p v1 0
+vcmn cm_n v2 0
 cclk clk 0 200f
 
 * core nodes
@@ -282,12 +274,21 @@ ev2 v2s 0 vreff 0 1
 """
 
 
-def blocks_deck(run, bias):
-    """DC transfer of the three OTAs and the C-V tables of both core nodes."""
-    n = len(cv_steps())
-    return held_core(run, bias, "model blocks: core blocks at the held bias") + f"""\
-vd1 v1 v1s dc 0 ac 0
-vd2 v2 v2s dc 0 ac 0
+# element currents into V1 and into V2, by ammeter
+NODE_1 = {"la": "vla", "nl": "vnl", "lbp": "vlbp", "mc1": "vmc1", "w1": "vw1", "cmp": "vcmp"}
+NODE_2 = {"lb": "vlb", "nln": "vnln", "mc2": "vmc2", "w2": "vw2", "cmn": "vcmn"}
+DF_COLUMNS = ["u1", "u2", "d1", "d2"] + [f"i_{n}" for n in {**NODE_1, **NODE_2}]
+
+
+def df_deck(run, bias, drive, name):
+    """The held core driven by V1 = a1 sin(w t), V2 = a2 sin(w t - lag) for DF_RUN periods."""
+    freq, a1, a2, lag = drive["freq"], drive["a1"], drive["a2"], drive["lag"]
+    stop = DF_RUN / freq
+    currents = "\n".join(f"let i_{n} = i({v})" for n, v in {**NODE_1, **NODE_2}.items())
+    return held_core(run, bias, f"model {name}: core driven at the model's limit cycle") + f"""\
+vd1 v1 v1s dc 0 sin(0 {a1:.9g} {freq:.9g} 0 0 0)
+vd2 v2 v2s dc 0 sin(0 {a2:.9g} {freq:.9g} 0 0 {-math.degrees(lag):.9g})
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -296,27 +297,14 @@ set wr_vecnames
 op
 {tail_lets()}
 {prints(TAIL_NAMES)}
-
-* transfer of the three OTAs, V1 swept with V2 at VREFF
-dc vd1 {-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}
-let i_la = i(vla)
-let i_lb = i(vlb)
-let i_nl = i(vnl)
-wrdata ota.dat i_la i_lb i_nl
 destroy all
-
-* C-V of each core node, the other one AC-grounded
-setplot const
-let dv = (vector({n}) + {0.5 - CV_STEPS / 2:g}) * {CV_STEP:g}
-let c11 = vector({n})
-let c21 = vector({n})
-let c22 = vector({n})
-let c12 = vector({n})
-{cv_table(1, 2, "c11", "c21")}
-{cv_table(2, 1, "c22", "c12")}
-setplot const
-setscale dv
-wrdata cv.dat c11 c21 c22 c12
+tran {DF_STEP:g} {stop:.9g} 0 {DF_STEP:g}
+let u1 = v(v1) - v(vreff)
+let u2 = v(v2) - v(vreff)
+let d1 = i(vd1)
+let d2 = i(vd2)
+{currents}
+wrdata {name}.dat {" ".join(DF_COLUMNS)}
 .endc
 .end
 """
@@ -346,9 +334,12 @@ meas tran v2_hi max v(v2) from=ta to=tc
 meas tran v2_lo min v(v2) from=ta to=tc
 meas tran u_hi max u from=ta to=tc
 meas tran u_lo min u from=ta to=tc
-meas tran t1 when v(v1)=0 rise={b}
-meas tran t2 when v(v2)=0 rise={b}
-print ta tb tc v1_hi v1_lo v2_hi v2_lo u_hi u_lo t1 t2
+print ta tb tc v1_hi v1_lo v2_hi v2_lo u_hi u_lo
+set wr_singlescale
+set wr_vecnames
+let u1 = v(v1)
+let u2 = v(v2)
+wrdata {name}.dat u1 u2
 .endc
 .end
 """
@@ -384,46 +375,62 @@ def check_tails(loop, held):
                        f"{loop[n] * 1e6:.4g} uA, more than {100 * TAIL_MATCH:g} %")
 
 
-@dataclass
-class Tables:
-    u: np.ndarray
-    i_la: np.ndarray
-    i_lb: np.ndarray
-    i_nl: np.ndarray
-    dv: np.ndarray
-    c11: np.ndarray
-    c22: np.ndarray
-    c12: np.ndarray
-    c21: np.ndarray
+def drive_of(out):
+    """The model's limit cycle as a drive: fundamentals of V1 and V2 and the lag of V2."""
+    return {"freq": out["freq"], "a1": abs(out["v1"]), "a2": abs(out["v2"]),
+            "lag": float(np.angle(out["v1"] / out["v2"]))}
 
 
-def read_tables(folder):
-    ota = fit.read_sweep(folder / "ota.dat", "v-sweep", ["i_la", "i_lb", "i_nl"])
-    cv = fit.read_sweep(folder / "cv.dat", "dv", ["c11", "c21", "c22", "c12"])
-    return Tables(u=ota["v-sweep"], i_la=ota["i_la"], i_lb=ota["i_lb"], i_nl=ota["i_nl"],
-                  dv=cv["dv"], c11=cv["c11"], c22=cv["c22"], c12=cv["c12"], c21=cv["c21"])
+def read_df(folder, name, freq):
+    """Fundamentals of every column of a driven run over its last period."""
+    tab = read_table(folder / f"{name}.dat", DF_COLUMNS)
+    return {k: fit.fundamental(tab["time"], tab[k], freq, (DF_RUN - 1) / freq, 1)
+            for k in DF_COLUMNS}
 
 
-def parameters(tab, amp_u, amp_1, amp_2):
-    """Model parameters for a swing: amplitudes of V1 - V2, V1 and V2 about VREFF.
+def describe(run, bias, drive, k):
+    """Model parameters from the core driven at `drive`, and at LIMITER_SCALE of it.
 
-    lin A draws -G_A V1 and lin B gives G_B (V1 - V2), so the model's single G is their
-    geometric mean, which keeps G_A G_B, the numerator of the linear frequency. Each C-V
-    table is taken at the amplitude of the node that it was stepped over.
+    lin A gives -Y_A V1 into V1, lin B Y_B (V1 - V2) into V2 and the limiter Y_N (V1 - V2)
+    into V1. Re(Y_A) and Re(Y_B) are the two G, whose geometric mean keeps the model's linear
+    frequency. Im(Y_A) / w adds to C1, Im(Y_B) / w to C2 and C21, and Im(Y_N) / w, a current
+    at V1 led by V1 - V2, takes from C1 and C12. Every other pin on a core node is a load
+    -j w (k_self V_self - k_other V_other), split by the two nodes' phases.
     """
-    span = max(2 * amp_u, SMALL_SPAN)
-    g_a, *flat_a = fit.slope(tab.u, -tab.i_la, max(amp_1, SMALL_SPAN))
-    g_b, *flat_b = fit.slope(tab.u, tab.i_lb, max(amp_u, SMALL_SPAN))
-    gh, vl = fit.limiter(tab.u, tab.i_nl, span)
-    return {
-        "g": math.sqrt(g_a * g_b), "gh": gh, "vl": vl,
-        "c1": fit.first_harmonic_c(tab.dv, tab.c11, amp_1),
-        "c2": fit.first_harmonic_c(tab.dv, tab.c22, amp_2),
-        "c12": fit.first_harmonic_c(tab.dv, tab.c12, amp_2),
-        "c21": fit.first_harmonic_c(tab.dv, tab.c21, amp_1),
-        "g_a": g_a, "g_b": g_b, "span": span,
-        "g_flat_pct": max(map(abs, flat_a + flat_b)),
-    }
+    omega = 2 * math.pi * drive["freq"]
+    names = [f"df{k}", f"df{k}s"]
+    scaled = {**drive, "a1": drive["a1"] * LIMITER_SCALE, "a2": drive["a2"] * LIMITER_SCALE}
+    procs = [start(run, n, df_deck(run, bias, d, n)) for n, d in zip(names, (drive, scaled))]
+    tails = [finish(run, n, p, TAIL_NAMES) for n, p in zip(names, procs)]
+    full, small = (read_df(run.folder, n, drive["freq"]) for n in names)
+
+    v1, v2 = full["u1"], full["u2"]
+    u = v1 - v2
+    y_a = -full["i_la"] / v1
+    y_b = full["i_lb"] / u
+    y_n = full["i_nl"] / u
+    load_1 = sum(full[f"i_{n}"] for n in NODE_1 if n not in ("la", "nl"))
+    load_2 = sum(full[f"i_{n}"] for n in NODE_2 if n != "lb")
+    k11, k12 = fit.split_load(load_1, v1, v2, omega)
+    k22, k21 = fit.split_load(load_2, v2, v1, omega)
+    gn_small = (small["i_nl"] / (small["u1"] - small["u2"])).real
+    gh, vl = fit.limiter([abs(u), abs(small["u1"] - small["u2"])], [y_n.real, gn_small])
+    p = {"g": math.sqrt(y_a.real * y_b.real), "gh": gh, "vl": vl,
+         "c1": (y_a.imag - y_n.imag) / omega + k11, "c2": y_b.imag / omega + k22,
+         "c12": -y_n.imag / omega + k12, "c21": y_b.imag / omega + k21,
+         "g_a": y_a.real, "g_b": y_b.real}
+
+    # the node sums: the drives' own currents, checked against them so no pin goes unread
+    sum_1 = full["i_la"] + full["i_nl"] + load_1
+    sum_2 = full["i_lb"] + load_2
+    for node, total, drive_current in ((1, sum_1, full["d1"]), (2, sum_2, full["d2"])):
+        if abs(total - drive_current) > AMMETER_CLOSURE * abs(drive_current) + 1e-12:
+            raise SimulationError(f"{names[0]}: element currents at V{node} sum to "
+                                  f"{abs(total) * 1e9:.4g} nA, the drive carries "
+                                  f"{abs(drive_current) * 1e9:.4g} nA: a pin is not read")
+    p["residual_1"] = abs(sum_1) / (omega * p["c1"] * abs(v1))
+    p["residual_2"] = abs(sum_2) / (omega * p["c2"] * abs(v2))
+    return p, tails[0]
 
 
 MODEL_KEYS = ("g", "gh", "vl", "c1", "c2", "c12", "c21")
@@ -433,12 +440,12 @@ def run_model(params, folder, name="vdp"):
     """Run the Van der Pol model for params (SI: g, gh, vl, c1, c2, and c12, c21 if given)
     in folder.
 
-    Returns {freq, amp_1, amp_2, amp_u, phase}: Hz, V (half peak-to-peak over the window) and
-    the lag of V2 behind V1 in radians.
+    Returns freq (Hz), amp_1, amp_2, amp_u (V, half peak-to-peak over twenty periods) and the
+    complex fundamentals v1, v2 over the same periods.
     Raises SimulationError when it did not run, Void when it is not oscillating steadily.
     """
     run = Run(folder=Path(folder).resolve(), header=Path(), netlist=Path())
-    g, gh, vl = params["g"], params["gh"], params["vl"]
+    g, gh = params["g"], params["gh"]
     c1, c2 = params["c1"], params["c2"]
     c12, c21 = params.get("c12", 0.0), params.get("c21", 0.0)
     # linearised about zero: (c1 c2 - c12 c21) s^2 + damping s + g^2
@@ -446,38 +453,41 @@ def run_model(params, folder, name="vdp"):
     if c1 * c2 - c12 * c21 <= 0 or damping >= 0:
         raise Void(f"model linearised about zero has damping {damping:.4g} A F/V: "
                    "it does not oscillate")
-    kick = vl
-    v = simulate(run, name, model_deck(params, kick, name),
-                 ["ta", "tb", "tc", "v1_hi", "v1_lo", "v2_hi", "v2_lo", "u_hi", "u_lo", "t1", "t2"])
+    v = simulate(run, name, model_deck(params, params["vl"], name),
+                 ["ta", "tb", "tc", "v1_hi", "v1_lo", "v2_hi", "v2_lo", "u_hi", "u_lo"])
     first = (v["tb"] - v["ta"]) / (MODEL_RISES[1] - MODEL_RISES[0])
     second = (v["tc"] - v["tb"]) / (MODEL_RISES[2] - MODEL_RISES[1])
     if not first > 0 or abs(second / first - 1) > MODEL_SETTLED:
         raise Void(f"model periods {first * 1e9:.6g} and {second * 1e9:.6g} ns in its two "
                    "windows: not settled")
-    freq = (MODEL_RISES[2] - MODEL_RISES[0]) / (v["tc"] - v["ta"])
+    periods = MODEL_RISES[2] - MODEL_RISES[0]
+    freq = periods / (v["tc"] - v["ta"])
+    wave = read_table(run.folder / f"{name}.dat", ["u1", "u2"])
     return {"freq": freq,
             "amp_1": (v["v1_hi"] - v["v1_lo"]) / 2, "amp_2": (v["v2_hi"] - v["v2_lo"]) / 2,
             "amp_u": (v["u_hi"] - v["u_lo"]) / 2,
-            "phase": 2 * math.pi * (((v["t2"] - v["t1"]) * freq) % 1.0)}
+            "v1": fit.fundamental(wave["time"], wave["u1"], freq, v["ta"], periods),
+            "v2": fit.fundamental(wave["time"], wave["u2"], freq, v["ta"], periods)}
 
 
-def swing(run, tab):
-    """Block parameters at the model's own swing; no whole-circuit run is needed.
+def swing(run, bias):
+    """Describing function and model in PASSES alternate passes, each driving the core at the
+    limit cycle that the model gave on the pass before. The first drive is the design's swing.
 
-    The first pass takes the small-signal values (C at VREFF, the cubic over +-50 mV). Each
-    further pass refits at the mean of the amplitudes used before and those the model just
-    gave, since a plain update swings between two amplitudes. The number of passes is fixed,
-    and the last pass's change in frequency is printed.
+    Returns the last parameters, the tails of the first driven run, the last two model runs
+    and the change between them in f, V1 and V2 (shares, keys freq, a1, a2).
     """
-    amps = (0.0, 0.0, 0.0)
-    history = []
-    for k in range(PASSES + 1):
-        params = parameters(tab, *amps)
-        out = run_model(params, run.folder, f"vdp{k}")
-        history.append(out["freq"])
-        new = (out["amp_u"], out["amp_1"], out["amp_2"])
-        amps = new if k == 0 else tuple((a + b) / 2 for a, b in zip(amps, new))
-    return params, out, history
+    drive = START
+    outs = []
+    for k in range(PASSES):
+        params, tails = describe(run, bias, drive, k)
+        if k == 0:
+            first_tails = tails
+        outs.append(run_model(params, run.folder, f"vdp{k}"))
+        drive = drive_of(outs[-1])
+    last, before = drive_of(outs[-1]), drive_of(outs[-2])
+    moved = {k: abs(last[k] / before[k] - 1) for k in ("freq", "a1", "a2")}
+    return params, first_tails, outs[-1], moved
 
 
 @dataclass
@@ -488,8 +498,8 @@ class Result:
     model: dict = None
 
 
-def extract(run, with_model=True):
-    """Steps a-d: bias, block tables, fits at the model's swing.
+def extract(run):
+    """Bias, then the describing function and the model at its own limit cycle.
 
     Returns a Result; when the figures are void, `void` holds the reason and `figures` what
     was measured before it.
@@ -500,42 +510,47 @@ def extract(run, with_model=True):
     res.figures["vchs_mv"] = 1e3 * bias["vchs"]
     res.figures["vchw_mv"] = 1e3 * bias["vchw"]
     try:
-        extract_blocks(run, bias, res, with_model)
+        extract_blocks(run, bias, res)
     except Void as err:
         res.void = str(err)
     return res
 
 
-def extract_blocks(run, bias, res, with_model):
+def extract_blocks(run, bias, res):
     bias_point(run, bias)
-    held = simulate(run, "blocks", blocks_deck(run, bias), TAIL_NAMES)
-    check_tails(bias, held)
-    tab = read_tables(run.folder)
-    params, out, history = swing(run, tab)
-    res.params, res.model = params, out
+    params, tails, out, moved = swing(run, bias)
+    check_tails(bias, tails)
     f = res.figures
+    f.update({"residual_1_pct": 100 * params["residual_1"],
+              "residual_2_pct": 100 * params["residual_2"],
+              "pass_freq_pct": 100 * moved["freq"], "pass_v1_pct": 100 * moved["a1"],
+              "pass_v2_pct": 100 * moved["a2"]})
+    if max(moved.values()) > PASS_MOVE:
+        raise Void(f"the last pass moved the model by {100 * max(moved.values()):.3g} %, "
+                   f"more than {100 * PASS_MOVE:g} %: not converged in {PASSES} passes")
+    worst = max(params["residual_1"], params["residual_2"])
+    if worst > RESIDUAL_SHARE:
+        raise Void(f"node residual {100 * worst:.3g} % of the capacitor current, more than "
+                   f"{100 * RESIDUAL_SHARE:g} %: the core is not at the model's limit cycle")
+    res.params, res.model = params, out
     f.update({"g_us": 1e6 * params["g"], "gh_us": 1e6 * params["gh"], "vl_mv": 1e3 * params["vl"],
               "c1_pf": 1e12 * params["c1"], "c2_pf": 1e12 * params["c2"],
-              "c12_ff": 1e15 * params["c12"], "c21_ff": 1e15 * params["c21"]})
-    if with_model:
-        f.update({"g_a_us": 1e6 * params["g_a"], "g_b_us": 1e6 * params["g_b"],
-                  "g_flat_pct": params["g_flat_pct"],
-                  "fit_span_mv": 1e3 * params["span"], "eps": params["gh"] / params["g"] - 2,
-                  "model_freq_mhz": out["freq"] / 1e6, "model_amp_mv": 1e3 * out["amp_1"],
-                  "model_v2_mv": 1e3 * out["amp_2"], "model_v12_mv": 1e3 * out["amp_u"],
-                  "model_pass_pct": 100 * (history[-1] / history[-2] - 1)})
+              "c12_ff": 1e15 * params["c12"], "c21_ff": 1e15 * params["c21"],
+              "g_a_us": 1e6 * params["g_a"], "g_b_us": 1e6 * params["g_b"],
+              "eps": params["gh"] / params["g"] - 2,
+              "model_freq_mhz": out["freq"] / 1e6, "model_amp_mv": 1e3 * out["amp_1"],
+              "model_v2_mv": 1e3 * out["amp_2"], "model_v12_mv": 1e3 * out["amp_u"]})
     return res
 
 
 def block_parameters(folder=None):
     """G, Gh, vL, C1, C2 and the transfer capacitances C12, C21 in SI units (keys g, gh, vl,
     c1, c2, c12, c21) for the corner in the environment (signoff's SIGNOFF_* variables),
-    simulated in `folder`. run_model takes this dict as it is; without c12 and c21 the model
-    is nearly undamped (doc/notes/model-c-cross-terms.md).
+    simulated in `folder`. run_model takes this dict as it is.
 
     Raises Void or SimulationError when they cannot be given.
     """
-    res = extract(Run.from_env(folder), with_model=False)
+    res = extract(Run.from_env(folder))
     if res.void:
         raise Void(res.void)
     return {k: res.params[k] for k in MODEL_KEYS}
@@ -544,11 +559,11 @@ def block_parameters(folder=None):
 # ---------------------------------------------------------------------------------------------
 # Command line
 
-BLOCK_FIGURES = ["vchs_mv", "vchw_mv", "g_us", "gh_us", "vl_mv", "c1_pf", "c2_pf", "c12_ff",
-                 "c21_ff"]
-MODEL_FIGURES = ["g_a_us", "g_b_us", "g_flat_pct", "fit_span_mv", "eps",
-                 "model_freq_mhz", "model_amp_mv", "model_v2_mv", "model_v12_mv",
-                 "model_pass_pct"]
+BLOCK_FIGURES = ["vchs_mv", "vchw_mv", "residual_1_pct", "residual_2_pct", "pass_freq_pct",
+                 "pass_v1_pct", "pass_v2_pct",
+                 "g_us", "gh_us", "vl_mv", "c1_pf", "c2_pf", "c12_ff", "c21_ff"]
+MODEL_FIGURES = ["g_a_us", "g_b_us", "eps", "model_freq_mhz", "model_amp_mv", "model_v2_mv",
+                 "model_v12_mv"]
 OSC_FIGURES = ["freq_mhz", "amp_mv", "v12_mv", "freq_err_pct"]
 
 
@@ -558,7 +573,7 @@ def bench(mode, run):
     osc = start(run, "osc", osc_deck(run)) if mode == "model" else None
     names = BLOCK_FIGURES + (MODEL_FIGURES if mode != "blocks" else [])
     try:
-        res = extract(run, with_model=mode != "blocks")
+        res = extract(run)
     except BaseException:
         if osc is not None:
             osc.kill()

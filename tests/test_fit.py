@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_fit.py   block-parameter fits on curves with known answers
+# test_fit.py   describing-function fits on signals with known answers
 # ==============================================================================
 
 import math
@@ -10,111 +10,112 @@ import pytest
 from presco import fit
 from presco.wave import InputError
 
-GH = 52e-6     # A/V
-VL = 60e-3     # V
-G = 21e-6      # A/V
+FREQ = 1.01e6   # Hz
+OMEGA = 2 * math.pi * FREQ
+GH = 29e-6      # A/V
+VL = 0.11       # V
 
 
-def limiter_curve(u, gh=GH, vl=VL):
-    return gh * u * (1 - (u / (2 * vl)) ** 2)
-
-
-@pytest.fixture
-def grid():
-    return np.linspace(-0.4, 0.4, 401)
+def record(x, periods=2, points=900):
+    """Uneven time points over `periods` periods, as a variable-step transient gives."""
+    rng = np.random.default_rng(1)
+    steps = rng.uniform(0.5, 1.5, points * periods)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t *= periods / FREQ / t[-1]
+    return t, x(t)
 
 
 # ---------------------------------------------------------------------------------------------
-# Limiter and slope
+# Fundamentals
 
 
-def test_exact_cubic(grid):
-    # a pure odd cubic plus an offset and an even term, which the fit must ignore
-    i = limiter_curve(grid) + 1e-7 + 3e-5 * grid ** 2
-    gh, vl = fit.limiter(grid, i, 0.2)
+def test_fundamental_of_a_sinusoid_with_harmonics():
+    # 0.16 sin(w t - 0.7) = Re(0.16 exp(-j (0.7 + pi/2)) exp(j w t)), plus offset and harmonics
+    t, x = record(lambda t: 0.01 + 0.16 * np.sin(OMEGA * t - 0.7)
+                  + 0.02 * np.cos(3 * OMEGA * t) + 0.005 * np.sin(2 * OMEGA * t))
+    got = fit.fundamental(t, x, FREQ, 1 / FREQ, 1)
+    want = 0.16 * np.exp(-1j * (0.7 + math.pi / 2))
+    assert abs(got - want) < 1e-5 * 0.16
+
+
+def test_fundamental_sign_and_lag_caught():
+    t, x = record(lambda t: 0.1 * np.sin(OMEGA * t))
+    t, y = record(lambda t: -0.1 * np.sin(OMEGA * t - 0.5))
+    a = fit.fundamental(t, x, FREQ, 0.0, 2)
+    b = fit.fundamental(t, y, FREQ, 0.0, 2)
+    assert np.angle(b / a) == pytest.approx(math.pi - 0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, x: (t[: len(t) // 2], x[: len(x) // 2]), "covers"),
+    (lambda t, x: (t[::40], x[::40]), "time points"),
+    (lambda t, x: (t, np.where(np.arange(len(x)) == 50, np.nan, x)), "not finite"),
+    (lambda t, x: (np.sort(t)[::-1], x), "increase"),
+    (lambda t, x: (t, x[:-1]), "length"),
+])
+def test_fundamental_refuses_short_or_garbled(change, message):
+    t, x = record(lambda t: 0.1 * np.sin(OMEGA * t))
+    with pytest.raises(InputError, match=message):
+        fit.fundamental(*change(t, x), FREQ, 0.0, 2)
+
+
+# ---------------------------------------------------------------------------------------------
+# Loads
+
+
+def test_split_load_recovers_both_coefficients():
+    v1 = 0.16 * np.exp(-1j * math.pi / 2)
+    v2 = 0.12 * np.exp(-1j * (math.pi / 2 + 0.75))
+    current = -1j * OMEGA * (115e-15 * v1 - 120e-15 * v2)
+    k_self, k_other = fit.split_load(current, v1, v2, OMEGA)
+    assert k_self == pytest.approx(115e-15, rel=1e-9)
+    assert k_other == pytest.approx(120e-15, rel=1e-9)
+    # a load taken with the wrong sign reads as negative capacitance
+    k_self, _ = fit.split_load(-current, v1, v2, OMEGA)
+    assert k_self == pytest.approx(-115e-15, rel=1e-9)
+
+
+def test_split_load_of_a_capacitor_to_ground():
+    v1, v2 = 0.16 + 0j, 0.12 * np.exp(-0.75j)
+    k_self, k_other = fit.split_load(-1j * OMEGA * 1.7e-12 * v1, v1, v2, OMEGA)
+    assert k_self == pytest.approx(1.7e-12, rel=1e-9)
+    assert abs(k_other) < 1e-24
+
+
+def test_split_load_refuses_nodes_in_phase():
+    with pytest.raises(InputError, match="in phase"):
+        fit.split_load(1e-9j, 0.16 + 0j, 0.12 + 0.001j, OMEGA)
+
+
+# ---------------------------------------------------------------------------------------------
+# Limiter
+
+
+def limiter_fundamental(a, gh=GH, vl=VL):
+    """Fundamental of Gh u (1 - (u / 2vL)^2) over u = a sin, by sampling one period."""
+    theta = np.linspace(0, 2 * math.pi, 4000, endpoint=False)
+    u = a * np.sin(theta)
+    i = gh * u * (1 - (u / (2 * vl)) ** 2)
+    return 2 * np.mean(i * np.sin(theta)) / a
+
+
+def test_limiter_from_two_amplitudes():
+    amplitudes = [0.115, 0.092]
+    gh, vl = fit.limiter(amplitudes, [limiter_fundamental(a) for a in amplitudes])
     assert gh == pytest.approx(GH, rel=1e-9)
     assert vl == pytest.approx(VL, rel=1e-9)
 
 
-def test_factor_of_two_caught(grid):
-    gh, vl = fit.limiter(grid, limiter_curve(grid, vl=2 * VL), 0.2)
-    assert vl == pytest.approx(2 * VL, rel=1e-9)
-    assert not math.isclose(vl, VL, rel_tol=0.5)
-    gh, _ = fit.limiter(grid, limiter_curve(grid, gh=GH / 2), 0.2)
-    assert gh == pytest.approx(GH / 2, rel=1e-9)
-
-
-def test_swapped_sign_caught(grid):
+def test_limiter_swapped_or_rising_caught():
+    amplitudes = [0.115, 0.092]
     with pytest.raises(InputError, match="not a limiting"):
-        fit.limiter(grid, -limiter_curve(grid), 0.2)
-    g, _, _ = fit.slope(grid, -G * grid, 0.1)
-    assert g == pytest.approx(-G, rel=1e-9)
+        fit.limiter(amplitudes, [-limiter_fundamental(a) for a in amplitudes])
+    with pytest.raises(InputError, match="not a limiting"):
+        fit.limiter(amplitudes, [limiter_fundamental(a) for a in reversed(amplitudes)])
 
 
-def test_slope_and_flatness(grid):
-    i = G * grid * (1 - (grid / 0.5) ** 2)
-    g, low, high = fit.slope(grid, i, 0.1)
-    assert g == pytest.approx(G, rel=1e-3)
-    assert low == pytest.approx(-12, abs=0.1)   # slope 1 - 3 (0.1 / 0.5)^2 at the span's ends
-    assert high == pytest.approx(0, abs=0.1)
-
-
-def test_span_beyond_sweep(grid):
-    with pytest.raises(InputError, match="covers"):
-        fit.limiter(grid, limiter_curve(grid), 0.5)
-
-
-# ---------------------------------------------------------------------------------------------
-# First-harmonic capacitance
-
-
-def test_harmonic_c_of_a_line():
-    # C = c0 + k v over v = A sin: the odd part averages out
-    v = np.linspace(-0.3, 0.3, 61)
-    assert fit.first_harmonic_c(v, 2e-12 + 3e-12 * v, 0.2) == pytest.approx(2e-12, rel=1e-9)
-
-
-def test_harmonic_c_weights_the_crossings():
-    # C = c0 + k v^2: mean(sin^2 cos^2) / mean(cos^2) = 1/4, against 1/2 for a plain average
-    v = np.linspace(-0.3, 0.3, 601)
-    c = fit.first_harmonic_c(v, 1e-12 + 40e-12 * v ** 2, 0.2)
-    assert c == pytest.approx(1e-12 + 40e-12 * 0.04 / 4, rel=1e-4)
-
-
-def test_harmonic_c_outside_table():
-    v = np.linspace(-0.1, 0.1, 11)
-    with pytest.raises(InputError, match="swing needs"):
-        fit.first_harmonic_c(v, np.ones(11), 0.2)
-
-
-# ---------------------------------------------------------------------------------------------
-# Sweep files
-
-
-def sweep_text(rows):
-    return " v-sweep         i_nl           \n" + "".join(f" {a: .8e} {b: .8e} \n" for a, b in rows)
-
-
-def test_sweep_read(tmp_path):
-    p = tmp_path / "ota.dat"
-    p.write_text(sweep_text([(-0.1, -1e-6), (0.0, 0.0), (0.1, 1e-6)]))
-    t = fit.read_sweep(p, "v-sweep", ["i_nl"])
-    assert t["i_nl"][2] == pytest.approx(1e-6)
-
-
-@pytest.mark.parametrize("text, message", [
-    (None, "not found"),
-    ("", "empty"),
-    (" v-sweep         i_nl           \n -1.0e-01 -1.0e-06 \n 0.0e+00 \n", "fields"),
-    (" v-sweep         i_nl           \n -1.0e-01 -1.0e-06 \n 0.0e+00 x1 \n", "not a number"),
-    (" v-sweep         i_nl           \n -1.0e-01 -1.0e-06 \n 0.0e+00 nan \n", "nan"),
-    (" v-sweep         i_la           \n -1.0e-01 -1.0e-06 \n 0.0e+00 0.0 \n", "no column"),
-    (" v-sweep         i_nl           \n -1.0e-01 -1.0e-06 \n 1.0e-01 0.0 \n 1.0e-01 0.0 \n",
-     "increase"),
-])
-def test_sweep_fails_loudly(tmp_path, text, message):
-    p = tmp_path / "ota.dat"
-    if text is not None:
-        p.write_text(text)
-    with pytest.raises(InputError, match=message):
-        fit.read_sweep(p, "v-sweep", ["i_nl"])
+def test_limiter_needs_two_distinct_amplitudes():
+    with pytest.raises(InputError, match="two or more"):
+        fit.limiter([0.1], [GH])
+    with pytest.raises(InputError, match="too close"):
+        fit.limiter([0.1, 0.1001], [GH, GH])
