@@ -401,7 +401,13 @@ def describe(run, bias, drive, k):
     names = [f"df{k}", f"df{k}s"]
     scaled = {**drive, "a1": drive["a1"] * LIMITER_SCALE, "a2": drive["a2"] * LIMITER_SCALE}
     procs = [start(run, n, df_deck(run, bias, d, n)) for n, d in zip(names, (drive, scaled))]
-    tails = [finish(run, n, p, TAIL_NAMES) for n, p in zip(names, procs)]
+    try:
+        tails = [finish(run, n, p, TAIL_NAMES) for n, p in zip(names, procs)]
+    finally:
+        for p in procs:
+            if p.poll() is None:
+                p.kill()
+                p.wait()
     full, small = (read_df(run.folder, n, drive["freq"]) for n in names)
 
     v1, v2 = full["u1"], full["u2"]
