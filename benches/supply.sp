@@ -14,17 +14,17 @@ set wr_vecnames
 save vdd clk
 alterparam vsup = 3.0
 reset
-tran 2n 44u 0 10n uic
+tran 2n 45u 0 10n uic
 wrdata supply_30.dat vdd clk
 destroy all
 alterparam vsup = 3.6
 reset
-tran 2n 44u 0 10n uic
+tran 2n 45u 0 10n uic
 wrdata supply_36.dat vdd clk
 destroy all
 alterparam vsup = {vdd}
 reset
-tran 2n 44u 0 10n uic
+tran 2n 45u 0 10n uic
 wrdata supply_33.dat vdd clk
 .endc
 .end

@@ -2,8 +2,9 @@ PRESCO design review
 ====================
 
 The table holds every finding of the plan reviews (DR1-DR12 and the two cases P1, P2 of the
-second plan review) and of the review of the first cut (R1-R14), with its severity, the fix
-and the test or run that covers it. "In CI" names rows judged by ``signoff run`` in
+second plan review), of the review of the first cut (R1-R14) and of the review of the drawn
+extractor, the model and the datasheet with its two follow-ups (R15-R26), with its severity, the
+fix and the test or run that covers it. "In CI" names rows judged by ``signoff run`` in
 ``.ci/run``. Figures marked schematic or by hand come from single bench runs named in the
 notes.
 
@@ -155,4 +156,64 @@ notes.
      - A fault in a block the model reads cannot fail model_agree
      - moderate
      - blocks bench (G, Gh, vL, C1, C2, C12, C21 only) with project rows blocks_g, blocks_gh, blocks_c1, blocks_c2 on 10 % windows about their tt values
-     - fault tests/faults/mcap_unit_missing.patch (presco_mcap with four units) on blocks_c1 in CI; by hand at tt C1 fell from 2.17 to 1.81 pF
+     - fault tests/faults/mcap_unit_missing.patch (presco_mcap with four units) on blocks_c1 in CI; by hand at tt C1 fell from 2.17 to 1.81 pF (1.91 pF on the describing function of R15)
+   * - R15
+     - The model's parameters were DC slopes and one-node C tables; the model ran 3.5-6.0 % above the transistors, always high
+     - serious
+     - every parameter from the core's describing function at the model's own limit cycle, in four passes with the model; the last pass's move printed and the figures void above 0.1 % (doc/notes/model-describing-function.md, doc/attempts/model_agree-4.md)
+     - row model_agree in CI: @MODEL_AGREE@; make sweep: @SWEEP@
+   * - R16
+     - The amplitude row's attempts all worked on the limiter, not on the split of capacitance
+     - moderate
+     - fourth attempt with C2/C1 = 5.2 and the limiter scaled to its balance, on a scratch netlist; not kept; row amp given out_of_reach with the four records
+     - doc/attempts/amp-4.md: osc at ff_hot, 27 C, 119.05 mV against 164.0 mV, f 5.9 % low; row amp printed as unmet in CI (@AMP@)
+   * - R17
+     - The project's own test inputs were synthesised inside the tests; tests/cases/ did not exist
+     - moderate
+     - tests/make_cases.py writes every record that the tests read into tests/cases/ (small synthetic wrdata-shaped files, each saying what generated it); no file is taken from elsewhere, so there is no tests/fixtures/
+     - pytest test_make_cases.py regenerates the cases and compares them byte for byte, and holds each file under 100 kB
+   * - R18
+     - CI time over its budget (2053 s in a fresh clone)
+     - moderate
+     - osc and supply records 45 us, enable record 230 us, xstart steps scaled with the ramp, KLU in the transient decks, each checked against the record it replaces (doc/notes/ci-time-records.md)
+     - @CI_TIME@
+   * - R19
+     - The supply current follows CLK, with spikes at each edge
+     - minor
+     - no circuit change; the datasheet shows the supply current over two settled periods with its peak and 1 MHz component (make curves, doc/idd.png)
+     - @IDD@
+   * - R20
+     - A split C2 > C1 with the limiter held drives the limiter past its balance
+     - serious
+     - the split worked from the model's balance with the limiter scaled; the model gives 127 mV at 3.7:1 and no split alone below 117 mV at ff_hot, 27 C; one confirming run; the split not kept
+     - doc/attempts/amp-4.md
+   * - R21
+     - Driven at its own limit cycle, the core's node currents give no admittance
+     - serious
+     - an ammeter on every pin that sits on V1 or V2, each element's fundamental fitted against its own input; node sums printed as residual_1_pct, residual_2_pct, void above 2 % of the capacitor current; ammeters checked against the drive current to 0.1 %
+     - model and blocks benches in CI (@RESIDUAL@); pytest test_model_df.py on a synthetic core
+   * - R22
+     - Drawing presco_mcap would disarm the fault that moves a model figure
+     - serious
+     - left to the drawing of presco_mcap, which is not drawn yet; the fault stays a schematic patch while the cell has no layout key
+     - fault mcap_unit_missing on blocks_c1 in CI (@FAULT@)
+   * - R23
+     - The amplitude attempt's keep branch would gate the model work
+     - serious
+     - the amplitude settled first by analysis and one run and never kept; transient changes shown on the slowest-settling ss_cold seed
+     - doc/attempts/amp-4.md; doc/notes/ci-time-records.md (sample 15 at ss_cold, settled at 17.23 us, +0.012 %)
+   * - R24
+     - The drawing plan eased its own bars (CI 40 min, a moved row to pending)
+     - serious
+     - left to the drawing of the core and comparator, which holds CI within 30 minutes and mends a moved row before it lands
+     - not shown yet: the core cells are not drawn
+   * - R25
+     - A test case cut from a real osc record would be a committed waveform, absent in a fresh clone
+     - minor
+     - the cases are synthetic files from a committed generator, none cut from a simulation
+     - tests/cases/README; pytest test_make_cases.py
+   * - R26
+     - The osc bench's settled test passes a window in which VREFF and the envelope still settle
+     - moderate
+     - the 45 us record checked against each run's own 50 us record at tt, 27 C and over 33 ss_cold runs, the slowest-settling seed included; the settled test is unchanged
+     - doc/notes/ci-time-records.md: f within 0.019 % at tt and 0.028 % over the ss_cold runs, duty within 0.010 points

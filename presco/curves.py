@@ -322,8 +322,8 @@ def plot_sweep(csv_path, png, label):
     ax.text(-20, LIMITS[0] + 0.004, "freq_min 0.855 MHz", fontsize=7, color="#666666")
     ax.text(-20, LIMITS[1] - 0.012, "freq_max 1.155 MHz", fontsize=7, color="#666666")
     for corner in SWEEP_CORNERS:
-        temps = np.array(MODEL_TEMPS)
-        model = np.array([data[corner][t][0] for t in MODEL_TEMPS])
+        temps = np.array([t for t, (m, _) in sorted(data[corner].items()) if m is not None])
+        model = np.array([data[corner][t][0] for t in temps])
         colour = COLOURS[corner]
         ax.plot(temps, model, color=colour, linewidth=1.4, label=f"{corner} model")
         marks = [(t, f) for t, (_, f) in sorted(data[corner].items()) if f is not None]

@@ -96,7 +96,16 @@ def spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12"]
     lines += [f"osdi '{kit / name}'" for name in KIT_OSDI]
     lines.append(f"osdi '{MODEL_OSDI}'")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+
+    # Two decks start side by side in one folder, so the file is replaced whole: a plain
+    # rewrite can be caught empty by the other ngspice, which then loads no PSP model.
+    spare = folder / f".spiceinit.{os.getpid()}"
+    spare.write_text(text)
+    os.replace(spare, path)
 
 
 def start(run, name, text):

@@ -11,7 +11,8 @@ from presco.model import NUMBER
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-TEMPS = list(range(-20, 86, 5))
+# 27 C joins the 5 C grid, so the model meets the transistors at each of their points
+TEMPS = sorted(set(range(-20, 86, 5)) | {27})
 OSC_TEMPS = [-20, 27, 85]
 RECORDS = "signoff/records/presco_records.toml"
 CONFIG = "signoff/presco.toml"

@@ -26,19 +26,19 @@ header's (`.option seed=1`), so a record repeats exactly.
 ## 2. Block parameters
 
 The records in this document use the parameters in the next table, printed by the `blocks`
-bench at tt, 27 C at the start of `make long` (commit 088c010 with the records' own changes,
-schematic with the extracted extractor, `build/blocks/tt.log`). They are the parameters of the
-model bench (`doc/datasheet.md`, section 6).
+bench at tt, 27 C at the start of `make long` (`make long` at commit 141e571, schematic with
+the extracted extractor, `build/blocks/tt.log`). They come from the core's describing function
+at the model's own limit cycle, as in the model bench (`doc/datasheet.md`, section 6).
 
 | parameter | value |
 |---|---|
-| G | 12.887 uS |
-| Gh | 26.371 uS |
-| vL | 155.0 mV |
-| C1 | 2.1746 pF |
-| C2 | 1.6944 pF |
-| C12 | 660.1 fF |
-| C21 | −54.2 fF |
+| G | 12.587 uS |
+| Gh | 28.886 uS |
+| vL | 111.17 mV |
+| C1 | 2.2705 pF |
+| C2 | 1.6960 pF |
+| C12 | 693.5 fF |
+| C21 | −31.0 fF |
 
 ## 3. Long record
 
@@ -48,23 +48,25 @@ All figures of the next table come from the model, `make long` at tt, 27 C (run 
 | quantity | step 5 ns | step 2.5 ns |
 |---|---|---|
 | periods | 10 000 | 10 000 |
-| mean period | 942.921 ns | 942.663 ns |
-| rms period spread | 2.25 ps | 0.14 ps |
-| rms cycle-to-cycle | 4.30 ps | 0.10 ps |
-| V1 peak about VREFF | 167.1 mV | |
-| V1 − V2 peak | 115.1 mV | |
-| 2nd harmonic | −224 dBc | |
-| 3rd harmonic | −32.4 dBc | |
-| 4th harmonic | −211 dBc | |
-| 5th harmonic | −60.4 dBc | |
-| ngspice run time | 14 s | 31 s |
+| mean period | 990.144 ns | 989.905 ns |
+| rms period spread | 1.66 ps | 0.15 ps |
+| rms cycle-to-cycle | 0.75 ps | 0.08 ps |
+| V1 peak about VREFF | 159.0 mV | |
+| V1 − V2 peak | 107.3 mV | |
+| 2nd harmonic | −166 dBc | |
+| 3rd harmonic | −27.2 dBc | |
+| 4th harmonic | −171 dBc | |
+| 5th harmonic | −50.0 dBc | |
+| ngspice run time | 18 s | 38 s |
 
-The period spread falls by a factor of 16 when the step is halved, so it is numerical, and the
-noiseless model has no spread of its own. The mean period moves by 0.26 ns (0.027 %) with the
+The period spread falls by a factor of 11 when the step is halved, so it is numerical, and the
+noiseless model has no spread of its own. The mean period moves by 0.24 ns (0.024 %) with the
 step. The even harmonics sit at the window's floor, because the model's nonlinearity is odd. The
-spectrum of both records is shown in `doc/records/spectrum.png`. The model runs at 1.0605 MHz,
-5.2 % above the transistors' 1.0081 MHz, as the model bench finds (`signoff/pending`, row
-model_agree). Its V1 peak is 167 mV against 159 mV on the transistors.
+third harmonic is 5 dB higher than with the earlier DC-slope parameters, because the limiter's
+vL read from its fundamental is shorter (111 against 155 mV). The spectrum of both records is
+shown in `doc/records/spectrum.png`. The model runs at 1.0100 MHz, 0.2 % above the transistors'
+1.0078 MHz at tt, 27 C (osc bench, @OSCRUN@), as the model bench finds. Its V1 peak is
+159.0 mV against 159.1 mV on the transistors.
 
 ## 4. Noise densities
 
@@ -92,11 +94,11 @@ because ngspice's devices are silent in a transient.
 | quantity | value |
 |---|---|
 | periods | 10 000 |
-| mean period | 942.74 ns |
-| rms period jitter (estimate) | 601 ps (637 ppm) |
-| rms cycle-to-cycle jitter (estimate) | 846 ps |
-| noiseless spread, same step | 2.2 ps |
-| run time, `.noise` (three outputs) | 130 s |
+| mean period | 989.99 ns |
+| rms period jitter (estimate) | 679 ps (685 ppm) |
+| rms cycle-to-cycle jitter (estimate) | 960 ps |
+| noiseless spread, same step | 1.7 ps |
+| run time, `.noise` (three outputs) | 117 s |
 | run time, noisy record | 24 s |
 
 The cycle-to-cycle figure is 1.41 times the period jitter, as white noise gives. With 10 000
@@ -118,5 +120,4 @@ and copies their records and the spectrum into `doc/records/`. The block paramet
 from `build/blocks/tt.log`, which the `blocks` bench writes first on every run (printed `g_us`,
 `gh_us`, `vl_mv`, `c1_pf`, `c2_pf`, `c12_ff`, `c21_ff` lines). Any failed simulation, missing
 parameter or unreadable file stops the run, writes a `failed` line into the record and makes
-`make long` exit non-zero. The whole target takes about 5 minutes on two cores. `make long` in a fresh clone of commit
-4764d25 wrote the same records as the ones committed here, run times aside.
+`make long` exit non-zero. The whole target took 4 minutes on two cores.
