@@ -130,7 +130,7 @@ curves: netlists model layout
 	$(CURVES) vdd build/curves/vdd doc/freq_vdd.png --run "$(RUN_LABEL)"
 	$(CURVES) startup build/curves/vdd/spec/osc/tt_temp_27.0_vdd_3.3 doc/startup.png --run "$(RUN_LABEL)"
 	$(CURVES) mismatch $(SPEC_RUN) doc/freq_mismatch.png --run "$(SPEC_LABEL)"
-	$(CURVES) idd $(SPEC_RUN)/osc/tt_temp_27.0 doc/idd.png --run "$(SPEC_LABEL)"
+	$(CURVES) idd $(SPEC_RUN)/osc/tt_temp_27 doc/idd.png --run "$(SPEC_LABEL)"
 	$(CURVES) cv build/curves/mcap/spec/mcap/tt/run.log $(SPEC_RUN) doc/mcap_cv.png \
 	  --run "$(RUN_LABEL)" --spec-run "$(SPEC_LABEL)"
 

@@ -65,8 +65,8 @@ notes.
    * - DR10
      - CI time and the weak branch's instance count
      - serious
-     - weak branch at I_X/16 with 40 weak units per leg; osc record cut to 50 us (R8)
-     - CI of 57e3c84: 34 min 0 s on 8 cores, spec check 1869 s (23 min 14 s for 11187c9, before the model benches)
+     - weak branch at I_X/16 with 40 weak units per leg; osc record cut to 50 us (R8), then 45 us (R18)
+     - CI of c47839f: 23 min 0 s on 8 cores, spec check 1200 s (57e3c84: 34 min 0 s)
    * - DR11
      - Extractor amplifier headroom; pair wells on VDD
      - serious
@@ -126,7 +126,7 @@ notes.
      - CI time grows past 30 minutes
      - moderate
      - osc and supply records cut from 85 to 50 us, from the slowest envelope settling over 84 runs (20.8 us) plus 20 periods
-     - osc prints t_settle_us (worst 16.2 us over the crossings); CI of 11187c9 took 23 min 14 s on 8 cores, CI of 57e3c84 with the model benches 34 min 0 s, over the 30 min target (see README)
+     - osc prints t_settle_us (worst 16.2 us over the crossings); CI of 11187c9 took 23 min 14 s on 8 cores, CI of 57e3c84 with the model benches 34 min 0 s, over the 30 min target; 23 min 0 s for c47839f after R18 (see README)
    * - R9
      - Benches sensed the start-up through a device probe that extraction renumbers
      - serious
@@ -161,12 +161,12 @@ notes.
      - The model's parameters were DC slopes and one-node C tables; the model ran 3.5-6.0 % above the transistors, always high
      - serious
      - every parameter from the core's describing function at the model's own limit cycle, in four passes with the model; the last pass's move printed and the figures void above 0.1 % (doc/notes/model-describing-function.md, doc/attempts/model_agree-4.md)
-     - row model_agree in CI: @MODEL_AGREE@; make sweep: @SWEEP@
+     - row model_agree in CI: 0.231 / 0.206 / 0.043 % at tt / ss_cold / ff_hot in the CI run of c47839f (3.54-6.01 % before); make sweep: model within 0.23 % of the transistor points at -20, 27 and 85 C at every corner (doc/model_sweep.csv)
    * - R16
      - The amplitude row's attempts all worked on the limiter, not on the split of capacitance
      - moderate
      - fourth attempt with C2/C1 = 5.2 and the limiter scaled to its balance, on a scratch netlist; not kept; row amp given out_of_reach with the four records
-     - doc/attempts/amp-4.md: osc at ff_hot, 27 C, 119.05 mV against 164.0 mV, f 5.9 % low; row amp printed as unmet in CI (@AMP@)
+     - doc/attempts/amp-4.md: osc at ff_hot, 27 C, 119.05 mV against 164.0 mV, f 5.9 % low; row amp printed as unmet in CI (138.5-164.1 mV in the CI run of c47839f)
    * - R17
      - The project's own test inputs were synthesised inside the tests; tests/cases/ did not exist
      - moderate
@@ -176,12 +176,12 @@ notes.
      - CI time over its budget (2053 s in a fresh clone)
      - moderate
      - osc and supply records 45 us, enable record 230 us, xstart steps scaled with the ramp, KLU in the transient decks, each checked against the record it replaces (doc/notes/ci-time-records.md)
-     - @CI_TIME@
+     - CI run of c47839f: 1380 s (23 min 0 s) in a fresh clone on 8 cores, spec check 1200 s, runs summed 155 min (247 before)
    * - R19
      - The supply current follows CLK, with spikes at each edge
      - minor
      - no circuit change; the datasheet shows the supply current over two settled periods with its peak and 1 MHz component (make curves, doc/idd.png)
-     - @IDD@
+     - doc/idd.png from the CI run of c47839f at tt, 27 C: 40.0 uA with CLK low, 46.4 uA high, peak 91.4 uA, 4.68 uA at 1.008 MHz
    * - R20
      - A split C2 > C1 with the limiter held drives the limiter past its balance
      - serious
@@ -191,12 +191,12 @@ notes.
      - Driven at its own limit cycle, the core's node currents give no admittance
      - serious
      - an ammeter on every pin that sits on V1 or V2, each element's fundamental fitted against its own input; node sums printed as residual_1_pct, residual_2_pct, void above 2 % of the capacitor current; ammeters checked against the drive current to 0.1 %
-     - model and blocks benches in CI (@RESIDUAL@); pytest test_model_df.py on a synthetic core
+     - model and blocks benches in CI (residual 1.17-1.39 % at V1 and 0.13-0.98 % at V2, last pass 0.008 % at most, CI run of c47839f); pytest test_model_df.py on a synthetic core
    * - R22
      - Drawing presco_mcap would disarm the fault that moves a model figure
      - serious
      - left to the drawing of presco_mcap, which is not drawn yet; the fault stays a schematic patch while the cell has no layout key
-     - fault mcap_unit_missing on blocks_c1 in CI (@FAULT@)
+     - fault mcap_unit_missing on blocks_c1 in CI (CI run of c47839f: C1 1.839-1.958 pF at the three corners)
    * - R23
      - The amplitude attempt's keep branch would gate the model work
      - serious

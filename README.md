@@ -45,79 +45,84 @@ VT80 CLK`, AO joined to PB). `presco_sce_core` and `presco_sce_amp` are drawn in
 
 The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the
 curves, the model, the jitter estimate and the porting note. The table below holds each row's
-worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit 57e3c84
-(2026-12-23, empty HOME, no standard input; 34 min 0 s in all on 8 cores, 1869 s for the spec
-check; `signoff run signoff/presco.toml` ends `SIGNOFF OPEN`, `signoff run signoff/sce.toml`
-ends `SIGNOFF PASS`). Every transistor figure equals the one of the earlier run of commit
-11187c9, since the circuit has not changed. The extractor core and amplifier are simulated from
-their extracted layout (capacitance only) in every bench; the other blocks are schematics with
-the kit's junction areas and estimated wire loads. The model rows come from the `model` and
-`blocks` benches of the same run.
+worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit c47839f
+(2026-12-23, empty HOME, no standard input; 23 min 0 s in all on 8 cores, 1200 s for the spec
+check; `signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp alone, which is set
+out of reach, and `signoff run signoff/sce.toml` ends `SIGNOFF PASS`). The extractor core and
+amplifier are simulated from their extracted layout (capacitance only) in every bench; the
+other blocks are schematics with the kit's junction areas and estimated wire loads. The model
+rows come from the `model` and `blocks` benches of the same run.
 Corners: tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -20 C), ff_hot (ff, bcs, 3.6 V,
 85 C); rows with temperatures run each corner at -20, 27 and 85 C. "Worst" is the figure nearest
 its limit, at the place named.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| freq_typ | 0.95-1.05 MHz | 1.0081 MHz | tt, 27 C | met |
+| freq_typ | 0.95-1.05 MHz | 1.0079 MHz | tt, 27 C | met |
 | freq_max | <= 1.155 MHz | 1.0116 MHz | ff_hot, 27 C | met |
-| freq_min | >= 0.855 MHz | 0.97632 MHz | ss_cold, 85 C | met |
-| goal spread_pct | <= 10 % | 3.15 % | all corners and temperatures | met |
-| freq_stretch (stretch) | 0.95-1.05 MHz | 0.97632-1.0116 MHz | all | met |
-| supply | <= 1.5 % | 0.088 % | tt, 27 C | met |
-| sigma | <= 3 % | 1.06 % | tt, 30 samples | met |
-| sigma_stretch (stretch) | <= 1.5 % | 1.06 % | tt, 30 samples | met |
+| freq_min | >= 0.855 MHz | 0.97627 MHz | ss_cold, 85 C | met |
+| goal spread_pct | <= 10 % | 3.14 % | all corners and temperatures | met |
+| freq_stretch (stretch) | 0.95-1.05 MHz | 0.97627-1.0116 MHz | all | met |
+| supply | <= 1.5 % | 0.090 % | tt, 27 C | met |
+| sigma | <= 3 % | 1.07 % | tt, 30 samples | met |
+| sigma_stretch (stretch) | <= 1.5 % | 1.07 % | tt, 30 samples | met |
 | duty | 42-58 % | 48.93-51.20 % | all | met |
 | swing | >= 95 % | 100.12 % | ff_hot, -20 C | met |
-| idd | <= 50 uA | 43.23 uA | tt, 27 C | met |
+| idd | <= 50 uA | 43.22 uA | tt, 27 C | met |
 | startup | <= 50 us | 7.24 us | ff_hot | met |
 | xloop_pm | >= 45 deg | 64.47 deg | tt (65.4 at most) | met |
 | xstart | <= 50 us | 5.60 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
-| model_agree | <= 3 % | 6.01 % (3.54-6.01 %) | ss_cold | pending, three recorded attempts |
-| duty_mc (project) | 42-58 % in every sample | 47.19-53.41 % | tt, 30 samples | met |
-| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.02 %, sigma 1.51 %: 46.49 to 55.55 % | ss_cold, 30 samples | met |
-| sigma_cold (project) | <= 3 % | 1.34 % | ss_cold, 30 samples | met |
+| model_agree | <= 3 % | 0.231 % (0.043-0.231 %) | tt | met |
+| duty_mc (project) | 42-58 % in every sample | 47.18-53.41 % | tt, 30 samples | met |
+| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.02 %, sigma 1.51 %: 46.48 to 55.55 % | ss_cold, 30 samples | met |
+| sigma_cold (project) | <= 3 % | 1.33 % | ss_cold, 30 samples | met |
 | sce_if (project) | 0.8-1.25 | 1.011-1.027 | all | met |
 | enable_restart (project) | <= 50 us | 15.8 us | ff_hot | met |
 | enable_ioff (project) | <= 1 uA | 0.0127 uA | ff_hot | met |
-| amp (project) | <= 100 mV | 138-164 mV | ff_hot, 27 C worst | pending, three recorded attempts |
-| su_off (project) | <= 250 mV | 26.1 mV | ff_hot, -20 C | met |
+| amp (project) | <= 100 mV | 138.5-164.1 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
+| su_off (project) | <= 250 mV | 26.3 mV | ff_hot, -20 C | met |
 | sce.toml xloop_pm (project) | >= 45 deg | 64.47 / 65.40 / 64.64 deg at tt / ss_cold / ff_hot | extracted cells alone | met; DRC 0 errors, LVS match |
-| blocks_g (project) | 11.6-14.2 uS | 12.15-13.06 uS | ss_cold / ff_hot | met |
-| blocks_gh (project) | 23.7-29.0 uS | 24.57-26.81 uS | ss_cold / ff_hot | met |
-| blocks_c1 (project) | 1.96-2.39 pF | 2.09-2.28 pF | ss_cold / ff_hot | met |
-| blocks_c2 (project) | 1.52-1.86 pF | 1.62-1.77 pF | ss_cold / ff_hot | met |
+| blocks_g (project) | 11.33-13.84 uS | 11.806-12.785 uS | ss_cold / ff_hot | met |
+| blocks_gh (project) | 26.00-31.77 uS | 26.998-28.886 uS | ss_cold / tt | met |
+| blocks_c1 (project) | 2.044-2.497 pF | 2.1945-2.3255 pF | ss_cold / ff_hot | met |
+| blocks_c2 (project) | 1.527-1.865 pF | 1.6226-1.7894 pF | ss_cold / ff_hot | met |
 
-Three planted faults: the extractor amplifier's inputs swapped in `spice/presco_sce.spice`
-(xloop_pm gives no figure), one weak S4 group's gate on the wrong net in
-`layout/presco_sce.tcl` (LVS fails), and presco_mcap with four capacitor units in place of five
-(blocks_c1 falls to 1.81 pF at tt, below its window). Areas: presco_sce_core 35 996 um2,
-presco_sce_amp 23 734 um2. The crossings outside CI are in `doc/crossings.md`, the review
-findings with their runs in `doc/design_review.rst`, the mismatch shares in
-`doc/notes/mismatch-shares.md`, and the model's long records and jitter estimate in
-`doc/records.md`.
+The model takes G, Gh, vL, C1, C2, C12 and C21 from the core's describing function at its own
+limit cycle (`doc/datasheet.md`, section 6), and the block rows' windows sit 10 % either side
+of those figures at tt. Three planted faults are caught: the extractor amplifier's inputs
+swapped in `spice/presco_sce.spice` (xloop_pm gives no figure), one weak S4 group's gate on the
+wrong net in `layout/presco_sce.tcl` (LVS fails), and presco_mcap with four capacitor units in
+place of five (blocks_c1 falls to 1.839-1.958 pF, below its window, at every corner). Areas:
+presco_sce_core 35 996 um2, presco_sce_amp 23 734 um2. The crossings outside CI are in
+`doc/crossings.md`, the review findings with their runs in `doc/design_review.rst`, the
+mismatch shares in `doc/notes/mismatch-shares.md`, and the model's long records and jitter
+estimate in `doc/records.md`.
 
 ## CI time
 
-The CI run of 57e3c84 took 34 min 0 s on 8 cores, over the 30 min target. The spec check took
-1869 s, the two faults of presco.toml 84 s and the sce configuration 88 s. The next table gives
-the simulation time of each bench, summed over its runs from the run folders' file times.
+The CI run of c47839f took 23 min 0 s on 8 cores (1380 s): 1200 s for the spec check, 88 s for
+the two faults of presco.toml, about 95 s for the sce configuration, and the rest for the
+netlists, the model, the layout and pytest. The next table gives the simulation time of each
+bench, summed over its runs from the run folders' file times.
 
-| bench | runs | time summed over runs |
-|---|---|---|
-| osc | 69 (9 corner points, 60 mismatch samples) | 150 min |
-| enable | 3 | 34 min |
-| xstart | 6 | 26 min |
-| startup | 3 | 14 min |
-| model | 3 | 8.6 min |
-| supply | 1 (three supplies in one deck) | 5.7 min |
-| blocks | 3 | 3.8 min |
-| xloop | 3 | 3.2 min |
-| sce | 3 | 1.9 min |
+| bench | runs | time summed over runs | before (CI of 57e3c84) |
+|---|---|---|---|
+| osc | 69 (9 corner points, 60 mismatch samples) | 103 min | 150 min |
+| enable | 3 | 16.0 min | 34 min |
+| startup | 3 | 11.8 min | 14 min |
+| model | 3 | 5.7 min | 8.6 min |
+| xstart | 6 | 5.6 min | 26 min |
+| supply | 1 (three supplies in one deck) | 4.3 min | 5.7 min |
+| blocks | 3 | 3.9 min | 3.8 min |
+| xloop | 3 | 2.7 min | 3.2 min |
+| sce | 3 | 2.1 min | 1.9 min |
 
-The sum, 247 min, is the 31 min span of the spec check on 8 cores, so the check is bound by
-simulation time. The model and blocks benches add 12 min of it. The osc run at tt, 27 C took
-148 s in this run, 132 s alone on the same machine afterwards and 119 s in the run of 11187c9.
+The sum, 155 min, spread over 8 cores is the 20 min of the spec check, which is bound by
+simulation time. The osc and supply records were cut from 50 to 45 us, the enable record from
+290 to 230 us, the xstart step was scaled with its ramp, and the transient decks use KLU. Each
+change was checked against the record it replaces (`doc/notes/ci-time-records.md`): over the
+33 ss_cold osc runs the 45 us record moves f by 0.028 % at most. The osc run at tt, 27 C took
+92 s in this run (148 s in the CI of 57e3c84).
 
 ## Set-up and use
 
@@ -127,8 +132,8 @@ simulation time. The model and blocks benches add 12 min of it. The osc run at t
 Other targets: `make netlists`, `make layout` (Magic writes `build/layout/*.gds`), `make test`
 (pytest), `make junction` (the junction-area check of `doc/notes/junction-areas.md`), `make
 crossings` (each block's shortest bench at the five crossings of `doc/crossings.md`, outside CI),
-`make sweep` (the model from -20 to 85 C in 5 C steps at each corner, with the transistor
-points, into `doc/model_sweep.csv`), `make long` (10 000 periods of the model at tt and the
+`make sweep` (the model from -20 to 85 C in 5 C steps and at 27 C at each corner, with the
+transistor points, into `doc/model_sweep.csv`), `make long` (10 000 periods of the model at tt and the
 jitter estimate, into `doc/records/`) and `make curves` (the supply sweep and the C-V bench into
 `build/curves/`, then the datasheet PNGs in `doc/`, reading the sign-off run folder `SPEC_RUN`,
 by default the one that `make check` leaves). `make curves-sweep` plots `doc/model_sweep.csv`.
@@ -153,8 +158,8 @@ stands in `signoff/pending`, which CI prints.
 | `spice/` | the SPICE levels above the leaves |
 | `layout/` | `presco_sce.tcl` (Magic), `png.py` (the layout picture) |
 | `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap`, `core`, `interp`, `comp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
-| `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches), `fit.py` (G, cubic and large-signal C fits), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
+| `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches: the core's describing function at the model's limit cycle), `fit.py` (fundamentals, load split and limiter fit), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
 | `tests/` | pytest for `presco`, `cases/` (the synthetic input records that the tests read, written by `make_cases.py`, rerun with `python3 -m tests.make_cases` and compared byte for byte by a test) and `faults/` (the planted faults). There is no `fixtures/`, because no test input is taken from elsewhere. |
 | `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `sce.toml` (the drawn cells, kind analog), `crossings/` (corners run outside CI), `pending` |
 | `model/` | `presco_vdp.va`, the Van der Pol model (OpenVAF, compiled by `make model` into `build/model/`) |
-| `doc/` | `datasheet.md`, `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `records.md` and `records/` (long records, jitter estimate), `model_sweep.csv`, `attempts/` (recorded attempts at the open rows), `notes/` (design failures, each with cause and fix), `layout_sce.png`; the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |
+| `doc/` | `datasheet.md`, `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `records.md` and `records/` (long records, jitter estimate), `model_sweep.csv`, `attempts/` (recorded attempts at rows, met or out of reach), `notes/` (design failures, each with cause and fix), `layout_sce.png`; the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `idd.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |

@@ -65,59 +65,66 @@ passives and temperature were run once outside CI (`doc/crossings.md`).
 ## 4. Electrical characteristics
 
 Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
-57e3c84 (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
-Its transistor figures equal those of the earlier run of commit 11187c9, because the circuit has
-not changed. The extractor core and amplifier are simulated from their extracted layout
-(capacitance only) in every bench, and the other blocks from their schematics. Min and max are
-taken over the corners and temperatures that each row names, and typ is tt at 27 °C.
+c47839f (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
+The extractor core and amplifier are simulated from their extracted layout (capacitance only)
+in every bench, and the other blocks from their schematics. Min and max are taken over the
+corners and temperatures that each row names, and typ is tt at 27 °C.
 
 | parameter | row | limit | min | typ | max | unit | where min / max |
 |---|---|---|---|---|---|---|---|
-| frequency, typical | freq_typ | 0.95–1.05 | | 1.0081 | | MHz | tt, 27 °C |
-| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.97632 | 1.0081 | 1.0116 | MHz | ss_cold 85 °C / ff_hot 27 °C |
-| spread about typical | goal spread_pct | ≤ 10 | | | 3.15 | % | ss_cold 85 °C |
-| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.97632 | 1.0081 | 1.0116 | MHz | ss_cold 85 °C / ff_hot 27 °C |
-| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.088 | | % | tt, 27 °C |
-| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 1.06 | | % | tt, 27 °C |
-| frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.34 | % | ss_cold |
+| frequency, typical | freq_typ | 0.95–1.05 | | 1.0079 | | MHz | tt, 27 °C |
+| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.97627 | 1.0079 | 1.0116 | MHz | ss_cold 85 °C / ff_hot 27 °C |
+| spread about typical | goal spread_pct | ≤ 10 | | | 3.14 | % | ss_cold 85 °C |
+| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.97627 | 1.0079 | 1.0116 | MHz | ss_cold 85 °C / ff_hot 27 °C |
+| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.090 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 1.07 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.33 | % | ss_cold |
 | duty cycle | duty | 42–58 | 48.93 | 50.37 | 51.20 | % | ss_cold 85 °C / tt −20 °C |
-| duty cycle, 30 samples | duty_mc | 42–58 | 47.19 | | 53.41 | % | tt, 27 °C |
-| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 46.49 | 51.02 | 55.55 | % | ss_cold |
+| duty cycle, 30 samples | duty_mc | 42–58 | 47.18 | | 53.41 | % | tt, 27 °C |
+| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 46.48 | 51.02 | 55.55 | % | ss_cold |
 | CLK swing as a share of VDD | swing | ≥ 95 | 100.12 | 100.15 | | % | ff_hot −20 °C |
-| supply current | idd | < 50 | | 43.23 | | µA | tt, 27 °C |
+| supply current | idd | < 50 | | 43.22 | | µA | tt, 27 °C |
 | start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.36 | 6.70 | 7.24 | µs | ss_cold / ff_hot |
 | extractor start-up, 10 µs ramp | xstart | ≤ 50 | 4.54 | 4.64 | 5.60 | µs | ss_cold / ff_hot |
 | extractor start-up, 1 ms ramp | xstart | ≤ 50 | | 0 | | µs | every corner |
 | extractor loop phase margin | xloop_pm | ≥ 45 | 64.47 | 64.47 | 65.40 | deg | tt / ss_cold |
-| restart after EN low | enable_restart | ≤ 50 | 11.9 | 12.6 | 15.8 | µs | ss_cold / ff_hot |
+| restart after EN low | enable_restart | ≤ 50 | 11.90 | 12.51 | 15.82 | µs | ss_cold / ff_hot |
 | supply current, EN low | enable_ioff | ≤ 1 | 0.0040 | 0.0076 | 0.0127 | µA | ss_cold / ff_hot |
 | strong-branch inversion level, simulated over predicted | sce_if | 0.8–1.25 | 1.011 | 1.019 | 1.027 | | ff_hot / ss_cold |
-| start-up gate over the settled window | su_off | ≤ 250 | 9.2 | 15.3 | 26.1 | mV | ss_cold 85 °C / ff_hot −20 °C |
-| V1 peak about VREFF | amp | ≤ 100 | 138.0 | 159.1 | 164.0 | mV | not met, see section 10 |
-| model frequency against transistors | model_agree | ≤ 3 | 3.54 | 5.24 | 6.01 | % | ff_hot / ss_cold, not met, section 6 |
-| G of lin A and lin B, model parameter | blocks_g | 11.6–14.2 | 12.146 | 12.887 | 13.056 | µS | ss_cold / ff_hot |
-| Gh of the limiter, model parameter | blocks_gh | 23.7–29.0 | 24.568 | 26.371 | 26.810 | µS | ss_cold / ff_hot |
-| C1, model parameter | blocks_c1 | 1.96–2.39 | 2.0897 | 2.1746 | 2.2797 | pF | ss_cold / ff_hot |
-| C2, model parameter | blocks_c2 | 1.52–1.86 | 1.6237 | 1.6944 | 1.7689 | pF | ss_cold / ff_hot |
+| start-up gate over the settled window | su_off | ≤ 250 | 9.2 | 15.3 | 26.3 | mV | ss_cold 85 °C / ff_hot −20 °C |
+| V1 peak about VREFF | amp | ≤ 100 | 138.5 | 159.1 | 164.1 | mV | not met, see section 10 |
+| model frequency against transistors | model_agree | ≤ 3 | 0.043 | 0.231 | 0.231 | % | ff_hot / tt |
+| G of lin A and lin B, model parameter | blocks_g | 11.33–13.84 | 11.806 | 12.587 | 12.785 | µS | ss_cold / ff_hot |
+| Gh of the limiter, model parameter | blocks_gh | 26.00–31.77 | 26.998 | 28.886 | 28.886 | µS | ss_cold / tt |
+| C1, model parameter | blocks_c1 | 2.044–2.497 | 2.1945 | 2.2705 | 2.3255 | pF | ss_cold / ff_hot |
+| C2, model parameter | blocks_c2 | 1.527–1.865 | 1.6226 | 1.6960 | 1.7894 | pF | ss_cold / ff_hot |
 
 The supply current at the other corners is 29.9 µA (ss_cold, −20 °C, 3.0 V) to 59.7 µA (ff_hot,
 85 °C, 3.6 V). The idd row applies at tt, 27 °C only. The frequency over temperature is, in MHz:
 
 | corner | −20 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| tt | 0.98918 | 1.00809 | 0.98591 |
-| ss_cold | 0.98121 | 0.99963 | 0.97632 |
-| ff_hot | 0.99159 | 1.01162 | 0.99387 |
+| tt | 0.98884 | 1.00790 | 0.98575 |
+| ss_cold | 0.98106 | 0.99951 | 0.97627 |
+| ff_hot | 0.99145 | 1.01155 | 0.99364 |
+
+The osc bench reads the last 20 clock periods of a 45 µs record. Over the nine points above
+the frequencies lie within 0.034 % of those of the 50 µs record used before
+(`doc/notes/ci-time-records.md`).
 
 ## 5. Typical curves
 
 Each curve names its run and its source in its caption line. They are generated by
-`make curves` (`presco/curves.py`), and the temperature sweep by `make sweep`.
+`make curves` (`presco/curves.py`) from the CI run of commit c47839f and single runs at the same
+commit, and the temperature sweep by `make sweep`.
 
-Frequency against temperature at each corner, from the model (`make sweep` at commit 088c010,
-block parameters taken at every 5 °C, `doc/model_sweep.csv`), with the transistor points of the
-osc bench from the same run. `make sweep` in a fresh clone of commit 4764d25 wrote the same CSV
-to the last digit:
+Frequency against temperature at each corner, from the model (block parameters from the
+describing function at every 5 °C and at 27 °C, `doc/model_sweep.csv`), with the transistor
+points of the osc bench. The sweep ran on the sources of commit 141e571 with the 45 µs osc
+record of c47839f. Its ss_cold point at −10 °C failed on a race in the bench, which was mended
+(`doc/notes/model-spiceinit-race.md`) and the point run again alone, and the 27 °C model points
+were run alone and added before `python3 -m presco.sweep --collect` wrote the CSV. The model
+lies within 0.23 % of the transistor points at −20, 27 and 85 °C at every corner:
 
 ![frequency against temperature](freq_temp.png)
 
@@ -128,6 +135,13 @@ Frequency against supply at tt, 27 °C, with the ±1.5 % window of the supply ro
 Start-up at tt, 27 °C, from a 10 µs supply ramp:
 
 ![start-up](startup.png)
+
+Supply current over two settled periods at tt, 27 °C. The comparator's common-source stage
+conducts while CLK is high, so the current steps from 40.0 µA with CLK low to 46.4 µA with it
+high, with spikes up to 91.4 µA at the rising edges. The mean is 43.22 µA and the component at
+the clock frequency 4.68 µA peak:
+
+![supply current](idd.png)
 
 Frequency under mismatch, 30 fixed-seed samples at tt and at ss_cold:
 
@@ -175,16 +189,22 @@ passes, starting from the design's swing. The bench prints how far the last pass
 and V2 (void above 0.1 %), and the sum of the element currents at each node as a share of the
 capacitor current there (void above 2 %). That sum is the residual of the fixed point, since at
 its own limit cycle the core's node currents cancel. The next table gives the parameters and
-the agreement at each corner (@CIRUN@, schematic with the extracted extractor).
+the agreement at each corner (CI run of commit c47839f, schematic with the extracted extractor).
 
-@MODELTABLE@
+| corner | G (µS) | G_A / G_B (µS) | Gh (µS) | vL (mV) | C1 (pF) | C2 (pF) | C12 (fF) | C21 (fF) | model f (MHz) | transistor f (MHz) | error (%) | model V1 (mV) | transistor V1 (mV) | residual V1 / V2 (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.587 | 12.629 / 12.544 | 28.886 | 111.2 | 2.2705 | 1.6960 | 693.5 | −31.0 | 1.01023 | 1.00790 | 0.231 | 159.0 | 159.1 | 1.25 / 0.34 |
+| ss_cold | 11.806 | 11.822 / 11.791 | 26.998 | 95.4 | 2.1945 | 1.6226 | 685.7 | −48.1 | 0.98308 | 0.98106 | 0.206 | 137.9 | 138.5 | 1.17 / 0.13 |
+| ff_hot | 12.785 | 12.912 / 12.659 | 28.568 | 119.2 | 2.3255 | 1.7894 | 673.7 | 2.9 | 0.99321 | 0.99364 | 0.043 | 153.2 | 152.1 | 1.39 / 0.98 |
 
-The model agrees with the transistors within @AGREE@ at the three corners, against the 3 % of
-the row model_agree. It is slightly fast at every corner, and its V1 is within 1 % of the
-transistors'. The earlier parameters, DC slopes and C-V tables stepped over one node at a time,
-left it 3.5–6.0 % fast (`doc/attempts/model_agree-1.md` to `-4.md`,
+The last pass moved f, V1 and V2 by 0.008 % at most.
+
+The model agrees with the transistors within 0.23 % at the three corners, against the 3 % of
+the row model_agree. It runs 0.2 % fast at tt and ss_cold and 0.04 % slow at ff_hot, and its V1
+is within 0.8 % of the transistors'. The earlier parameters, DC slopes and C-V tables stepped
+over one node at a time, left it 3.5–6.0 % fast (`doc/attempts/model_agree-1.md` to `-4.md`,
 `doc/notes/model-describing-function.md`). Over temperature the model holds the transistors'
-points within @SWEEPAGREE@ at −20, 27 and 85 °C at every corner (section 5).
+points within 0.23 % at −20, 27 and 85 °C at every corner (section 5).
 
 The `blocks` bench prints the parameters alone and carries the project rows blocks_g,
 blocks_gh, blocks_c1 and blocks_c2 on windows of 10 % about their tt values. A capacitor unit
@@ -218,7 +238,7 @@ of that change due to each parameter was not separated.
 The strong branch of the extractor is set by size ratios alone (S2/S1 = 3, S5/S4 = 5). The
 exact balance of the channel-voltage equations with the ACM interpolation function predicts an
 inversion level of 46.9; the strong-inversion asymptote of the reference (eq. 13) gives 70.2.
-The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of 57e3c84,
+The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of c47839f,
 extracted extractor).
 
 | corner | simulated i_f | simulated / predicted | VCHW simulated | VCHW predicted | I_X |
@@ -242,7 +262,7 @@ The other blocks are schematics.
 
 ## 10. Open rows
 
-The V1 peak (row amp, 100 mV) is missed with @AMPRANGE@. The MOS capacitor leaves strong
+The V1 peak (row amp, 100 mV) is missed with 138.5–164.1 mV. The MOS capacitor leaves strong
 inversion on the low half-cycle, so the frequency and the duty follow the amplitude. Three
 recorded attempts at the limiter (`doc/attempts/amp-1.md` to `amp-3.md`) reached 103.7 mV at
 tt, 27 °C at best, and each moved the frequency by about 6 %. A fourth moved capacitance from
@@ -279,10 +299,10 @@ The claims of the reference were checked as follows.
 
 | claim of the reference | figure there | here | reproduced |
 |---|---|---|---|
-| corner spread, Table I | −1.6 to +0.1 % (implementation I), −3.5 to +3.1 % (implementation II) | −3.15 to +0.35 % over three corners and three temperatures | yes, within implementation II's range, not as tight as implementation I |
-| frequency sigma under mismatch | 2.57 % and 2.14 % | 1.06 % at tt, 1.34 % at ss_cold (30 samples); 2.76 % in the first cut | yes, and lower after the extractor amplifier was resized |
-| power | 86.3 µW and 105.9 µW at 2.5 V (34.5 and 42.3 µA) | 142.7 µW at 3.3 V (43.2 µA), with a comparator that drives 200 fF | yes in current; the power is higher by the supply ratio |
-| supply sensitivity | ±0.18 % and ±0.44 % | −0.042 % and +0.046 % about 3.3 V over 3.0–3.6 V | yes |
+| corner spread, Table I | −1.6 to +0.1 % (implementation I), −3.5 to +3.1 % (implementation II) | −3.14 to +0.36 % over three corners and three temperatures | yes, within implementation II's range, not as tight as implementation I |
+| frequency sigma under mismatch | 2.57 % and 2.14 % | 1.07 % at tt, 1.33 % at ss_cold (30 samples); 2.76 % in the first cut | yes, and lower after the extractor amplifier was resized |
+| power | 86.3 µW and 105.9 µW at 2.5 V (34.5 and 42.3 µA) | 142.6 µW at 3.3 V (43.2 µA), with a comparator that drives 200 fF | yes in current; the power is higher by the supply ratio |
+| supply sensitivity | ±0.18 % and ±0.44 % | −0.038 % and +0.052 % about 3.3 V over 3.0–3.6 V | yes |
 | residual after temperature correction | −0.62 to +0.09 % and −0.66 to +0.29 % | −2.2 % at tt over −20 to 85 °C | no: f(T) here is concave with its peak near 27 °C, and the two-crossover correction removes only its slope; the range here is also wider |
-| V1 amplitude | 96.7 to 152.7 mV | @AMPRANGE2@ | yes, and like the reference it exceeds 100 mV |
-| model agreement | described as good, with no figure | within @AGREE@ of the transistors, parameters from the describing function at the limit cycle | not comparable: the reference gives no figure; the 3 % here is met |
+| V1 amplitude | 96.7 to 152.7 mV | 138.5 to 164.1 mV | yes, and like the reference it exceeds 100 mV |
+| model agreement | described as good, with no figure | within 0.23 % of the transistors, parameters from the describing function at the limit cycle | not comparable: the reference gives no figure; the 3 % here is met |

@@ -65,7 +65,7 @@ step. The even harmonics sit at the window's floor, because the model's nonlinea
 third harmonic is 5 dB higher than with the earlier DC-slope parameters, because the limiter's
 vL read from its fundamental is shorter (111 against 155 mV). The spectrum of both records is
 shown in `doc/records/spectrum.png`. The model runs at 1.0100 MHz, 0.2 % above the transistors'
-1.0078 MHz at tt, 27 C (osc bench, @OSCRUN@), as the model bench finds. Its V1 peak is
+1.0078 MHz at tt, 27 C (osc bench, CI run of commit c47839f), as the model bench finds. Its V1 peak is
 159.0 mV against 159.1 mV on the transistors.
 
 ## 4. Noise densities
