@@ -112,7 +112,7 @@ def test_block_parameters():
 def test_noise_density_and_corner():
     """A white density of 1e-24 V^2/Hz with a 20 kHz flicker corner."""
     white, knee = 1e-24, 20e3
-    d = noise_summary(read_ascii_raw(case("noise", "known.raw")), "test")
+    d = noise_summary(read_ascii_raw(case("noise", "known_raw.txt")), "test")
     assert d["white"] == pytest.approx(white * (1 + knee / F), rel=1e-6)
     assert d["corner"] == pytest.approx(knee, rel=0.05)
     assert noise_sigma(1e-24, 20e-9) == pytest.approx(math.sqrt(1e-24 * 25e6))
@@ -120,6 +120,6 @@ def test_noise_density_and_corner():
 
 def test_negative_noise_and_truncated_raw_fail():
     with pytest.raises(InputError, match="negative"):
-        noise_summary(read_ascii_raw(case("noise", "negative.raw")), "test")
+        noise_summary(read_ascii_raw(case("noise", "negative_raw.txt")), "test")
     with pytest.raises(InputError, match="truncated"):
-        read_ascii_raw(case("noise", "truncated.raw"))
+        read_ascii_raw(case("noise", "truncated_raw.txt"))
