@@ -140,10 +140,17 @@ curves-sweep:
 clean:
 	rm -rf build
 
-# Magic runs every time (two seconds), so a patched script always rebuilds.
+# Magic runs every time (a few seconds a script), so a patched script always rebuilds. Each
+# script writes the GDS that its own `gds write` lines name.
+LAYOUTS := $(wildcard layout/presco_*.tcl)
 layout:
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  ../../layout/presco_sce.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@test -s build/layout/presco_sce_core.gds -a -s build/layout/presco_sce_amp.gds || \
-	  { echo "magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
+	@for script in $(LAYOUTS); do \
+	  name=$$(basename $$script .tcl); \
+	  echo "magic $$script"; \
+	  ( cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	      ../../$$script > $$name.log 2>&1 ) || { tail -20 build/layout/$$name.log; exit 1; }; \
+	  for gds in $$(sed -n 's/^gds write \([^ ]*\.gds\).*/\1/p' $$script); do \
+	    test -s build/layout/$$gds || { echo "magic wrote no $$gds"; tail -20 build/layout/$$name.log; exit 1; }; \
+	  done; \
+	done
