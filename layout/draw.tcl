@@ -198,6 +198,16 @@ proc draw_cell {cell blocks ports inner} {
     }
     set spines [lsort $spines]
 
+    # spines named in spine_order come first, left to right, e.g. a VSS shield between two nets
+    global spine_order
+    if {[info exists spine_order]} {
+        set first {}
+        foreach net $spine_order { if {$net in $spines} { lappend first $net } }
+        set rest {}
+        foreach net $spines { if {$net ni $first} { lappend rest $net } }
+        set spines [concat $first $rest]
+    }
+
     # spine positions right of the widest block
     set half 0
     foreach block $blocks {
