@@ -558,6 +558,46 @@ def curves_cases():
 
 
 # ---------------------------------------------------------------------------------------------
+# Extracted netlists
+
+
+def extracted(elements, subckt=True):
+    """An extracted comparator netlist in the shape Magic writes, with the given elements."""
+    lines = [f"* presco_comp, extracted by Magic\n{spice_banner('presco_comp.spice')}"]
+    if subckt:
+        lines.append(".subckt presco_comp VDD VSS EN INP INN CLK T_C1 T_C2")
+    lines += [
+        "X0 CD INP T_C1 T_C1 sg13_hv_pmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=8u l=2u",
+        "X1 Y1 INN T_C1 T_C1 sg13_hv_pmos ad=1.36p pd=8.68u w=8u l=2u",
+        "X2 T_C2 Y1 VSS VSS sg13_hv_nmos w=1u l=2u",
+        "X3 CLK T_C2 VSS VSS sg13_hv_nmos w=1u l=0.5u",
+        *elements,
+    ]
+    if subckt:
+        lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def couplings_cases():
+    known = [
+        "Cw0 CLK INP 1.2e-16",
+        "Cw1 INN CLK 0.25f",
+        "Cw2 T_C2 INP 4.0e-16",
+        "Cw3 INP VSS 2.5e-15",
+        "Cw4 INP T_C2",
+        "+ 1.0e-16",
+    ]
+    cases = {
+        "known":       extracted(known),
+        "garbled":     extracted(["Cw0 CLK INP 1.2e-16", "Cw1 INN CLK lots"]),
+        "no_subckt":   extracted(["Cw0 CLK INP 1.2e-16"], subckt=False),
+        "short_cap":   extracted(["Cw0 CLK INP"]),
+        "unknown":     extracted(["Cw0 CLK INP 1.2e-16", "L1 CLK INP 1n"]),
+    }
+    return {f"couplings/{name}.spice": text for name, text in cases.items()}
+
+
+# ---------------------------------------------------------------------------------------------
 # Writing
 
 
@@ -565,7 +605,7 @@ def cases():
     """{path under tests/cases: text} of every case."""
     out = {}
     for part in (osc_cases, supply_cases, startup_cases, xstart_cases, xloop_cases,
-                 enable_cases, sce_cases, records_cases, curves_cases):
+                 enable_cases, sce_cases, records_cases, curves_cases, couplings_cases):
         out.update(part())
     return out
 
