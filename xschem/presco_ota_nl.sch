@@ -57,9 +57,3 @@ N 460 330 460 360 {lab=nb[2:0],VSS}
 C {lab_pin.sym} 460 360 0 0 {name=l5 sig_type=std_logic lab=nb[2:0],VSS}
 N 460 300 560 300 {lab=VSS}
 N 560 300 560 440 {lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 220 30 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-N 220 60 220 80 {lab=VSS}
-C {lab_pin.sym} 220 80 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 330 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-N 240 360 240 440 {lab=VSS}
-T {wire loads 5 fF on TAIL and DA} 160 480 0 0 0.2 0.2 {}
