@@ -94,8 +94,19 @@ junction: netlists model
 test:
 	python3 -m pytest -q tests
 
+# The spec check is bound by simulation and leaves cores idle only near its end, so the drawn
+# cells' configurations run one at a time on one job beside it, within one limit of JOBS.
+ANALOG := $(filter-out signoff/presco.toml,$(CONFIGS))
 signoff: netlists model layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $(JOBS) || exit 1; done
+	@mkdir -p build/logs
+	@( status=0; for c in $(ANALOG); do \
+	     signoff run $$c -j 1 > build/logs/$$(basename $$c .toml).log 2>&1 || { echo "signoff run $$c failed"; status=1; }; \
+	   done; exit $$status ) & lane=$$!; \
+	signoff run signoff/presco.toml -j $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )) > build/logs/presco.log 2>&1; main=$$?; \
+	wait $$lane; analog=$$?; \
+	for c in signoff/presco.toml $(ANALOG); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
+	[ $$main -eq 0 ] || echo "signoff run signoff/presco.toml failed"; \
+	[ $$main -eq 0 ] && [ $$analog -eq 0 ]
 
 pending:
 	@echo "== signoff/pending (rows not met yet and parts not built yet)"
