@@ -61,9 +61,6 @@ N 200 140 280 140 {lab=CD}
 N 280 140 280 200 {lab=CD}
 N 120 200 120 230 {lab=VSS}
 N 120 230 120 400 {lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 190 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-N 200 140 200 160 {lab=CD}
-N 200 220 200 400 {lab=VSS}
 N 320 -70 320 100 {lab=Y1}
 N 320 100 320 170 {lab=Y1}
 N 320 200 320 230 {lab=VSS}
@@ -73,9 +70,6 @@ N 400 100 560 100 {lab=Y1}
 N 560 100 560 200 {lab=Y1}
 N 560 200 580 200 {lab=Y1}
 C {lab_pin.sym} 560 100 0 1 {name=l7 sig_type=std_logic lab=Y1}
-C {sg13g2_pr/cap_cpara.sym} 400 160 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-N 400 100 400 130 {lab=Y1}
-N 400 190 400 400 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNC[1:0] l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {CS 2 x 1u/2u (W/L 1 against 2 in the mirror, at 2x its
 current): the switching point sits higher on Y1, near the
@@ -120,10 +114,6 @@ N 1080 200 1050 200 {lab=ENB}
 C {lab_pin.sym} 1050 200 0 0 {name=l12 sig_type=std_logic lab=ENB}
 N 1120 200 1120 230 {lab=VSS}
 N 1120 230 1120 400 {lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-N 1000 270 1000 250 {lab=no}
-C {lab_pin.sym} 1000 250 0 1 {name=l13 sig_type=std_logic lab=no}
-N 1000 330 1000 400 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -100 0 0 {name=MPE l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MNE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {ENB inverter, near minimum} 1440 -160 0 0 0.2 0.2 {}
@@ -141,7 +131,3 @@ N 1340 50 1340 200 {lab=EN}
 N 1340 200 1380 200 {lab=EN}
 N 1340 50 1300 50 {lab=EN}
 C {lab_pin.sym} 1300 50 0 0 {name=l15 sig_type=std_logic lab=EN}
-C {sg13g2_pr/cap_cpara.sym} 1500 110 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-N 1500 50 1500 80 {lab=ENB}
-N 1500 140 1500 400 {lab=VSS}
-T {wire loads 5 fF on CD, Y1, ENB and no} 1100 440 0 0 0.2 0.2 {}
