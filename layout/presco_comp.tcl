@@ -53,8 +53,8 @@ set enn_row    [row en [list MNE]]
 # Shielding: the output stage sits at the bottom and the input pair at the top,
 # with the CS block and the mirror block between them, each in its own VSS
 # ring. The CLK and T_C2 spines then end below the mirror and never share a
-# height with the INP and INN spines, and the VSS spine stands between the two
-# sets of spines across the cell.
+# height with the INP and INN spines, and spine_order puts the VSS spine
+# between the two sets.
 set spine_order {CD Y1 T_C1 INN INP VSS T_C2 CLK ENB EN VDD}
 
 draw_cell presco_comp [list \
