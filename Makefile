@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists model layout test check signoff pending junction crossings sweep long curves \
+.PHONY: all osc netlists model layout test check signoff couplings pending junction crossings sweep long curves \
         curves-sweep clean
 
 all: osc
@@ -108,11 +108,19 @@ signoff: netlists model layout
 	[ $$main -eq 0 ] || echo "signoff run signoff/presco.toml failed"; \
 	[ $$main -eq 0 ] && [ $$analog -eq 0 ]
 
+# Couplings from CLK and T_C2 onto the comparator's inputs (V1, V2) in its extraction from the
+# comp configuration's run, against the layout budgets of 0.3 fF each.
+COMP_NETLIST := build/signoff/comp/netlists/presco_comp.spice
+couplings:
+	@echo "== couplings onto V1 and V2 inside presco_comp ($(COMP_NETLIST))"
+	@python3 -m presco.couplings $(COMP_NETLIST) CLK:INP:0.3 CLK:INN:0.3 T_C2:INP:0.3 T_C2:INN:0.3 \
+	  --list INP,INN
+
 pending:
 	@echo "== signoff/pending (rows not met yet and parts not built yet)"
 	@cat signoff/pending
 
-check: netlists model layout test signoff pending
+check: netlists model layout test signoff couplings pending
 
 # Datasheet curves. The supply sweep (its 3.3 V run gives the start-up picture) and the C-V
 # bench run here; the histograms and the C-V markers read a finished sign-off run.

@@ -363,3 +363,15 @@ proc draw_cell {cell blocks ports inner} {
         }
     }
 }
+
+# A port that no device of the cell uses (a supply that the level above runs
+# through) gets a full-height Metal3 strip right of the cell with its label.
+proc draw_pin_strip {net index} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set x [expr {$x2 + 1.0}]
+    draw_rect metal3 $x $y1 [expr {$x + 1.0}] $y2
+    box values [snapped $x]um [snapped [expr {$y2 - 1.0}]]um [snapped [expr {$x + 1.0}]]um [snapped $y2]um
+    label $net c metal3
+    port make $index
+}

@@ -1,5 +1,5 @@
 # ==============================================================================
-# png.py   layout picture of the drawn extractor cells
+# png.py   layout picture of drawn cells
 # ==============================================================================
 
 import os

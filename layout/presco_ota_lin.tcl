@@ -43,18 +43,8 @@ draw_cell presco_ota_lin [list \
     [list TAIL nwell [list $input_row $degen_row]]] \
     {VSS INP INN OUT TAIL} {}
 
-# ------------------------------------------------------------------------------
-# VDD pin
-# ------------------------------------------------------------------------------
-# No device uses VDD here. A full-height Metal3 strip right of the spines
-# carries the label, so that the top level can run its VDD through the cell.
-select top cell
-lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
-set vdd_x [expr {$cell_x2 + 1.0}]
-draw_rect metal3 $vdd_x $cell_y1 [expr {$vdd_x + 1.0}] $cell_y2
-box values [snapped $vdd_x]um [snapped [expr {$cell_y2 - 1.0}]]um [snapped [expr {$vdd_x + 1.0}]]um [snapped $cell_y2]um
-label VDD c metal3
-port make 6
+# No device uses VDD here; the level above runs its VDD through the cell.
+draw_pin_strip VDD 6
 
 gds write presco_ota_lin.gds
 

@@ -17,8 +17,8 @@ Post-layout devices are also written with `pre_layout=0`, which takes the model'
 fringe out, so the net rise in C is 47 fF rather than 64 fF.
 
 **Fix.** None in the layout, because the term is fixed by the gate area that the cell needs.
-The row's window is centred on the extracted tt value, so the figures include this term. The
-blocks bench of the whole circuit will read C1 and C2 about 47 fF higher once presco_mcap is
-simulated from its extraction. At the grounded-load costs of 0.023 % per fF on V1 and 0.027 %
-per fF on V2 that is about 2.3 % lower f, an estimate that no run has checked yet. The
-extractor's cells carry the same term on their gates.
+The row's window is centred on the extracted tt value, so the figures include this term.
+With the cell extracted in the whole circuit, C1 and C2 rose by 48 fF each in the blocks bench
+at tt, which with the OTAs' wiring on V1 took f 3.9 % low; the unit length was then cut to
+8.4 um (`layout-core-frequency-shift.md`). The extractor's cells carry the same term on their
+gates.
