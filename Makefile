@@ -15,7 +15,7 @@ XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
 .PHONY: all osc netlists model layout test check signoff couplings pending junction crossings sweep long curves \
-        curves-sweep clean
+        curves-sweep pictures clean
 
 all: osc
 
@@ -152,6 +152,15 @@ curves: netlists model layout
 	$(CURVES) idd $(SPEC_RUN)/osc/tt_temp_27 doc/idd.png --run "$(SPEC_LABEL)"
 	$(CURVES) cv build/curves/mcap/spec/mcap/tt/run.log $(SPEC_RUN) doc/mcap_cv.png \
 	  --run "$(RUN_LABEL)" --spec-run "$(SPEC_LABEL)"
+
+# Layout pictures in doc/, drawn by KLayout from the GDS that make layout writes.
+pictures: layout
+	klayout -b -r layout/png.py -rd out=doc/layout_sce.png \
+	  -rd gds=build/layout/presco_sce_core.gds,build/layout/presco_sce_amp.gds
+	@for cell in ota_lin ota_nl mcap comp; do \
+	  klayout -b -r layout/png.py -rd out=doc/layout_$$cell.png -rd gds=build/layout/presco_$$cell.gds \
+	    -rd size=1000x640 || exit 1; \
+	done
 
 curves-sweep:
 	$(CURVES) sweep $(SWEEP_CSV) doc/freq_temp.png --run "$(SWEEP_LABEL)"

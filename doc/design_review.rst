@@ -3,8 +3,9 @@ PRESCO design review
 
 The table holds every finding of the plan reviews (DR1-DR12 and the two cases P1, P2 of the
 second plan review), of the review of the first cut (R1-R14) and of the review of the drawn
-extractor, the model and the datasheet with its two follow-ups (R15-R26), with its severity, the
-fix and the test or run that covers it. "In CI" names rows judged by ``signoff run`` in
+extractor, the model and the datasheet with its two follow-ups (R15-R26), and of the review of
+the whole-IP drawing plan with its follow-up (R27-R32), with its severity, the fix and the test
+or run that covers it. "In CI" names rows judged by ``signoff run`` in
 ``.ci/run``. Figures marked schematic or by hand come from single bench runs named in the
 notes.
 
@@ -26,12 +27,12 @@ notes.
      - The model's C read with the core live is wrong by about a quarter
      - serious
      - C1 and C2 each from Im(Y)/omega with both core nodes held by sources that follow VREFF, every load attached, stepped over the swing; the transfer terms C12 and C21 taken from the same steps (doc/notes/model-c-cross-terms.md)
-     - model bench prints c1_pf, c2_pf, c12_ff, c21_ff at every corner; row model_agree in CI, missed (3.5-6.0 %, pending with three recorded attempts)
+     - model bench prints c1_pf, c2_pf, c12_ff, c21_ff at every corner; row model_agree in CI, met at 0.002-0.305 % in the CI run of 8b86aa9 (3.5-6.0 % with these one-node tables, before R15)
    * - DR3
      - The MOS capacitor leaves inversion at the planned swing
      - serious
      - strong branch at if = 47; V1 printed as amp_mv with the project row amp (100 mV)
-     - row amp missed, 138-164 mV in the CI run of 11187c9; pending
+     - row amp missed, 138.4-163.6 mV in the CI run of 8b86aa9; out of reach with four recorded attempts, pending
    * - DR4
      - OTA A injects the oscillation into VREF
      - serious
@@ -181,7 +182,7 @@ notes.
      - The supply current follows CLK, with spikes at each edge
      - minor
      - no circuit change; the datasheet shows the supply current over two settled periods with its peak and 1 MHz component (make curves, doc/idd.png)
-     - doc/idd.png from the CI run of c47839f at tt, 27 C: 40.0 uA with CLK low, 46.4 uA high, peak 91.4 uA, 4.68 uA at 1.008 MHz
+     - doc/idd.png from the CI run of 8b86aa9 at tt, 27 C: 40.2 uA with CLK low, 46.4 uA high, peak 90.7 uA, 4.66 uA at 1.008 MHz
    * - R20
      - A split C2 > C1 with the limiter held drives the limiter past its balance
      - serious
@@ -195,8 +196,8 @@ notes.
    * - R22
      - Drawing presco_mcap would disarm the fault that moves a model figure
      - serious
-     - left to the drawing of presco_mcap, which is not drawn yet; the fault stays a schematic patch while the cell has no layout key
-     - fault mcap_unit_missing on blocks_c1 in CI (CI run of c47839f: C1 1.839-1.958 pF at the three corners)
+     - the missing unit planted in layout/presco_mcap.tcl (tests/faults/mcap_unit_missing.patch, build = "make layout"), still aimed at blocks_c1; the schematic patch kept as an LVS fault of signoff/mcap.toml (tests/faults/mcap_unit_missing_sch.patch)
+     - faults in CI (CI run of 8b86aa9): mcap_unit_missing caught by blocks_c1, C1 1.867-1.988 pF at the three corners against 2.044 at least; mcap_unit_missing_sch caught by LVS (W=40 in the schematic, 50 in the layout)
    * - R23
      - The amplitude attempt's keep branch would gate the model work
      - serious
@@ -205,8 +206,8 @@ notes.
    * - R24
      - The drawing plan eased its own bars (CI 40 min, a moved row to pending)
      - serious
-     - left to the drawing of the core and comparator, which holds CI within 30 minutes and mends a moved row before it lands
-     - not shown yet: the core cells are not drawn
+     - CI held within 30 minutes by running the drawn cells' configurations on one job beside the spec check (make check); the 3.9 % frequency drop that the drawn core brought was traced to the core nodes' extracted capacitance and mended by the presco_mcap unit length (doc/notes/layout-core-frequency-shift.md), so that no met row moved to pending
+     - CI run of 8b86aa9: 1428 s (23 min 48 s) in a fresh clone on 8 cores; every row met in the CI run of c47839f is met with the six cells extracted (freq_stretch 0.97422-1.0135 MHz, duty_cold 47.47-54.89 %); signoff/pending holds only amp
    * - R25
      - A test case cut from a real osc record would be a committed waveform, absent in a fresh clone
      - minor
@@ -217,3 +218,33 @@ notes.
      - moderate
      - the 45 us record checked against each run's own 50 us record at tt, 27 C and over 33 ss_cold runs, the slowest-settling seed included; the settled test is unchanged
      - doc/notes/ci-time-records.md: f within 0.019 % at tt and 0.028 % over the ss_cold runs, duty within 0.010 points
+   * - R27
+     - Wire loads taken from the flat top extraction would count each leaf's own wiring twice
+     - serious
+     - left to the top assembly, which is not drawn yet; the core nodes keep the 10 fF estimates of spice/presco_osc.spice while each leaf's own wiring comes from its extraction
+     - not shown yet: no top layout exists
+   * - R28
+     - Frequency rows copied into the top's configuration as absolute bounds would ease the ±10 % row
+     - serious
+     - left to the top's configuration (spread_pct from its own three, swing, freq_stretch as a stretch row), which does not exist yet
+     - not shown yet: no signoff/top.toml
+   * - R29
+     - The comparator's rail-to-rail node T_C2 sits in the mirror's row, and its routing never reaches the duty rows
+     - serious
+     - inside presco_comp, CLK and T_C2 stay behind two VSS rings from the input pair; the mirror's PBL group and the T_C2 and CLK routing estimates are left to the drawing of presco_mirror and the top
+     - make couplings in CI (CI run of 8b86aa9): no coupling from CLK or T_C2 onto INP or INN extracted in presco_comp; the mirror and top part not shown yet
+   * - R30
+     - The top's rows and CI time disagree with the done-when
+     - serious
+     - left to the top assembly; the drawn leaves' configurations already run beside the spec check under one job limit of JOBS in make check
+     - CI run of 8b86aa9: spec check 1349 s on 7 jobs, the five leaf configurations about 15 min on the eighth, 1428 s in all
+   * - R31
+     - The filter's row and the extractor's loop would miss the drawn filter and mirror
+     - minor
+     - left to the drawing of presco_sce_cap and presco_mirror, which are schematics; signoff/sce.toml loads the loop with their netlists
+     - not shown yet
+   * - R32
+     - A few femtofarads from a rail-to-rail net onto the core's nodes or PB move the frequency by percents
+     - serious
+     - budgets of 0.3 fF from CLK or T_C2 onto V1 or V2 inside presco_comp held by placement (input pair at the far end of the cell, two VSS rings and a VSS spine between); the couplings listed from the comp configuration's extraction against their budgets, failing CI when over (presco/couplings.py); PB, VREFF and the top's couplings left to the top assembly
+     - make couplings in CI (CI run of 8b86aa9): CLK and T_C2 onto INP and INN 0 fF each (more than 27 um apart, beyond Magic's 8 um coupling halo); doc/datasheet.md section 9

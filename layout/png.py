@@ -18,8 +18,9 @@ LAYERS = [
     (30, 0, 0xe0a020),   # Metal3
 ]
 
-# klayout -rd out=FILE -rd gds=A.gds,B.gds overrides these
+# klayout -rd out=FILE -rd gds=A.gds,B.gds -rd size=WxH overrides these
 target = globals().get("out", "doc/layout_sce.png")
+width, height = (int(v) for v in globals().get("size", "1400x900").split("x"))
 sources = globals().get("gds", "build/layout/presco_sce_core.gds,build/layout/presco_sce_amp.gds").split(",")
 
 # cells side by side
@@ -54,5 +55,5 @@ for number, datatype, colour in LAYERS:
     props.transparent = True
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(target, 1400, 900)
+view.save_image(target, width, height)
 print("wrote", target, os.path.getsize(target), "bytes")

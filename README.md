@@ -37,97 +37,121 @@ Leaf cells (xschem, `xschem/`, each .sch is its own source): `presco_sce_core`, 
 `presco_mcap`, `presco_comp`. Levels above them (SPICE, `spice/`): `presco_sce.spice` (core,
 filter capacitors and amplifier, with the amplifier output AO as a port), `presco_osc.spice` (two
 linear OTAs, the limiter, two MOS capacitors), `presco_top.spice` (ports `VDD VSS EN VPTAT VT0
-VT80 CLK`, AO joined to PB). `presco_sce_core` and `presco_sce_amp` are drawn in Magic
-(`layout/presco_sce.tcl`, common-centroid arrays with dummies and guard rings, picture in
-`doc/layout_sce.png`), and every bench simulates their capacitance-only extraction.
+VT80 CLK`, AO joined to PB). Six leaves are drawn in Magic, each by a short script in `layout/`
+that sources the drawing procedures of `layout/draw.tcl`: `presco_sce_core` and `presco_sce_amp`
+(`presco_sce.tcl`), `presco_ota_lin`, `presco_ota_nl`, `presco_mcap` and `presco_comp` (a script
+each), with common-centroid or interdigitated rows, dummies and guard rings (pictures in
+`doc/layout_*.png`). Every bench simulates their capacitance-only extraction. `presco_mirror`,
+`presco_interp` and `presco_sce_cap` are schematics with the kit's junction areas and estimated
+wire loads.
 
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the
 curves, the model, the jitter estimate and the porting note. The table below holds each row's
-worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit c47839f
-(2026-12-23, empty HOME, no standard input; 23 min 0 s in all on 8 cores, 1200 s for the spec
-check; `signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp alone, which is set
-out of reach, and `signoff run signoff/sce.toml` ends `SIGNOFF PASS`). The extractor core and
-amplifier are simulated from their extracted layout (capacitance only) in every bench; the
-other blocks are schematics with the kit's junction areas and estimated wire loads. The model
-rows come from the `model` and `blocks` benches of the same run.
+worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit 8b86aa9
+(2026-12-24, empty HOME, no standard input; 23 min 48 s in all on 8 cores, 1349 s for the spec
+check). `signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp alone, which is set
+out of reach, and the five configurations of the drawn cells (`sce`, `ota_lin`, `ota_nl`, `mcap`,
+`comp`) each end `SIGNOFF PASS`. In every bench of that run the six drawn cells are simulated from
+their extraction and the mirror, interpolator and filter from their schematics, which signoff
+labels "met on the schematic" because the netlist still holds schematic leaves. The model rows
+come from the `model` and `blocks` benches of the same run.
 Corners: tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -20 C), ff_hot (ff, bcs, 3.6 V,
 85 C); rows with temperatures run each corner at -20, 27 and 85 C. "Worst" is the figure nearest
 its limit, at the place named.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| freq_typ | 0.95-1.05 MHz | 1.0079 MHz | tt, 27 C | met |
-| freq_max | <= 1.155 MHz | 1.0116 MHz | ff_hot, 27 C | met |
-| freq_min | >= 0.855 MHz | 0.97627 MHz | ss_cold, 85 C | met |
-| goal spread_pct | <= 10 % | 3.14 % | all corners and temperatures | met |
-| freq_stretch (stretch) | 0.95-1.05 MHz | 0.97627-1.0116 MHz | all | met |
-| supply | <= 1.5 % | 0.090 % | tt, 27 C | met |
-| sigma | <= 3 % | 1.07 % | tt, 30 samples | met |
-| sigma_stretch (stretch) | <= 1.5 % | 1.07 % | tt, 30 samples | met |
-| duty | 42-58 % | 48.93-51.20 % | all | met |
-| swing | >= 95 % | 100.12 % | ff_hot, -20 C | met |
-| idd | <= 50 uA | 43.22 uA | tt, 27 C | met |
-| startup | <= 50 us | 7.24 us | ff_hot | met |
+| freq_typ | 0.95-1.05 MHz | 1.0081 MHz | tt, 27 C | met |
+| freq_max | <= 1.155 MHz | 1.0135 MHz | ff_hot, 27 C | met |
+| freq_min | >= 0.855 MHz | 0.97422 MHz | ss_cold, 85 C | met |
+| goal spread_pct | <= 10 % | 3.36 % | all corners and temperatures | met |
+| freq_stretch (stretch) | 0.95-1.05 MHz | 0.97422-1.0135 MHz | all | met |
+| supply | <= 1.5 % | 0.091 % | tt, 27 C | met |
+| sigma | <= 3 % | 1.11 % | tt, 30 samples | met |
+| sigma_stretch (stretch) | <= 1.5 % | 1.11 % | tt, 30 samples | met |
+| duty | 42-58 % | 48.86-51.26 % | all | met |
+| swing | >= 95 % | 100.13 % | tt, 85 C | met |
+| idd | <= 50 uA | 43.31 uA | tt, 27 C | met |
+| startup | <= 50 us | 7.22 us | ff_hot | met |
 | xloop_pm | >= 45 deg | 64.47 deg | tt (65.4 at most) | met |
 | xstart | <= 50 us | 5.60 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
-| model_agree | <= 3 % | 0.231 % (0.043-0.231 %) | tt | met |
-| duty_mc (project) | 42-58 % in every sample | 47.18-53.41 % | tt, 30 samples | met |
-| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.02 %, sigma 1.51 %: 46.48 to 55.55 % | ss_cold, 30 samples | met |
-| sigma_cold (project) | <= 3 % | 1.33 % | ss_cold, 30 samples | met |
+| model_agree | <= 3 % | 0.305 % (0.002-0.305 %) | tt | met |
+| duty_mc (project) | 42-58 % in every sample | 47.33-52.38 % | tt, 30 samples | met |
+| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.18 %, sigma 1.24 %: 47.47 to 54.89 % | ss_cold, 30 samples | met |
+| sigma_cold (project) | <= 3 % | 1.38 % | ss_cold, 30 samples | met |
 | sce_if (project) | 0.8-1.25 | 1.011-1.027 | all | met |
-| enable_restart (project) | <= 50 us | 15.8 us | ff_hot | met |
-| enable_ioff (project) | <= 1 uA | 0.0127 uA | ff_hot | met |
-| amp (project) | <= 100 mV | 138.5-164.1 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
+| enable_restart (project) | <= 50 us | 15.6 us | ff_hot | met |
+| enable_ioff (project) | <= 1 uA | 0.0126 uA | ff_hot | met |
+| amp (project) | <= 100 mV | 138.4-163.6 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
 | su_off (project) | <= 250 mV | 26.3 mV | ff_hot, -20 C | met |
-| sce.toml xloop_pm (project) | >= 45 deg | 64.47 / 65.40 / 64.64 deg at tt / ss_cold / ff_hot | extracted cells alone | met; DRC 0 errors, LVS match |
-| blocks_g (project) | 11.33-13.84 uS | 11.806-12.785 uS | ss_cold / ff_hot | met |
-| blocks_gh (project) | 26.00-31.77 uS | 26.998-28.886 uS | ss_cold / tt | met |
-| blocks_c1 (project) | 2.044-2.497 pF | 2.1945-2.3255 pF | ss_cold / ff_hot | met |
-| blocks_c2 (project) | 1.527-1.865 pF | 1.6226-1.7894 pF | ss_cold / ff_hot | met |
+| blocks_g (project) | 11.33-13.84 uS | 11.739-12.725 uS | ss_cold / ff_hot | met |
+| blocks_gh (project) | 26.00-31.77 uS | 26.714-28.608 uS | ss_cold / tt | met |
+| blocks_c1 (project) | 2.044-2.497 pF | 2.2204-2.3517 pF | ss_cold / ff_hot | met |
+| blocks_c2 (project) | 1.527-1.865 pF | 1.5791-1.7422 pF | ss_cold / ff_hot | met |
+
+The drawn cells' own configurations judge DRC, LVS and one row on the cell alone at every corner,
+on its extraction, with the bias chain and loads from their netlists.
+
+| configuration | row | limit | figures at tt / ss_cold / ff_hot | status |
+|---|---|---|---|---|
+| sce | xloop_pm | >= 45 deg | 64.47 / 65.40 / 64.64 deg | met; DRC 0 errors, LVS match |
+| ota_lin | g (G at its design tail) | 11.6-14.1 uS | 12.862 / 12.128 / 12.999 uS | met; DRC 0 errors, LVS match |
+| ota_nl | gh (Gh at its design tail) | 27.0-32.9 uS | 29.994 / 27.412 / 29.702 uS | met; DRC 0 errors, LVS match |
+| mcap | c_vreff (C at VREFF, 150 mV at 1 MHz) | 1.519-1.855 pF | 1.6870 / 1.6303 / 1.7443 pF | met; DRC 0 errors, LVS match |
+| comp | comp_duty (quadrature sines into 200 fF) | 48-52 % | 48.890 / 49.563 / 48.002 % | met; DRC 0 errors, LVS match |
+
+The comparator's duty row holds at ff_hot by 0.002 points (`doc/notes/layout-comp-duty-margin.md`).
+Inside presco_comp no coupling from CLK or T_C2 onto INP or INN is extracted (budget 0.3 fF each,
+`make couplings`), because two VSS rings and more than 27 um lie between them.
 
 The model takes G, Gh, vL, C1, C2, C12 and C21 from the core's describing function at its own
 limit cycle (`doc/datasheet.md`, section 6), and the block rows' windows sit 10 % either side
-of those figures at tt. Three planted faults are caught: the extractor amplifier's inputs
-swapped in `spice/presco_sce.spice` (xloop_pm gives no figure), one weak S4 group's gate on the
-wrong net in `layout/presco_sce.tcl` (LVS fails), and presco_mcap with four capacitor units in
-place of five (blocks_c1 falls to 1.839-1.958 pF, below its window, at every corner). Areas:
-presco_sce_core 35 996 um2, presco_sce_amp 23 734 um2. The crossings outside CI are in
-`doc/crossings.md`, the review findings with their runs in `doc/design_review.rst`, the
-mismatch shares in `doc/notes/mismatch-shares.md`, and the model's long records and jitter
-estimate in `doc/records.md`.
+of those figures at tt in the schematic design. Five planted faults are caught: the extractor
+amplifier's inputs swapped in `spice/presco_sce.spice` (xloop_pm gives no figure), presco_mcap
+drawn with four capacitor units in place of five in `layout/presco_mcap.tcl` (blocks_c1 falls to
+1.867-1.988 pF, below its window, at every corner), one weak S4 group's gate on the wrong net in
+`layout/presco_sce.tcl` (LVS fails), one limiter input unit's gate on INP in
+`layout/presco_ota_nl.tcl` (LVS fails), and the presco_mcap schematic with four units against the
+drawn five (LVS fails). Areas: presco_sce_core 35 996 um2, presco_sce_amp 23 734 um2,
+presco_ota_lin 3 265 um2 (twice in the core), presco_ota_nl 2 545 um2, presco_mcap 3 575 um2
+(twice), presco_comp 3 315 um2. The crossings outside CI are in `doc/crossings.md`, the review
+findings with their runs in `doc/design_review.rst`, the mismatch shares in
+`doc/notes/mismatch-shares.md`, and the model's long records and jitter estimate in
+`doc/records.md`.
 
 ## CI time
 
-The CI run of c47839f took 23 min 0 s on 8 cores (1380 s): 1200 s for the spec check, 88 s for
-the two faults of presco.toml, about 95 s for the sce configuration, and the rest for the
-netlists, the model, the layout and pytest. The next table gives the simulation time of each
-bench, summed over its runs from the run folders' file times.
+The CI run of 8b86aa9 took 23 min 48 s on 8 cores (1428 s). `make check` runs
+`signoff/presco.toml` on 7 jobs and the five configurations of the drawn cells one after another
+on the eighth. The spec check of presco.toml took 1349 s and its two faults 68 s. The other
+configurations took about 15 min together and ended long before it: comp 343 s (its three
+comparator runs 9.4 min of simulation), sce about 210 s, mcap 150 s, ota_lin and ota_nl about
+95 s each. The next table gives the simulation time of each presco.toml bench, summed over its
+runs from the run folders' file times.
 
-| bench | runs | time summed over runs | before (CI of 57e3c84) |
+| bench | runs | time summed over runs | before (CI of c47839f, two drawn cells) |
 |---|---|---|---|
-| osc | 69 (9 corner points, 60 mismatch samples) | 103 min | 150 min |
-| enable | 3 | 16.0 min | 34 min |
-| startup | 3 | 11.8 min | 14 min |
-| model | 3 | 5.7 min | 8.6 min |
-| xstart | 6 | 5.6 min | 26 min |
-| supply | 1 (three supplies in one deck) | 4.3 min | 5.7 min |
-| blocks | 3 | 3.9 min | 3.8 min |
-| xloop | 3 | 2.7 min | 3.2 min |
-| sce | 3 | 2.1 min | 1.9 min |
+| osc | 69 (9 corner points, 60 mismatch samples) | 103 min | 103 min |
+| enable | 3 | 16.5 min | 16.0 min |
+| startup | 3 | 10.9 min | 11.8 min |
+| model | 3 | 5.8 min | 5.7 min |
+| xstart | 6 | 5.0 min | 5.6 min |
+| supply | 1 (three supplies in one deck) | 4.7 min | 4.3 min |
+| blocks | 3 | 3.3 min | 3.9 min |
+| xloop | 3 | 2.6 min | 2.7 min |
+| sce | 3 | 2.0 min | 2.1 min |
 
-The sum, 155 min, spread over 8 cores is the 20 min of the spec check, which is bound by
-simulation time. The osc and supply records were cut from 50 to 45 us, the enable record from
-290 to 230 us, the xstart step was scaled with its ramp, and the transient decks use KLU. Each
-change was checked against the record it replaces (`doc/notes/ci-time-records.md`): over the
-33 ss_cold osc runs the 45 us record moves f by 0.028 % at most. The osc run at tt, 27 C took
-92 s in this run (148 s in the CI of 57e3c84).
+The extraction of the four new cells did not slow the benches. One osc run at tt, 27 C with the
+six cells extracted took 80.7 s on its own before the whole run (`signoff sim`, one job), and
+84.6 s in the CI run.
 
 ## Set-up and use
 
     make            # netlists and layout, then the osc bench at typical, 27 C; names the rows it misses
-    make check      # what CI runs: netlists, model, layout, pytest, `signoff run` on each configuration, the pending list
+    make check      # what CI runs: netlists, model, layout, pytest, `signoff run` on each configuration,
+                    # the couplings onto V1 and V2 inside presco_comp, the pending list
 
 Other targets: `make netlists`, `make layout` (Magic writes `build/layout/*.gds`), `make test`
 (pytest), `make junction` (the junction-area check of `doc/notes/junction-areas.md`), `make
@@ -136,7 +160,8 @@ crossings` (each block's shortest bench at the five crossings of `doc/crossings.
 transistor points, into `doc/model_sweep.csv`), `make long` (10 000 periods of the model at tt and the
 jitter estimate, into `doc/records/`) and `make curves` (the supply sweep and the C-V bench into
 `build/curves/`, then the datasheet PNGs in `doc/`, reading the sign-off run folder `SPEC_RUN`,
-by default the one that `make check` leaves). `make curves-sweep` plots `doc/model_sweep.csv`.
+by default the one that `make check` leaves). `make curves-sweep` plots `doc/model_sweep.csv`, and `make pictures` draws the layout
+pictures in `doc/` from the GDS.
 One bench at one corner while designing: `signoff sim signoff/presco.toml BENCH --corner tt
 --samples 0`. CI is `.ci/run`: it installs what it uses (Debian `make` and `patch` if missing,
 `requirements.txt` with pip) and calls `make check`; it passes with an empty HOME (xschem gets its
@@ -156,10 +181,10 @@ stands in `signoff/pending`, which CI prints.
 |---|---|
 | `xschem/` | the nine leaf cells (`.sch`, `.sym`) |
 | `spice/` | the SPICE levels above the leaves |
-| `layout/` | `presco_sce.tcl` (Magic), `png.py` (the layout picture) |
-| `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap`, `core`, `interp`, `comp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
-| `presco/` | product Python: `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches: the core's describing function at the model's limit cycle), `fit.py` (fundamentals, load split and limiter fit), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
+| `layout/` | `draw.tcl` (the drawing procedures), `presco_sce.tcl`, `presco_ota_lin.tcl`, `presco_ota_nl.tcl`, `presco_mcap.tcl`, `presco_comp.tcl` (Magic, a script a drawn cell), `png.py` (the layout pictures) |
+| `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap_vreff`, `comp` (judged in the drawn cells' configurations); `mcap`, `core`, `interp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
+| `presco/` | product Python: `couplings.py` (couplings between nets of an extracted cell, against their budgets), `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches: the core's describing function at the model's limit cycle), `fit.py` (fundamentals, load split and limiter fit), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
 | `tests/` | pytest for `presco`, `cases/` (the synthetic input records that the tests read, written by `make_cases.py`, rerun with `python3 -m tests.make_cases` and compared byte for byte by a test) and `faults/` (the planted faults). There is no `fixtures/`, because no test input is taken from elsewhere. |
-| `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `sce.toml` (the drawn cells, kind analog), `crossings/` (corners run outside CI), `pending` |
+| `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `sce.toml`, `ota_lin.toml`, `ota_nl.toml`, `mcap.toml`, `comp.toml` (the drawn cells, kind analog, one configuration a drawn block), `crossings/` (corners run outside CI), `pending` |
 | `model/` | `presco_vdp.va`, the Van der Pol model (OpenVAF, compiled by `make model` into `build/model/`) |
-| `doc/` | `datasheet.md`, `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `records.md` and `records/` (long records, jitter estimate), `model_sweep.csv`, `attempts/` (recorded attempts at rows, met or out of reach), `notes/` (design failures, each with cause and fix), `layout_sce.png`; the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `idd.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |
+| `doc/` | `datasheet.md`, `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `records.md` and `records/` (long records, jitter estimate), `model_sweep.csv`, `attempts/` (recorded attempts at rows, met or out of reach), `notes/` (design failures, each with cause and fix), the layout pictures `layout_sce.png`, `layout_ota_lin.png`, `layout_ota_nl.png`, `layout_mcap.png`, `layout_comp.png` (`make pictures`); the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `idd.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |

@@ -65,58 +65,59 @@ passives and temperature were run once outside CI (`doc/crossings.md`).
 ## 4. Electrical characteristics
 
 Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
-c47839f (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
-The extractor core and amplifier are simulated from their extracted layout (capacitance only)
-in every bench, and the other blocks from their schematics. Min and max are taken over the
-corners and temperatures that each row names, and typ is tt at 27 °C.
+8b86aa9 (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
+The extractor core and amplifier, both linear OTAs, the limiter, both MOS capacitors and the
+comparator are simulated from their extracted layout (capacitance only) in every bench, and the
+mirror, the interpolator and the filter capacitors from their schematics. Min and max are taken
+over the corners and temperatures that each row names, and typ is tt at 27 °C.
 
 | parameter | row | limit | min | typ | max | unit | where min / max |
 |---|---|---|---|---|---|---|---|
-| frequency, typical | freq_typ | 0.95–1.05 | | 1.0079 | | MHz | tt, 27 °C |
-| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.97627 | 1.0079 | 1.0116 | MHz | ss_cold 85 °C / ff_hot 27 °C |
-| spread about typical | goal spread_pct | ≤ 10 | | | 3.14 | % | ss_cold 85 °C |
-| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.97627 | 1.0079 | 1.0116 | MHz | ss_cold 85 °C / ff_hot 27 °C |
-| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.090 | | % | tt, 27 °C |
-| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 1.07 | | % | tt, 27 °C |
-| frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.33 | % | ss_cold |
-| duty cycle | duty | 42–58 | 48.93 | 50.37 | 51.20 | % | ss_cold 85 °C / tt −20 °C |
-| duty cycle, 30 samples | duty_mc | 42–58 | 47.18 | | 53.41 | % | tt, 27 °C |
-| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 46.48 | 51.02 | 55.55 | % | ss_cold |
-| CLK swing as a share of VDD | swing | ≥ 95 | 100.12 | 100.15 | | % | ff_hot −20 °C |
-| supply current | idd | < 50 | | 43.22 | | µA | tt, 27 °C |
-| start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.36 | 6.70 | 7.24 | µs | ss_cold / ff_hot |
-| extractor start-up, 10 µs ramp | xstart | ≤ 50 | 4.54 | 4.64 | 5.60 | µs | ss_cold / ff_hot |
+| frequency, typical | freq_typ | 0.95–1.05 | | 1.0081 | | MHz | tt, 27 °C |
+| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.97422 | 1.0081 | 1.0135 | MHz | ss_cold 85 °C / ff_hot 27 °C |
+| spread about typical | goal spread_pct | ≤ 10 | | | 3.36 | % | ss_cold 85 °C |
+| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.97422 | 1.0081 | 1.0135 | MHz | ss_cold 85 °C / ff_hot 27 °C |
+| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.091 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 1.11 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.38 | % | ss_cold |
+| duty cycle | duty | 42–58 | 48.86 | 50.36 | 51.26 | % | ss_cold 85 °C / ss_cold −20 °C |
+| duty cycle, 30 samples | duty_mc | 42–58 | 47.33 | | 52.38 | % | tt, 27 °C |
+| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 47.47 | 51.18 | 54.89 | % | ss_cold |
+| CLK swing as a share of VDD | swing | ≥ 95 | 100.13 | 100.13 | | % | tt 85 °C |
+| supply current | idd | < 50 | | 43.31 | | µA | tt, 27 °C |
+| start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.35 | 6.69 | 7.22 | µs | ss_cold / ff_hot |
+| extractor start-up, 10 µs ramp | xstart | ≤ 50 | 4.53 | 4.64 | 5.60 | µs | ss_cold / ff_hot |
 | extractor start-up, 1 ms ramp | xstart | ≤ 50 | | 0 | | µs | every corner |
 | extractor loop phase margin | xloop_pm | ≥ 45 | 64.47 | 64.47 | 65.40 | deg | tt / ss_cold |
-| restart after EN low | enable_restart | ≤ 50 | 11.90 | 12.51 | 15.82 | µs | ss_cold / ff_hot |
-| supply current, EN low | enable_ioff | ≤ 1 | 0.0040 | 0.0076 | 0.0127 | µA | ss_cold / ff_hot |
+| restart after EN low | enable_restart | ≤ 50 | 11.86 | 12.31 | 15.55 | µs | ss_cold / ff_hot |
+| supply current, EN low | enable_ioff | ≤ 1 | 0.0040 | 0.0076 | 0.0126 | µA | ss_cold / ff_hot |
 | strong-branch inversion level, simulated over predicted | sce_if | 0.8–1.25 | 1.011 | 1.019 | 1.027 | | ff_hot / ss_cold |
-| start-up gate over the settled window | su_off | ≤ 250 | 9.2 | 15.3 | 26.3 | mV | ss_cold 85 °C / ff_hot −20 °C |
-| V1 peak about VREFF | amp | ≤ 100 | 138.5 | 159.1 | 164.1 | mV | not met, see section 10 |
-| model frequency against transistors | model_agree | ≤ 3 | 0.043 | 0.231 | 0.231 | % | ff_hot / tt |
-| G of lin A and lin B, model parameter | blocks_g | 11.33–13.84 | 11.806 | 12.587 | 12.785 | µS | ss_cold / ff_hot |
-| Gh of the limiter, model parameter | blocks_gh | 26.00–31.77 | 26.998 | 28.886 | 28.886 | µS | ss_cold / tt |
-| C1, model parameter | blocks_c1 | 2.044–2.497 | 2.1945 | 2.2705 | 2.3255 | pF | ss_cold / ff_hot |
-| C2, model parameter | blocks_c2 | 1.527–1.865 | 1.6226 | 1.6960 | 1.7894 | pF | ss_cold / ff_hot |
+| start-up gate over the settled window | su_off | ≤ 250 | 9.3 | 15.3 | 26.3 | mV | ss_cold 85 °C / ff_hot −20 °C |
+| V1 peak about VREFF | amp | ≤ 100 | 138.4 | 158.6 | 163.6 | mV | not met, see section 10 |
+| model frequency against transistors | model_agree | ≤ 3 | 0.002 | 0.305 | 0.305 | % | ff_hot / tt |
+| G of lin A and lin B, model parameter | blocks_g | 11.33–13.84 | 11.739 | 12.522 | 12.725 | µS | ss_cold / ff_hot |
+| Gh of the limiter, model parameter | blocks_gh | 26.00–31.77 | 26.714 | 28.608 | 28.608 | µS | ss_cold / tt |
+| C1, model parameter | blocks_c1 | 2.044–2.497 | 2.2204 | 2.2966 | 2.3517 | pF | ss_cold / ff_hot |
+| C2, model parameter | blocks_c2 | 1.527–1.865 | 1.5791 | 1.6514 | 1.7422 | pF | ss_cold / ff_hot |
 
-The supply current at the other corners is 29.9 µA (ss_cold, −20 °C, 3.0 V) to 59.7 µA (ff_hot,
+The supply current at the other corners is 30.0 µA (ss_cold, −20 °C, 3.0 V) to 59.8 µA (ff_hot,
 85 °C, 3.6 V). The idd row applies at tt, 27 °C only. The frequency over temperature is, in MHz:
 
 | corner | −20 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| tt | 0.98884 | 1.00790 | 0.98575 |
-| ss_cold | 0.98106 | 0.99951 | 0.97627 |
-| ff_hot | 0.99145 | 1.01155 | 0.99364 |
+| tt | 0.98965 | 1.00812 | 0.98541 |
+| ss_cold | 0.98018 | 0.99797 | 0.97422 |
+| ff_hot | 0.99407 | 1.01353 | 0.99512 |
 
-The osc bench reads the last 20 clock periods of a 45 µs record. Over the nine points above
-the frequencies lie within 0.034 % of those of the 50 µs record used before
-(`doc/notes/ci-time-records.md`).
+The osc bench reads the last 20 clock periods of a 45 µs record. On the earlier design, with
+four of these cells still schematics, the nine points lay within 0.034 % of those of a 50 µs
+record (`doc/notes/ci-time-records.md`).
 
 ## 5. Typical curves
 
 Each curve names its run and its source in its caption line. They are generated by
-`make curves` (`presco/curves.py`) from the CI run of commit c47839f and single runs at the same
-commit, and the temperature sweep by `make sweep`.
+`make curves` (`presco/curves.py`) from the CI run of commit 8b86aa9 and single runs at the same
+commit, with the six drawn cells extracted, and the temperature sweep by `make sweep`.
 
 Frequency against temperature at each corner, from the model (block parameters from the
 describing function at every 5 °C and at 27 °C, `doc/model_sweep.csv`), with the transistor
@@ -137,9 +138,9 @@ Start-up at tt, 27 °C, from a 10 µs supply ramp:
 ![start-up](startup.png)
 
 Supply current over two settled periods at tt, 27 °C. The comparator's common-source stage
-conducts while CLK is high, so the current steps from 40.0 µA with CLK low to 46.4 µA with it
-high, with spikes up to 91.4 µA at the rising edges. The mean is 43.22 µA and the component at
-the clock frequency 4.68 µA peak:
+conducts while CLK is high, so the current steps from 40.2 µA with CLK low to 46.4 µA with it
+high, with spikes up to 90.7 µA at the rising edges. The mean is 43.31 µA and the component at
+the clock frequency 4.66 µA peak:
 
 ![supply current](idd.png)
 
@@ -189,27 +190,29 @@ passes, starting from the design's swing. The bench prints how far the last pass
 and V2 (void above 0.1 %), and the sum of the element currents at each node as a share of the
 capacitor current there (void above 2 %). That sum is the residual of the fixed point, since at
 its own limit cycle the core's node currents cancel. The next table gives the parameters and
-the agreement at each corner (CI run of commit c47839f, schematic with the extracted extractor).
+the agreement at each corner (CI run of commit 8b86aa9, the six drawn cells extracted).
 
 | corner | G (µS) | G_A / G_B (µS) | Gh (µS) | vL (mV) | C1 (pF) | C2 (pF) | C12 (fF) | C21 (fF) | model f (MHz) | transistor f (MHz) | error (%) | model V1 (mV) | transistor V1 (mV) | residual V1 / V2 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.587 | 12.629 / 12.544 | 28.886 | 111.2 | 2.2705 | 1.6960 | 693.5 | −31.0 | 1.01023 | 1.00790 | 0.231 | 159.0 | 159.1 | 1.25 / 0.34 |
-| ss_cold | 11.806 | 11.822 / 11.791 | 26.998 | 95.4 | 2.1945 | 1.6226 | 685.7 | −48.1 | 0.98308 | 0.98106 | 0.206 | 137.9 | 138.5 | 1.17 / 0.13 |
-| ff_hot | 12.785 | 12.912 / 12.659 | 28.568 | 119.2 | 2.3255 | 1.7894 | 673.7 | 2.9 | 0.99321 | 0.99364 | 0.043 | 153.2 | 152.1 | 1.39 / 0.98 |
+| tt | 12.522 | 12.612 / 12.432 | 28.608 | 110.6 | 2.2966 | 1.6514 | 745.1 | −46.4 | 1.01119 | 1.00812 | 0.305 | 158.8 | 158.6 | 1.50 / 0.73 |
+| ss_cold | 11.739 | 11.801 / 11.678 | 26.714 | 95.1 | 2.2204 | 1.5791 | 735.8 | −65.7 | 0.98303 | 0.98018 | 0.291 | 138.1 | 138.4 | 1.44 / 0.54 |
+| ff_hot | 12.725 | 12.897 / 12.554 | 28.294 | 118.6 | 2.3517 | 1.7422 | 727.2 | −12.0 | 0.99514 | 0.99512 | 0.002 | 152.5 | 151.2 | 1.66 / 1.35 |
 
-The last pass moved f, V1 and V2 by 0.008 % at most.
+The last pass moved f, V1 and V2 by 0.011 % at most.
 
-The model agrees with the transistors within 0.23 % at the three corners, against the 3 % of
-the row model_agree. It runs 0.2 % fast at tt and ss_cold and 0.04 % slow at ff_hot, and its V1
-is within 0.8 % of the transistors'. The earlier parameters, DC slopes and C-V tables stepped
-over one node at a time, left it 3.5–6.0 % fast (`doc/attempts/model_agree-1.md` to `-4.md`,
-`doc/notes/model-describing-function.md`). Over temperature the model holds the transistors'
-points within 0.23 % at −20, 27 and 85 °C at every corner (section 5).
+The model agrees with the transistors within 0.31 % at the three corners, against the 3 % of
+the row model_agree. It runs 0.3 % fast at tt and ss_cold and agrees to 0.002 % at ff_hot, and
+its V1 is within 0.9 % of the transistors'. The earlier parameters, DC slopes and C-V tables
+stepped over one node at a time, left it 3.5–6.0 % fast (`doc/attempts/model_agree-1.md` to
+`-4.md`, `doc/notes/model-describing-function.md`). Over temperature the model held the
+transistors' points within 0.23 % at −20, 27 and 85 °C at every corner on the earlier design
+(section 5).
 
 The `blocks` bench prints the parameters alone and carries the project rows blocks_g,
 blocks_gh, blocks_c1 and blocks_c2 on windows of 10 % about their tt values. A capacitor unit
 missing from presco_mcap moves the model's frequency and the transistors' alike, so model_agree
-cannot catch it, but it drops C1 from 2.27 to 1.91 pF at tt and fails blocks_c1.
+cannot catch it. Drawn with four units, the cell drops C1 to 1.867–1.988 pF over the three
+corners in the CI run, below the window of blocks_c1.
 
 ## 7. Period jitter
 
@@ -238,7 +241,7 @@ of that change due to each parameter was not separated.
 The strong branch of the extractor is set by size ratios alone (S2/S1 = 3, S5/S4 = 5). The
 exact balance of the channel-voltage equations with the ACM interpolation function predicts an
 inversion level of 46.9; the strong-inversion asymptote of the reference (eq. 13) gives 70.2.
-The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of c47839f,
+The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of 8b86aa9,
 extracted extractor).
 
 | corner | simulated i_f | simulated / predicted | VCHW simulated | VCHW predicted | I_X |
@@ -251,18 +254,68 @@ VCHS equals VCHW within 0.01 mV at every corner.
 
 ## 9. Layout
 
-The extractor core and its amplifier are drawn in Magic (`layout/presco_sce.tcl`): the unit
-devices of both branches in one common-centroid array with dummies at its ends, the amplifier's
-input pair and folding sinks common-centroid, guard rings, and ports labelled on metal.
-`signoff run signoff/sce.toml` checks them with DRC (0 errors), LVS (match) and the loop's phase
-margin on the extracted cells. presco_sce_core covers 35 996 µm² and presco_sce_amp 23 734 µm².
-The other blocks are schematics.
+Six of the nine leaf cells are drawn in Magic, each by a short Tcl script in `layout/` that
+places unit devices in straight rows with source/drain and gate tracks in the channels between
+them, tap rings and tap stripes, and metal3 spines that carry the nets out of the rows. The
+drawing procedures are shared (`layout/draw.tcl`), and each script holds its cell's placement,
+matching and ports. The next table lists the drawn cells with their matching and their areas from
+the CI run of commit 8b86aa9.
+
+| cell | script | matching | area (µm²) | wiring (fF) |
+|---|---|---|---|---|
+| presco_sce_core | `presco_sce.tcl` | both branches in one common-centroid array, dummies at the row ends | 35 996 | 1 855 |
+| presco_sce_amp | `presco_sce.tcl` | input pair and folding sinks ABBA, dummies | 23 734 | 987 |
+| presco_ota_lin (lin A, lin B) | `presco_ota_lin.tcl` | input strings ABBA, degeneration pair side by side between dummies, load mirror ABBA with dummies | 3 265 | 115 |
+| presco_ota_nl | `presco_ota_nl.tcl` | input pair ABBA, load mirror ABBA with dummies | 2 545 | 78 |
+| presco_mcap (on V1, on V2) | `presco_mcap.tcl` | five units in a row between dummies, a row of dummies above and below, all inside one VSS ring | 3 575 | 61 |
+| presco_comp | `presco_comp.tcl` | input pair ABBA in its own T_C1 well, mirror side by side between dummies, output stage in blocks of its own behind VSS rings | 3 315 | 80 |
+
+The OTA-C core (lin A, lin B, the limiter and both capacitors) covers 16 224 µm² of cell area,
+and the six drawn leaves 79 270 µm². The mirror, the interpolator and the filter capacitors are
+not drawn yet, and no top-level layout joins the cells. Each drawn cell has its own
+configuration of kind analog (`signoff/sce.toml`, `ota_lin.toml`, `ota_nl.toml`, `mcap.toml`,
+`comp.toml`), which judges DRC (0 errors), LVS (match) and one row on the cell alone at every
+corner (README, Results), and every bench of `signoff/presco.toml` simulates the six
+extractions.
+
+A rail-to-rail net (CLK, T_C2) coupled onto a core node moves the frequency by 0.33–0.39 % per
+fF onto V1 or V2, so the drawn cells keep these couplings within 0.3 fF. Only presco_comp holds
+both kinds of net. The next table gives its couplings from the extraction of the CI run
+(`make couplings`).
+
+| coupling in presco_comp | extracted | budget |
+|---|---|---|
+| CLK onto INP (V1) | 0 fF | 0.3 fF |
+| CLK onto INN (V2) | 0 fF | 0.3 fF |
+| T_C2 onto INP (V1) | 0 fF | 0.3 fF |
+| T_C2 onto INN (V2) | 0 fF | 0.3 fF |
+| Y1 (first-stage output) onto INP / INN, not budgeted | 0.05 / 0.67 fF | |
+
+The input pair sits at one end of the cell behind two VSS rings, more than 27 µm from any CLK or
+T_C2 shape, beyond the 8 µm within which Magic extracts coupling, so these couplings are zero in
+the extraction rather than small. The OTAs and capacitors hold no rail-to-rail net.
+
+The extraction gives V1 about 110 fF and V2 about 35 fF more than the 10 fF wire loads that the
+schematic level allowed (`doc/notes/layout-core-frequency-shift.md`). Of this, about 47 fF on
+each node comes from the kit's Magic rules, which give every transistor gate the gate poly's
+field capacitance on top of the device's own (`doc/notes/layout-mcap-gate-area-cap.md`). The
+presco_mcap unit length was set to 8.4 µm so that the frequency is centred on the extracted
+core. A core without that extraction term would run about 2.3 % faster than the figures here
+(an estimate, not run), inside every frequency row.
 
 ![layout of the extractor](layout_sce.png)
 
+![layout of presco_ota_lin](layout_ota_lin.png)
+
+![layout of presco_ota_nl](layout_ota_nl.png)
+
+![layout of presco_mcap](layout_mcap.png)
+
+![layout of presco_comp](layout_comp.png)
+
 ## 10. Open rows
 
-The V1 peak (row amp, 100 mV) is missed with 138.5–164.1 mV. The MOS capacitor leaves strong
+The V1 peak (row amp, 100 mV) is missed with 138.4–163.6 mV (CI run of 8b86aa9). The MOS capacitor leaves strong
 inversion on the low half-cycle, so the frequency and the duty follow the amplitude. Three
 recorded attempts at the limiter (`doc/attempts/amp-1.md` to `amp-3.md`) reached 103.7 mV at
 tt, 27 °C at best, and each moved the frequency by about 6 %. A fourth moved capacitance from
@@ -299,10 +352,10 @@ The claims of the reference were checked as follows.
 
 | claim of the reference | figure there | here | reproduced |
 |---|---|---|---|
-| corner spread, Table I | −1.6 to +0.1 % (implementation I), −3.5 to +3.1 % (implementation II) | −3.14 to +0.36 % over three corners and three temperatures | yes, within implementation II's range, not as tight as implementation I |
-| frequency sigma under mismatch | 2.57 % and 2.14 % | 1.07 % at tt, 1.33 % at ss_cold (30 samples); 2.76 % in the first cut | yes, and lower after the extractor amplifier was resized |
-| power | 86.3 µW and 105.9 µW at 2.5 V (34.5 and 42.3 µA) | 142.6 µW at 3.3 V (43.2 µA), with a comparator that drives 200 fF | yes in current; the power is higher by the supply ratio |
-| supply sensitivity | ±0.18 % and ±0.44 % | −0.038 % and +0.052 % about 3.3 V over 3.0–3.6 V | yes |
-| residual after temperature correction | −0.62 to +0.09 % and −0.66 to +0.29 % | −2.2 % at tt over −20 to 85 °C | no: f(T) here is concave with its peak near 27 °C, and the two-crossover correction removes only its slope; the range here is also wider |
-| V1 amplitude | 96.7 to 152.7 mV | 138.5 to 164.1 mV | yes, and like the reference it exceeds 100 mV |
-| model agreement | described as good, with no figure | within 0.23 % of the transistors, parameters from the describing function at the limit cycle | not comparable: the reference gives no figure; the 3 % here is met |
+| corner spread, Table I | −1.6 to +0.1 % (implementation I), −3.5 to +3.1 % (implementation II) | −3.36 to +0.54 % over three corners and three temperatures | yes, within implementation II's range, not as tight as implementation I |
+| frequency sigma under mismatch | 2.57 % and 2.14 % | 1.11 % at tt, 1.38 % at ss_cold (30 samples); 2.76 % in the first cut | yes, and lower after the extractor amplifier was resized |
+| power | 86.3 µW and 105.9 µW at 2.5 V (34.5 and 42.3 µA) | 142.9 µW at 3.3 V (43.3 µA), with a comparator that drives 200 fF | yes in current; the power is higher by the supply ratio |
+| supply sensitivity | ±0.18 % and ±0.44 % | −0.037 % and +0.054 % about 3.3 V over 3.0–3.6 V | yes |
+| residual after temperature correction | −0.62 to +0.09 % and −0.66 to +0.29 % | −2.3 % at tt over −20 to 85 °C | no: f(T) here is concave with its peak near 27 °C, and the two-crossover correction removes only its slope; the range here is also wider |
+| V1 amplitude | 96.7 to 152.7 mV | 138.4 to 163.6 mV | yes, and like the reference it exceeds 100 mV |
+| model agreement | described as good, with no figure | within 0.31 % of the transistors, parameters from the describing function at the limit cycle | not comparable: the reference gives no figure; the 3 % here is met |

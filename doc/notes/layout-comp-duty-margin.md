@@ -22,10 +22,13 @@ below (delays in ns, duty in %).
 
 T_C2 and CLK wiring hardly move the duty, so the shielding does not cost margin.
 
-**Fix.** Not applied in this layout, because it changes a device size in the schematic and the
-osc duty rows would have to run again with it. The CLK rise is delayed on purpose by the
-series pull-up MPO1/MPO2 at 1u/1u. A scratch copy of the extracted netlist with both at 1u/0.5u
-gave 48.46 % at ff_hot (rise 72.8 ns, fall 57.2 ns) and 49.98 % at ss_cold, which restores
-about half a point of margin. Shorter Y1 and CD tracks would help as well, but the spines
+**Fix.** None applied. The CLK rise is delayed on purpose by the series pull-up MPO1/MPO2 at
+1u/1u, which centres the duty of the whole circuit over temperature (`osc-comp-skew.md`). A
+scratch copy of the extracted netlist with both at 1u/0.5u gave 48.46 % at ff_hot (rise 72.8 ns,
+fall 57.2 ns) and 49.98 % at ss_cold, but the same change raised the whole circuit's duty by
+about 0.4 points at tt in the earlier trial, toward the duty_cold goal. The row is met at every
+corner with the cell as drawn (CI run of 8b86aa9: 48.890 / 49.563 / 48.002 % at tt / ss_cold /
+ff_hot), and the whole circuit's duty reads 48.86-51.26 % over the corners and temperatures in
+the same run, where the comparator sees about 109 mV of V1 - V2 rather than the bench's 71 mV. Shorter Y1 and CD tracks would help as well, but the spines
 stand right of the widest row (the input pair), and even all of the wiring on Y1 and CD
 together is worth less than a point.
