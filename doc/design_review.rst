@@ -162,7 +162,7 @@ notes.
      - The model's parameters were DC slopes and one-node C tables; the model ran 3.5-6.0 % above the transistors, always high
      - serious
      - every parameter from the core's describing function at the model's own limit cycle, in four passes with the model; the last pass's move printed and the figures void above 0.1 % (doc/notes/model-describing-function.md, doc/attempts/model_agree-4.md)
-     - row model_agree in CI: 0.231 / 0.206 / 0.043 % at tt / ss_cold / ff_hot in the CI run of c47839f (3.54-6.01 % before); make sweep: model within 0.23 % of the transistor points at -20, 27 and 85 C at every corner (doc/model_sweep.csv)
+     - row model_agree in CI: 0.231 / 0.206 / 0.043 % at tt / ss_cold / ff_hot in the CI run of c47839f (3.54-6.01 % before); make sweep: model within 0.23 % of the transistor points at -20, 27 and 85 C at every corner on that design, and 0.002-0.31 % above them with the six drawn cells extracted (make sweep in the fresh clone of 8b86aa9, doc/model_sweep.csv)
    * - R16
      - The amplitude row's attempts all worked on the limiter, not on the split of capacitance
      - moderate

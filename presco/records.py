@@ -505,6 +505,19 @@ def long_bench(p, origin, folder, notes=()):
     return figures
 
 
+def ota_netlist(path):
+    """'extracted' or 'schematic': where the netlist takes both OTA cells from."""
+    text = Path(path).read_text()
+    found = dict(re.findall(r"^\* (presco_ota_lin|presco_ota_nl)(, extracted by Magic)?\s*$", text,
+                            re.M))
+    if set(found) != {"presco_ota_lin", "presco_ota_nl"}:
+        raise InputError(f"{path}: no header line for presco_ota_lin and presco_ota_nl")
+    kinds = {"extracted" if tag else "schematic" for tag in found.values()}
+    if len(kinds) != 1:
+        raise InputError(f"{path}: one OTA cell extracted and the other schematic")
+    return kinds.pop()
+
+
 def jitter_bench(p, origin, folder, notes=()):
     """OTA noise densities from .noise, replayed in the model as trrandom sources."""
     log, seconds_noise = ngspice(folder, "noise", noise_deck())
@@ -520,19 +533,22 @@ def jitter_bench(p, origin, folder, notes=()):
 
     figures = [("vchs_minus_vchw_uv", (vchs - vchw) * 1e6)]
     rows = parameter_rows(p, origin)
-    schematic = f"schematic .noise at {corner}"
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise InputError("SIGNOFF_NETLIST is not set")
+    source = f"{ota_netlist(netlist)} .noise at {corner}"
     for k in OTAS:
         d = densities[k]
         figures += [(f"noise_{k}_f0_pa", math.sqrt(d["white"]) * 1e12),
                     (f"noise_{k}_1k_pa", math.sqrt(d["flicker"]) * 1e12),
                     (f"noise_{k}_corner_khz", d["corner"] * 1e-3)]
         rows += [(f"noise_{k}_at_f0", math.sqrt(d["white"]) * 1e12, "pA/rtHz",
-                  f"{schematic}, {OTAS[k]}"),
+                  f"{source}, {OTAS[k]}"),
                  (f"noise_{k}_at_1khz", math.sqrt(d["flicker"]) * 1e12, "pA/rtHz",
-                  f"{schematic}, {OTAS[k]}"),
-                 (f"noise_{k}_corner", d["corner"] * 1e-3, "kHz", f"{schematic}, {OTAS[k]}"),
+                  f"{source}, {OTAS[k]}"),
+                 (f"noise_{k}_corner", d["corner"] * 1e-3, "kHz", f"{source}, {OTAS[k]}"),
                  (f"noise_{k}_negative_share", d["negative_share"] * 100, "%",
-                  f"{schematic}, {OTAS[k]}"),
+                  f"{source}, {OTAS[k]}"),
                  (f"sigma_{k}", sigma[k] * 1e9, "nA",
                   f"trrandom held {NOISE_STEP * 1e9:g} ns, white level at f0")]
     estimate = f"estimate, model with .noise densities at {corner}"

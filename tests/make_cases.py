@@ -437,6 +437,18 @@ def raw(freq, vectors, points=None):
     return "\n".join(lines) + "\n"
 
 
+def cells(lin, nl):
+    """A whole-circuit cells.spice with each OTA cell extracted (True), schematic (False) or absent."""
+    lines = [f"* header, {HEAD[2:]}"]
+    for name, how in (("presco_sce_core", True), ("presco_ota_lin", lin), ("presco_ota_nl", nl),
+                      ("presco_mirror", False)):
+        if how is None:
+            continue
+        lines.append(f"* {name}, extracted by Magic" if how else f"* {name}")
+        lines += [f".subckt {name} VDD VSS", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
 def records_cases():
     freq = np.logspace(1, 8, 71)
     part = 1e-24 * (1 + 20e3 / freq)
@@ -448,6 +460,10 @@ def records_cases():
         "noise/negative_raw.txt": raw(freq, {"onoise_spectrum": total, "onoise_m1": 1.1 * total,
                                          "onoise_sw": -0.1 * total}),
         "noise/truncated_raw.txt": raw(freq, {"onoise_spectrum": total}, points=72),
+        "noise/cells_extracted.spice": cells(True, True),
+        "noise/cells_schematic.spice": cells(False, False),
+        "noise/cells_mixed.spice": cells(True, False),
+        "noise/cells_no_limiter.spice": cells(True, None),
     }
 
 

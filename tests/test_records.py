@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from presco.records import (noise_sigma, noise_summary, parameters_from_lines, period_stats,
+from presco.records import (noise_sigma, ota_netlist, noise_summary, parameters_from_lines, period_stats,
                             read_ascii_raw, rising_crossings, spectrum)
 from presco.wave import InputError, read_table
 
@@ -123,3 +123,11 @@ def test_negative_noise_and_truncated_raw_fail():
         noise_summary(read_ascii_raw(case("noise", "negative_raw.txt")), "test")
     with pytest.raises(InputError, match="truncated"):
         read_ascii_raw(case("noise", "truncated_raw.txt"))
+
+
+def test_ota_netlist_source():
+    assert ota_netlist(CASES / "noise" / "cells_extracted.spice") == "extracted"
+    assert ota_netlist(CASES / "noise" / "cells_schematic.spice") == "schematic"
+    for name in ("cells_mixed", "cells_no_limiter"):
+        with pytest.raises(InputError):
+            ota_netlist(CASES / "noise" / f"{name}.spice")

@@ -121,11 +121,9 @@ commit, with the six drawn cells extracted, and the temperature sweep by `make s
 
 Frequency against temperature at each corner, from the model (block parameters from the
 describing function at every 5 °C and at 27 °C, `doc/model_sweep.csv`), with the transistor
-points of the osc bench. The sweep ran on the sources of commit 141e571 with the 45 µs osc
-record of c47839f. Its ss_cold point at −10 °C failed on a race in the bench, which was mended
-(`doc/notes/model-spiceinit-race.md`) and the point run again alone, and the 27 °C model points
-were run alone and added before `python3 -m presco.sweep --collect` wrote the CSV. The model
-lies within 0.23 % of the transistor points at −20, 27 and 85 °C at every corner:
+points of the osc bench. The sweep (`make sweep SWEEP_JOBS=6`, 24 min) ran in the fresh clone of
+commit 8b86aa9 after its CI run, with the six drawn cells extracted. The model lies 0.002–0.31 %
+above the transistor points at −20, 27 and 85 °C at every corner:
 
 ![frequency against temperature](freq_temp.png)
 
@@ -217,24 +215,25 @@ corners in the CI run, below the window of blocks_c1.
 ## 7. Period jitter
 
 The period jitter is an estimate, not a transient noise result. The output noise current of
-each OTA was taken from `.noise` at its operating point (schematic, tt, 27 °C, sparse solver),
+each OTA was taken from `.noise` at its operating point (extracted OTA cells, tt, 27 °C, sparse solver),
 with the output held at VREFF. The white levels at 1 MHz were replayed in the model as seeded
 gaussian `trrandom` current sources, lin A and the limiter on V1 and lin B on V2, over a record
-of 10 000 periods (`make long` at commit 141e571, `doc/records.md`). The next table gives the
-result.
+of 10 000 periods (`make long` on the sources of commit 8b86aa9, the OTA cells extracted,
+`doc/records.md`). The next table gives the result.
 
 | quantity | value |
 |---|---|
 | output noise current at 1 MHz, lin A and lin B | 1.03 pA/√Hz |
 | output noise current at 1 MHz, limiter | 1.04 pA/√Hz |
-| flicker corner, lin A and lin B / limiter | 10 kHz / 26 kHz |
-| rms period jitter (estimate) | 679 ps (685 ppm of the period) |
-| rms cycle-to-cycle jitter (estimate) | 960 ps |
-| numerical floor of the record | 1.7 ps |
+| flicker corner, lin A and lin B / limiter | 9.8 kHz / 26 kHz |
+| rms period jitter (estimate) | 684 ps (692 ppm of the period) |
+| rms cycle-to-cycle jitter (estimate) | 961 ps |
+| numerical floor of the record | 3.0 ps |
 
 Flicker noise is not replayed, so wander over many periods is not in these figures. The
-estimate was 601 ps on the earlier DC-slope parameters with the same noise densities. The part
-of that change due to each parameter was not separated.
+estimate was 601 ps on the earlier DC-slope parameters and 679 ps with the OTA, capacitor and
+comparator cells still schematics. The part of each change due to each parameter was not
+separated.
 
 ## 8. Inversion level
 

@@ -26,19 +26,20 @@ header's (`.option seed=1`), so a record repeats exactly.
 ## 2. Block parameters
 
 The records in this document use the parameters in the next table, printed by the `blocks`
-bench at tt, 27 C at the start of `make long` (`make long` at commit 141e571, schematic with
-the extracted extractor, `build/blocks/tt.log`). They come from the core's describing function
+bench at tt, 27 C at the start of `make long` (`make long` on the sources of commit 8b86aa9
+with the noise label of `presco/records.py` that followed it, the six drawn cells extracted,
+`build/blocks/tt.log`). They come from the core's describing function
 at the model's own limit cycle, as in the model bench (`doc/datasheet.md`, section 6).
 
 | parameter | value |
 |---|---|
-| G | 12.587 uS |
-| Gh | 28.886 uS |
-| vL | 111.17 mV |
-| C1 | 2.2705 pF |
-| C2 | 1.6960 pF |
-| C12 | 693.5 fF |
-| C21 | −31.0 fF |
+| G | 12.522 uS |
+| Gh | 28.608 uS |
+| vL | 110.65 mV |
+| C1 | 2.2966 pF |
+| C2 | 1.6514 pF |
+| C12 | 745.1 fF |
+| C21 | −46.4 fF |
 
 ## 3. Long record
 
@@ -48,41 +49,41 @@ All figures of the next table come from the model, `make long` at tt, 27 C (run 
 | quantity | step 5 ns | step 2.5 ns |
 |---|---|---|
 | periods | 10 000 | 10 000 |
-| mean period | 990.144 ns | 989.905 ns |
-| rms period spread | 1.66 ps | 0.15 ps |
-| rms cycle-to-cycle | 0.75 ps | 0.08 ps |
-| V1 peak about VREFF | 159.0 mV | |
-| V1 − V2 peak | 107.3 mV | |
-| 2nd harmonic | −166 dBc | |
-| 3rd harmonic | −27.2 dBc | |
-| 4th harmonic | −171 dBc | |
-| 5th harmonic | −50.0 dBc | |
-| ngspice run time | 18 s | 38 s |
+| mean period | 989.246 ns | 989.007 ns |
+| rms period spread | 2.98 ps | 0.96 ps |
+| rms cycle-to-cycle | 3.64 ps | 1.80 ps |
+| V1 peak about VREFF | 158.8 mV | |
+| V1 − V2 peak | 106.8 mV | |
+| 2nd harmonic | −157 dBc | |
+| 3rd harmonic | −27.3 dBc | |
+| 4th harmonic | −163 dBc | |
+| 5th harmonic | −50.3 dBc | |
+| ngspice run time | 13 s | 27 s |
 
-The period spread falls by a factor of 11 when the step is halved, so it is numerical, and the
+The period spread falls by a factor of 3.1 when the step is halved, so it is numerical, and the
 noiseless model has no spread of its own. The mean period moves by 0.24 ns (0.024 %) with the
 step. The even harmonics sit at the window's floor, because the model's nonlinearity is odd. The
 third harmonic is 5 dB higher than with the earlier DC-slope parameters, because the limiter's
 vL read from its fundamental is shorter (111 against 155 mV). The spectrum of both records is
-shown in `doc/records/spectrum.png`. The model runs at 1.0100 MHz, 0.2 % above the transistors'
-1.0078 MHz at tt, 27 C (osc bench, CI run of commit c47839f), as the model bench finds. Its V1 peak is
-159.0 mV against 159.1 mV on the transistors.
+shown in `doc/records/spectrum.png`. The model runs at 1.0109 MHz, 0.3 % above the transistors'
+1.0081 MHz at tt, 27 C (osc bench, CI run of commit 8b86aa9), as the model bench finds. Its V1
+peak is 158.8 mV against 158.6 mV on the transistors.
 
 ## 4. Noise densities
 
-The next table gives each OTA's output noise current from schematic `.noise` at tt, 27 C (run
-folder `build/records/spec/jitter/tt`, records in `doc/records/jitter.csv`). The corner is where
+The next table gives each OTA's output noise current from `.noise` at tt, 27 C on the extracted OTA
+cells (run folder `build/records/spec/jitter/tt`, records in `doc/records/jitter.csv`). The corner is where
 the density squared is twice its value at 1 MHz.
 
 | OTA | node | at 1 MHz | at 1 kHz | flicker corner |
 |---|---|---|---|---|
-| lin A | V1 | 1.027 pA/√Hz | 3.96 pA/√Hz | 10.0 kHz |
-| lin B | V2 | 1.027 pA/√Hz | 3.96 pA/√Hz | 10.0 kHz |
-| limiter | V1 | 1.038 pA/√Hz | 6.75 pA/√Hz | 26.0 kHz |
+| lin A | V1 | 1.032 pA/√Hz | 3.96 pA/√Hz | 9.8 kHz |
+| lin B | V2 | 1.032 pA/√Hz | 3.96 pA/√Hz | 9.8 kHz |
+| limiter | V1 | 1.038 pA/√Hz | 6.75 pA/√Hz | 26.1 kHz |
 
 The linear OTAs' white level is about five times 4kT·G, as expected for a degenerated pair with
 mirror loads and the tail's and mirror's own noise. lin A and lin B have the same bias and
-terminals, so their densities agree. The replayed sources are 5.14 nA (lin A, lin B) and
+terminals, so their densities agree. The replayed sources are 5.16 nA (lin A, lin B) and
 5.19 nA (limiter) rms.
 
 ## 5. Period jitter estimate
@@ -94,14 +95,14 @@ because ngspice's devices are silent in a transient.
 | quantity | value |
 |---|---|
 | periods | 10 000 |
-| mean period | 989.99 ns |
-| rms period jitter (estimate) | 679 ps (685 ppm) |
-| rms cycle-to-cycle jitter (estimate) | 960 ps |
-| noiseless spread, same step | 1.7 ps |
-| run time, `.noise` (three outputs) | 117 s |
-| run time, noisy record | 24 s |
+| mean period | 989.08 ns |
+| rms period jitter (estimate) | 684 ps (692 ppm) |
+| rms cycle-to-cycle jitter (estimate) | 961 ps |
+| noiseless spread, same step | 3.0 ps |
+| run time, `.noise` (three outputs) | 100 s |
+| run time, noisy record | 23 s |
 
-The cycle-to-cycle figure is 1.41 times the period jitter, as white noise gives. With 10 000
+The cycle-to-cycle figure is 1.40 times the period jitter, as white noise gives. With 10 000
 periods, the statistical uncertainty of the rms figure is about 0.7 %.
 
 ## 6. Limits of the estimate
