@@ -439,7 +439,7 @@ def raw(freq, vectors, points=None):
 
 def cells(lin, nl):
     """A whole-circuit cells.spice with each OTA cell extracted (True), schematic (False) or absent."""
-    lines = [f"* header, {HEAD[2:]}"]
+    lines = ["* whole-circuit cells", spice_banner("cells.spice")]
     for name, how in (("presco_sce_core", True), ("presco_ota_lin", lin), ("presco_ota_nl", nl),
                       ("presco_mirror", False)):
         if how is None:
