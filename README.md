@@ -97,7 +97,7 @@ on its extraction, with the bias chain and loads from their netlists.
 | configuration | row | limit | figures at tt / ss_cold / ff_hot | status |
 |---|---|---|---|---|
 | sce | xloop_pm | >= 45 deg | 64.47 / 65.40 / 64.64 deg | met; DRC 0 errors, LVS match |
-| ota_lin | g (G at its design tail) | 11.6-14.1 uS | 12.862 / 12.128 / 12.999 uS | met; DRC 0 errors, LVS match |
+| ota_lin | g_lin (G at its design tail) | 11.6-14.1 uS | 12.862 / 12.128 / 12.999 uS | met; DRC 0 errors, LVS match |
 | ota_nl | gh (Gh at its design tail) | 27.0-32.9 uS | 29.994 / 27.412 / 29.702 uS | met; DRC 0 errors, LVS match |
 | mcap | c_vreff (C at VREFF, 150 mV at 1 MHz) | 1.519-1.855 pF | 1.6870 / 1.6303 / 1.7443 pF | met; DRC 0 errors, LVS match |
 | comp | comp_duty (quadrature sines into 200 fF) | 48-52 % | 48.890 / 49.563 / 48.002 % | met; DRC 0 errors, LVS match |
