@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from presco.measure import N_PERIODS, settled_clock  # noqa: E402
-from presco.wave import InputError, mean_over, read_table, window  # noqa: E402
+from presco.wave import InputError, cell_sources, mean_over, read_table, window  # noqa: E402
 
 SWEEP_COLUMNS = ["corner", "temp_c", "g_us", "gh_us", "vl_mv", "c1_pf", "c2_pf",
                  "model_freq_mhz", "freq_mhz"]
@@ -194,11 +194,8 @@ def run_point(folder):
 
 def netlist_source(folder):
     """Which cells a run simulated from their layout, read from its cells.spice headers."""
-    text = read_text(Path(folder) / "cells.spice")
-    cells = re.findall(r"^\* (\w+)(, extracted by Magic)?\s*\n\.subckt (\w+)", text, re.M)
-    if not cells or any(a != b for a, _, b in cells):
-        raise InputError(f"{folder}/cells.spice: no cell headers above the subcircuits")
-    drawn = [a for a, x, _ in cells if x]
+    drawn = [cell for cell, extracted in cell_sources(Path(folder) / "cells.spice").items()
+             if extracted]
     if not drawn:
         return "every block from its schematic"
     return f"{', '.join(drawn)} extracted (C only), other blocks schematic"

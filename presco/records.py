@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from presco.model import INPUTS
-from presco.wave import InputError, edges, read_table
+from presco.wave import InputError, cell_sources, edges, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -507,10 +507,9 @@ def long_bench(p, origin, folder, notes=()):
 
 def ota_netlist(path):
     """'extracted' or 'schematic': where the netlist takes both OTA cells from."""
-    text = Path(path).read_text()
-    found = dict(re.findall(r"^\* (presco_ota_lin|presco_ota_nl)(, extracted by Magic)?\s*$", text,
-                            re.M))
-    if set(found) != {"presco_ota_lin", "presco_ota_nl"}:
+    sources = cell_sources(path)
+    found = {cell: sources[cell] for cell in ("presco_ota_lin", "presco_ota_nl") if cell in sources}
+    if len(found) != 2:
         raise InputError(f"{path}: no header line for presco_ota_lin and presco_ota_nl")
     kinds = {"extracted" if tag else "schematic" for tag in found.values()}
     if len(kinds) != 1:

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -83,6 +84,18 @@ def read_table(path, columns, axis="time"):
         if x[-1] <= x[0]:
             raise InputError(f"{path}: time axis spans no time")
     return out
+
+
+def cell_sources(path):
+    """{cell: True if extracted} from the cell headers of a signoff cells.spice."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: file not found")
+    text = path.read_text()
+    cells = re.findall(r"^\* (\w+)(, extracted by Magic)?\s*\n\.subckt (\w+)", text, re.M)
+    if not cells or any(name != subckt for name, _, subckt in cells):
+        raise InputError(f"{path}: no cell headers above the subcircuits")
+    return {name: bool(tag) for name, tag, _ in cells}
 
 
 # ---------------------------------------------------------------------------------------------
