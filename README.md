@@ -145,11 +145,12 @@ runs from the run folders' file times.
 
 The extraction of the four new cells did not slow the benches. One osc run at tt, 27 C with the
 six cells extracted took 80.7 s on its own before the whole run (`signoff sim`, one job), and
-84.6 s in the CI run. A second CI run, on commit 2ca136c (documents, the noise records' label
-and their tests changed), gave every figure of the first to the last digit but took 29 min 41 s
-(1781 s): the spec check 1644 s, with every bench 15-50 % slower (osc 118.5 min summed, startup
-16.4 min, enable 20.3 min) on the same machine. The cause of that slowdown was not found, so the
-margin to the 30 min aim is thin.
+84.6 s in the CI run. Two later CI runs of the same benches gave every figure of the first to the last digit but
+ran slower on the same machine: 29 min 41 s on commit 2ca136c (spec check 1644 s) and 32 min
+13 s on commit 4a7be9f (spec check 1813 s, runs summed 206 min against 155 min, osc 133 min). The
+cause of the slowdown was not found. The spec check is bound by the sum of its runs, which keep
+all 7 of its jobs busy to within 2 min of its end, so on the slower runs CI is over the 30 min
+aim; only shorter records would bring it back, and none was cut here.
 
 ## Set-up and use
 
