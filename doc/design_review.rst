@@ -206,8 +206,8 @@ notes.
    * - R24
      - The drawing plan eased its own bars (CI 40 min, a moved row to pending)
      - serious
-     - CI held within 30 minutes by running the drawn cells' configurations on one job beside the spec check (make check); the 3.9 % frequency drop that the drawn core brought was traced to the core nodes' extracted capacitance and mended by the presco_mcap unit length (doc/notes/layout-core-frequency-shift.md), so that no met row moved to pending
-     - CI run of 8b86aa9: 1428 s (23 min 48 s) in a fresh clone on 8 cores; every row met in the CI run of c47839f is met with the six cells extracted (freq_stretch 0.97422-1.0135 MHz, duty_cold 47.47-54.89 %); signoff/pending holds only amp
+     - the drawn cells' configurations run on one job beside the spec check (make check), so that they add no time to it; the 3.9 % frequency drop that the drawn core brought was traced to the core nodes' extracted capacitance and mended by the presco_mcap unit length (doc/notes/layout-core-frequency-shift.md), so that no met row moved to pending
+     - CI run of 8b86aa9: 1428 s (23 min 48 s) in a fresh clone on 8 cores; the same benches took 1781 s at 2ca136c and 1933 s (over the 30 min aim) at 4a7be9f with identical figures, the machine running slower, cause not found; every row met in the CI run of c47839f is met with the six cells extracted (freq_stretch 0.97422-1.0135 MHz, duty_cold 47.47-54.89 %); signoff/pending holds only amp
    * - R25
      - A test case cut from a real osc record would be a committed waveform, absent in a fresh clone
      - minor
