@@ -347,7 +347,9 @@ proc draw_cell {cell blocks ports inner} {
         set y [expr {$y + 0.5 + $block_gap}]
     }
 
-    # spines and port labels
+    # spines and port labels; each labelled spine also goes to CELL.pins (net x ylo yhi),
+    # which the top assembly reads to land its tracks
+    set pins [open $cell.pins w]
     foreach net $spines {
         set sx [dict get $spine_at $net]
         set ys [dict get $spine_y $net]
@@ -360,8 +362,10 @@ proc draw_cell {cell blocks ports inner} {
             box values [snapped [expr {$sx - $h}]]um [snapped [expr {$yhi - 1.0}]]um [snapped [expr {$sx + $h}]]um [snapped [expr {$yhi + 0.3}]]um
             label $net c metal3
             if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
+            puts $pins "$net [snapped $sx] [snapped [expr {$ylo - 0.3}]] [snapped [expr {$yhi + 0.3}]]"
         }
     }
+    close $pins
 }
 
 # A port that no device of the cell uses (a supply that the level above runs
@@ -374,4 +378,8 @@ proc draw_pin_strip {net index} {
     box values [snapped $x]um [snapped [expr {$y2 - 1.0}]]um [snapped [expr {$x + 1.0}]]um [snapped $y2]um
     label $net c metal3
     port make $index
+    global top_cell
+    set pins [open $top_cell.pins a]
+    puts $pins "$net [snapped [expr {$x + 0.5}]] [snapped $y1] [snapped $y2]"
+    close $pins
 }

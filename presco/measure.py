@@ -121,7 +121,7 @@ def measure_osc(folder):
     rep = Report()
     w = settled_clock(t, d["vdd"], d["clk"])
     names = ["freq_mhz", "duty_pct", "swing_pct", "idd_ua", "amp_mv", "v12_mv", "pb_ripple_mv",
-             "vreff_ripple_mv", "su_mv"]
+             "pb_period_mv", "vreff_ripple_mv", "su_mv"]
     if not isinstance(w, str):
         w = settled_envelope(t, d["v1"] - d["vreff"], w)
     if isinstance(w, str):
@@ -137,6 +137,10 @@ def measure_osc(folder):
     rep.put("amp_mv", ptp_over(t, d["v1"] - d["vreff"], a, b) / 2 * 1e3)
     rep.put("v12_mv", ptp_over(t, d["v1"] - d["v2"], a, b) / 2 * 1e3)
     rep.put("pb_ripple_mv", ptp_over(t, d["pb"], a, b) * 1e3)
+    # PB's kick at the clock rate: each period's own peak-to-peak, so that the slow drift of the
+    # bias over the window does not count
+    rep.put("pb_period_mv", np.mean([ptp_over(t, d["pb"], r[i], r[i + 1])
+                                     for i in range(len(r) - 1)]) * 1e3)
     rep.put("vreff_ripple_mv", ptp_over(t, d["vreff"], a, b) * 1e3)
     rep.put("su_mv", max_abs_over(t, d["su"], a, b) * 1e3)
     rep.put("t_settle_us", t_in * 1e6)

@@ -72,7 +72,7 @@ def ramp(t, top, t_ramp):
 
 
 def osc(period=T0, duty=0.45, n=30, vdd=3.3, amp=0.08, amp2=0.06, idd_base=30e-6, seed=1,
-        noise=0.0, envelope=None, offset=0.0, clk_scale=(0.0, 1.0)):
+        noise=0.0, envelope=None, offset=0.0, clk_scale=(0.0, 1.0), pb_drift=0.0):
     """n CLK periods after a 2 us supply ramp, with the core scaled by `envelope(t)` if given."""
     rises = 1.5e-6 + period * np.arange(n)
     t_end = rises[-1] + 0.7 * period
@@ -94,7 +94,7 @@ def osc(period=T0, duty=0.45, n=30, vdd=3.3, amp=0.08, amp2=0.06, idd_base=30e-6
     vreff = 1.0 + 0.5e-3 * np.sin(th)
     v1 = vreff + offset + g * amp * np.sin(th)
     v2 = vreff - g * amp2 * np.cos(th)      # v1 - v2 = amp sin + amp2 cos
-    pb = 2.5 + 1.5e-3 * np.sin(th)
+    pb = 2.5 + 1.5e-3 * np.sin(th) + pb_drift * t
 
     # idd with a 40 fC triangle on each rising edge, and 100 uA in the first microsecond
     idd = np.full_like(t, idd_base)
@@ -148,6 +148,7 @@ def osc_cases():
         "period_half":     dict(period=T0 / 2),
         "period_double":   dict(period=T0 * 2),
         "noisy":           dict(noise=0.02, seed=7),
+        "pb_drift":        dict(pb_drift=100.0),
         "half_swing":      dict(clk_scale=(0.66, 0.6)),
         "growing":         dict(envelope=growing),
         "decaying":        dict(envelope=lambda t: 1.3 - 0.3 * np.clip(t / 31e-6, 0, 1)),

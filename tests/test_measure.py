@@ -52,6 +52,7 @@ def test_osc_exact_figures():
     assert v["amp_mv"] == pytest.approx(80.0, rel=1e-6)
     assert v["v12_mv"] == pytest.approx(100.0, rel=1e-6)   # hypot(80, 60)
     assert v["pb_ripple_mv"] == pytest.approx(3.0, rel=1e-5)
+    assert v["pb_period_mv"] == pytest.approx(3.0, rel=1e-4)
     assert v["vreff_ripple_mv"] == pytest.approx(1.0, rel=1e-5)
     assert v["su_mv"] == pytest.approx(2.0, rel=1e-7)
     assert passes("freq_typ", v["freq_mhz"]) and passes("duty", v["duty_pct"])
@@ -68,6 +69,13 @@ def test_osc_factor_two_fails_the_row(name, period):
     assert f == pytest.approx(T0 / period, rel=1e-7)
     assert not passes("freq_typ", f)
     assert not passes("freq_max", f) or not passes("freq_min", f)
+
+
+def test_osc_pb_drift_left_out_of_the_period_ripple():
+    """100 mV/ms of drift adds 2 mV across the 20-period window but 0.1 mV within a period."""
+    v = run("osc", case("osc", "pb_drift")).values
+    assert v["pb_ripple_mv"] > 4.5
+    assert v["pb_period_mv"] == pytest.approx(3.0, abs=0.11)
 
 
 def test_osc_noisy_clock_edges():
