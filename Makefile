@@ -35,7 +35,14 @@ osc: netlists model layout
 	  fi; \
 	fi
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/presco_top.spice
+
+# The top's LVS schematic: the SPICE levels over the leaves' netlists, without the wire-load
+# estimates, which stand for the routing that the top's layout draws.
+LEVELS := spice/presco_sce.spice spice/presco_osc.spice spice/presco_top.spice
+build/netlist/presco_top.spice: $(NETLISTS) $(LEVELS)
+	@{ echo "* presco_top.spice: written by make from $(LEVELS) and build/netlist, wire loads left out"; \
+	   cat $(NETLISTS) $(LEVELS) | grep -v ' cparasitic '; } > $@
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist $(XHOME)/.xschem
@@ -170,7 +177,9 @@ clean:
 
 # Magic runs every time (a few seconds a script), so a patched script always rebuilds. Each
 # script writes the GDS that its own `gds write` lines name.
-LAYOUTS := $(wildcard layout/presco_*.tcl)
+# the top assembly reads the leaves' GDS and pin files, so it runs last
+LAYOUTS := $(sort $(filter-out layout/presco_top.tcl,$(wildcard layout/presco_*.tcl))) \
+           $(wildcard layout/presco_top.tcl)
 layout:
 	@mkdir -p build/layout
 	@for script in $(LAYOUTS); do \

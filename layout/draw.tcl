@@ -28,7 +28,8 @@ proc draw_rect {layer x1 y1 x2 y2} {
 # Square cut with its metal pads; the tracks and verticals give the rest.
 proc draw_via {kind x y} {
     draw_rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$kind eq "via1"} { set low metal1 ; set high metal2 } else { set low metal2 ; set high metal3 }
+    set n [string index $kind end]
+    set low metal$n ; set high metal[expr {$n + 1}]
     draw_rect $low  [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     draw_rect $high [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
