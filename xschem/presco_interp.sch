@@ -121,9 +121,6 @@ N 860 300 860 200 {lab=SUM}
 N 860 200 920 200 {lab=SUM}
 N 920 300 920 330 {lab=VSS}
 N 920 330 920 500 {lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 780 260 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-N 780 230 780 100 {lab=SUM}
-N 780 290 780 500 {lab=VSS}
 N 920 200 1060 200 {lab=SUM}
 N 1060 200 1260 200 {lab=SUM}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 300 0 0 {name=MNO[1:0] l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -156,10 +153,6 @@ C {lab_pin.sym} 1060 -340 0 0 {name=l17 sig_type=std_logic lab=PD}
 N 1060 -340 1120 -340 {lab=PD}
 N 1120 -340 1460 -340 {lab=PD}
 N 1460 -340 1660 -340 {lab=PD}
-C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-N 1000 -230 1000 -260 {lab=PD}
-N 1000 -260 1120 -260 {lab=PD}
-N 1000 -170 1000 500 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MPA[4:0] l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {5 half-width units 2u/4u on the
 4-unit diode: DIA = 0.625 S into the
@@ -181,4 +174,3 @@ N 1660 -400 1680 -400 {lab=PD}
 N 1720 -370 1720 -300 {lab=DIB}
 N 1720 -300 1900 -300 {lab=DIB}
 C {lab_pin.sym} 1900 -300 0 1 {name=l15 sig_type=std_logic lab=DIB}
-T {wire loads 5 fF on SUM and PD} 700 420 0 0 0.2 0.2 {}
