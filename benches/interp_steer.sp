@@ -30,19 +30,21 @@ VMB  dib  t_linb 0
 VMN  t_nl din    0
 
 * core OTAs and comparator as loads of their tails, outputs at VREFF
-xla  vdd 0 vreff qa qa t_lina presco_ota_lin
+VML  t_lina la_tail 0
+xla  vdd 0 vreff qa qa la_tail presco_ota_lin
 xlb  vdd 0 vreff qb qb t_linb presco_ota_lin
 xnl  vdd 0 vreff qn qn t_nl presco_ota_nl
 xcmp vdd 0 en vreff vreff clk t_c1 t_c2 presco_comp
 CCLK clk 0 200f
 
-.save i(VMA) i(VMB) i(VMN) v(t_lina) v(t_nl) v(t_i0) v(t_i80)
+.save i(VMA) i(VMB) i(VMN) i(VML) v(t_lina) v(t_nl) v(t_i0) v(t_i80)
 .tran 20n 40u 0 50n uic
 .control
 run
 let ia = i(VMA) * 1e6
 let ib = i(VMB) * 1e6
 let in = i(VMN) * 1e6
+let il = i(VML) * 1e6
 
 * averages over the last 4 us of each step
 meas tran dia_vt0_ua  AVG ia FROM=26u TO=30u
@@ -51,10 +53,11 @@ meas tran din_vt0_ua  AVG in FROM=26u TO=30u
 meas tran dia_vt80_ua AVG ia FROM=36u TO=40u
 meas tran dib_vt80_ua AVG ib FROM=36u TO=40u
 meas tran din_vt80_ua AVG in FROM=36u TO=40u
-meas tran dia_end_ua  AVG ia FROM=39u TO=40u
+meas tran lina_vt0_ua  AVG il FROM=26u TO=30u
+meas tran lina_vt80_ua AVG il FROM=36u TO=40u
 meas tran v_lina      AVG v(t_lina) FROM=26u TO=30u
 meas tran v_nl        AVG v(t_nl)   FROM=26u TO=30u
 let dia_span_ua = dia_vt80_ua - dia_vt0_ua
-print dia_vt0_ua dia_vt80_ua dia_span_ua dib_vt0_ua dib_vt80_ua din_vt0_ua din_vt80_ua dia_end_ua v_lina v_nl
+print dia_vt0_ua dia_vt80_ua dia_span_ua dib_vt0_ua dib_vt80_ua din_vt0_ua din_vt80_ua lina_vt0_ua lina_vt80_ua v_lina v_nl
 .endc
 .end
