@@ -69,7 +69,7 @@ def total(couplings, net, others=None):
                if net in pair and (others is None or (set(pair) - {net}) & others))
 
 
-def routing(top_netlist, leaf_netlists, nets, root="."):
+def routing(top_netlist, leaf_netlists, nets, levels=LEVELS):
     """Rows (net, top fF, leaves fF, routing fF, {rail: routing coupling fF})."""
     leaves = {}
     caps = {}
@@ -77,7 +77,7 @@ def routing(top_netlist, leaf_netlists, nets, root="."):
         cell, ports = ports_of(path)
         leaves[cell] = ports
         caps[cell] = read(path)[1]
-    pins = leaf_pins(subcircuits([Path(root) / p for p in LEVELS]), leaves)
+    pins = leaf_pins(subcircuits(levels), leaves)
     top_nets, top_caps = read(top_netlist)
     rows = []
     for net in nets:
@@ -108,9 +108,10 @@ def main(argv=None):
     p.add_argument("top", help="flat extraction of presco_top")
     p.add_argument("leaves", nargs="+", help="extraction of each leaf cell")
     p.add_argument("--nets", default="V1,V2,T_C2,CLK")
+    p.add_argument("--levels", default=",".join(LEVELS), help="SPICE levels above the leaves")
     args = p.parse_args(argv)
     try:
-        rows = routing(args.top, args.leaves, args.nets.split(","))
+        rows = routing(args.top, args.leaves, args.nets.split(","), args.levels.split(","))
     except (InputError, OSError) as err:
         print(f"presco.wireload: error: {err}", file=sys.stderr)
         return 2

@@ -614,6 +614,34 @@ def couplings_cases():
     return {f"couplings/{name}.spice": text for name, text in cases.items()}
 
 
+def wireload_cases():
+    """A top of two leaves under one level: V1 has 16 fF inside the leaves and 5.5 fF of
+    routing, 0.5 fF of it to CLK; CLK has 1 fF inside leaf a."""
+    levels = "\n".join([
+        "* wireload case: SPICE levels",
+        ".subckt presco_osc V1 CLK VSS",
+        "xa V1 CLK VSS leafa",
+        "xw V1 VSS cparasitic C=10f",
+        ".ends presco_osc",
+        ".subckt presco_top V1 CLK VSS",
+        "xosc V1 CLK VSS presco_osc",
+        "xb V1 VSS leafb",
+        ".ends presco_top",
+    ]) + "\n"
+    leaf_a = [".subckt leafa P Q G", "Cw0 P G 10f", "Cw1 P Q 1f", "Cw2 P n1 0.5f",
+              "Cw3 Q G 2f", ".ends leafa"]
+    leaf_b = [".subckt leafb P G", "Cw0 P G 4.5f", ".ends leafb"]
+    top = [".subckt presco_top V1 CLK VSS", "Cw0 V1 VSS 19.5f", "Cw1 V1 CLK 1.5f",
+           "Cw2 V1 xosc_xa_n1 0.5f", "Cw3 CLK VSS 2.25f", ".ends presco_top"]
+    return {
+        "wireload/levels.spice": levels,
+        "wireload/leafa.spice": "\n".join(leaf_a) + "\n",
+        "wireload/leafb.spice": "\n".join(leaf_b) + "\n",
+        "wireload/top.spice": "\n".join(top) + "\n",
+        "wireload/leafb_three_ports.spice": "\n".join([".subckt leafb P G H", ".ends leafb"]) + "\n",
+    }
+
+
 # ---------------------------------------------------------------------------------------------
 # Writing
 
@@ -622,7 +650,8 @@ def cases():
     """{path under tests/cases: text} of every case."""
     out = {}
     for part in (osc_cases, supply_cases, startup_cases, xstart_cases, xloop_cases,
-                 enable_cases, sce_cases, records_cases, curves_cases, couplings_cases):
+                 enable_cases, sce_cases, records_cases, curves_cases, couplings_cases,
+                 wireload_cases):
         out.update(part())
     return out
 

@@ -1,0 +1,3 @@
+.subckt leafb P G
+Cw0 P G 4.5f
+.ends leafb

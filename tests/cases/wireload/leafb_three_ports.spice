@@ -1,0 +1,2 @@
+.subckt leafb P G H
+.ends leafb
