@@ -16,6 +16,8 @@ LAYERS = [
     (8, 0, 0x4060ff),    # Metal1
     (10, 0, 0xc040c0),   # Metal2
     (30, 0, 0xe0a020),   # Metal3
+    (50, 0, 0x20a0a0),   # Metal4
+    (67, 0, 0xa02020),   # Metal5
 ]
 
 # klayout -rd out=FILE -rd gds=A.gds,B.gds -rd size=WxH overrides these
