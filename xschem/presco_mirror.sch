@@ -52,11 +52,7 @@ N -60 150 -20 150 {lab=EN}
 N -60 80 -100 80 {lab=EN}
 C {lab_pin.sym} -100 80 0 0 {name=l3 sig_type=std_logic lab=EN}
 N 20 80 100 80 {lab=ENB}
-N 100 80 150 80 {lab=ENB}
 C {lab_pin.sym} 100 80 3 0 {name=l4 sig_type=std_logic lab=ENB}
-C {sg13g2_pr/cap_cpara.sym} 150 150 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-N 150 80 150 120 {lab=ENB}
-N 150 180 150 250 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MOFFPB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {EN low: PB to VDD, all copies off} 340 -60 0 0 0.2 0.2 {}
 N 320 -100 320 -30 {lab=VDD}
@@ -147,15 +143,9 @@ N -20 700 -40 700 {lab=NBC}
 C {lab_pin.sym} -40 700 0 0 {name=l18 sig_type=std_logic lab=NBC}
 N -20 850 -60 850 {lab=NB}
 N -60 850 -60 600 {lab=NB}
-N -120 600 -60 600 {lab=NB}
 N -60 600 20 600 {lab=NB}
 C {lab_pin.sym} 20 600 0 1 {name=l19 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 780 0 1 {name=l20 sig_type=std_logic lab=nb_b}
-C {sg13g2_pr/cap_cpara.sym} -120 630 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-N -120 660 -120 1000 {lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 810 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-N 20 780 120 780 {lab=nb_b}
-N 120 840 120 1000 {lab=VSS}
 T {NBC leg: NMOS diode of 12 units
 in series (S/12), so the sinks keep
 about 0.25 V of Vds} 300 300 0 0 0.2 0.2 {}
@@ -169,7 +159,6 @@ N 420 400 420 470 {lab=VDD}
 N 420 470 420 500 {lab=VDD}
 N 420 530 420 600 {lab=NBC}
 C {lab_pin.sym} 420 600 0 0 {name=l21 sig_type=std_logic lab=NBC}
-N 420 600 520 600 {lab=NBC}
 N 380 500 350 500 {lab=PB}
 C {lab_pin.sym} 350 500 0 0 {name=l22 sig_type=std_logic lab=PB}
 N 420 670 420 640 {lab=NBC,nbc_s[10:0]}
@@ -186,8 +175,6 @@ N 420 880 420 910 {lab=VSS}
 N 420 910 420 1000 {lab=VSS}
 N 380 880 350 880 {lab=EN}
 C {lab_pin.sym} 350 880 0 0 {name=l27 sig_type=std_logic lab=EN}
-C {sg13g2_pr/cap_cpara.sym} 520 630 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-N 520 660 520 1000 {lab=VSS}
 T {PBC leg: PMOS diode of 10 units
 in series (S/10), so the copies keep
 about 0.35 V of Vsd} 700 300 0 0 0.2 0.2 {}
@@ -226,9 +213,6 @@ N 820 920 820 950 {lab=VSS}
 N 820 950 820 1000 {lab=VSS}
 N 780 920 750 920 {lab=NB}
 C {lab_pin.sym} 750 920 0 0 {name=l36 sig_type=std_logic lab=NB}
-C {sg13g2_pr/cap_cpara.sym} 920 890 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-N 820 860 920 860 {lab=pbc_b}
-N 920 920 920 1000 {lab=VSS}
 T {PBL leg: local PMOS diode that
 feeds only the comparator tails (DR7)} 1100 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MPBLP l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -256,9 +240,6 @@ N 1220 920 1220 950 {lab=VSS}
 N 1220 950 1220 1000 {lab=VSS}
 N 1180 920 1150 920 {lab=NB}
 C {lab_pin.sym} 1150 920 0 0 {name=l40 sig_type=std_logic lab=NB}
-C {sg13g2_pr/cap_cpara.sym} 1100 890 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-N 1100 860 1220 860 {lab=pbl_b}
-N 1100 920 1100 1000 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=MPBLD[7:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {PBL decoupling, 8 x 10u/10u in inversion (~4 pF):
 the 24 copy units couple each comparator edge
@@ -272,9 +253,6 @@ N 1220 560 1300 560 {lab=PBL}
 N 1300 560 1360 560 {lab=PBL}
 N 1360 560 1360 500 {lab=PBL}
 N 1360 500 1380 500 {lab=PBL}
-C {sg13g2_pr/cap_cpara.sym} 1300 620 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-N 1300 560 1300 590 {lab=PBL}
-N 1300 650 1300 1000 {lab=VSS}
 T {tail copies: PB unit over its PBC cascode unit} 0 1090 0 0 0.25 0.25 {}
 N -200 1150 20 1150 {lab=VDD}
 N 20 1150 60 1150 {lab=VDD}
@@ -291,15 +269,6 @@ N 1520 1150 1560 1150 {lab=VDD}
 N 1560 1150 1820 1150 {lab=VDD}
 N 1820 1150 2020 1150 {lab=VDD}
 C {lab_pin.sym} -200 1150 0 0 {name=l41 sig_type=std_logic lab=VDD}
-N -200 1480 -80 1480 {lab=VSS}
-N -80 1480 220 1480 {lab=VSS}
-N 220 1480 520 1480 {lab=VSS}
-N 520 1480 820 1480 {lab=VSS}
-N 820 1480 1120 1480 {lab=VSS}
-N 1120 1480 1420 1480 {lab=VSS}
-N 1420 1480 2200 1480 {lab=VSS}
-N 2200 1480 2400 1480 {lab=VSS}
-C {lab_pin.sym} -200 1480 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1250 0 0 {name=MAMPP[1:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1370 0 0 {name=MAMPC[1:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {2 units: 1 uA,
@@ -317,9 +286,6 @@ N -20 1250 -40 1250 {lab=PB}
 C {lab_pin.sym} -40 1250 0 0 {name=l44 sig_type=std_logic lab=PB}
 N -20 1370 -40 1370 {lab=PBC}
 C {lab_pin.sym} -40 1370 0 0 {name=l45 sig_type=std_logic lab=PBC}
-C {sg13g2_pr/cap_cpara.sym} -80 1340 0 0 {name=CPAMP model=cparasitic C=2f spiceprefix=X}
-N 20 1310 -80 1310 {lab=t_amp_a}
-N -80 1370 -80 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1250 0 0 {name=MLINAP[14:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1370 0 0 {name=MLINAC[14:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {15 units: 7.5 uA, lin A (plus DIA);
@@ -339,9 +305,6 @@ N 280 1250 260 1250 {lab=PB}
 C {lab_pin.sym} 260 1250 0 0 {name=l47 sig_type=std_logic lab=PB}
 N 280 1370 260 1370 {lab=PBC}
 C {lab_pin.sym} 260 1370 0 0 {name=l48 sig_type=std_logic lab=PBC}
-C {sg13g2_pr/cap_cpara.sym} 220 1340 0 0 {name=CPLINA model=cparasitic C=2f spiceprefix=X}
-N 320 1310 220 1310 {lab=t_lina_a}
-N 220 1370 220 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1250 0 0 {name=MLINBP[14:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1370 0 0 {name=MLINBC[14:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {15 units: 7.5 uA,
@@ -359,9 +322,6 @@ N 580 1250 560 1250 {lab=PB}
 C {lab_pin.sym} 560 1250 0 0 {name=l50 sig_type=std_logic lab=PB}
 N 580 1370 560 1370 {lab=PBC}
 C {lab_pin.sym} 560 1370 0 0 {name=l51 sig_type=std_logic lab=PBC}
-C {sg13g2_pr/cap_cpara.sym} 520 1340 0 0 {name=CPLINB model=cparasitic C=2f spiceprefix=X}
-N 620 1310 520 1310 {lab=t_linb_a}
-N 520 1370 520 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1250 0 0 {name=MNLP[6:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1370 0 0 {name=MNLC[6:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {7 units: 3.5 uA, limiter
@@ -379,9 +339,6 @@ N 880 1250 860 1250 {lab=PB}
 C {lab_pin.sym} 860 1250 0 0 {name=l53 sig_type=std_logic lab=PB}
 N 880 1370 860 1370 {lab=PBC}
 C {lab_pin.sym} 860 1370 0 0 {name=l54 sig_type=std_logic lab=PBC}
-C {sg13g2_pr/cap_cpara.sym} 820 1340 0 0 {name=CPNL model=cparasitic C=2f spiceprefix=X}
-N 920 1310 820 1310 {lab=t_nl_a}
-N 820 1370 820 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1250 0 0 {name=MI0P[3:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1370 0 0 {name=MI0C[3:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {4 units: 2 uA,
@@ -399,9 +356,6 @@ N 1180 1250 1160 1250 {lab=PB}
 C {lab_pin.sym} 1160 1250 0 0 {name=l56 sig_type=std_logic lab=PB}
 N 1180 1370 1160 1370 {lab=PBC}
 C {lab_pin.sym} 1160 1370 0 0 {name=l57 sig_type=std_logic lab=PBC}
-C {sg13g2_pr/cap_cpara.sym} 1120 1340 0 0 {name=CPI0 model=cparasitic C=2f spiceprefix=X}
-N 1220 1310 1120 1310 {lab=t_i0_a}
-N 1120 1370 1120 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1250 0 0 {name=MI80P[3:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1370 0 0 {name=MI80C[3:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {4 units: 2 uA,
@@ -419,9 +373,6 @@ N 1480 1250 1460 1250 {lab=PB}
 C {lab_pin.sym} 1460 1250 0 0 {name=l59 sig_type=std_logic lab=PB}
 N 1480 1370 1460 1370 {lab=PBC}
 C {lab_pin.sym} 1460 1370 0 0 {name=l60 sig_type=std_logic lab=PBC}
-C {sg13g2_pr/cap_cpara.sym} 1420 1340 0 0 {name=CPI80 model=cparasitic C=2f spiceprefix=X}
-N 1520 1310 1420 1310 {lab=t_i80_a}
-N 1420 1370 1420 1480 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1250 0 0 {name=MC1P[11:0] l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {12 units on PBL: 6 uA comparator
 first stage, no cascode, so the
@@ -441,12 +392,3 @@ N 2020 1280 2020 1310 {lab=T_C2}
 C {lab_pin.sym} 2020 1310 0 1 {name=l63 sig_type=std_logic lab=T_C2}
 N 1980 1250 1960 1250 {lab=PBL}
 C {lab_pin.sym} 1960 1250 0 0 {name=l64 sig_type=std_logic lab=PBL}
-C {sg13g2_pr/cap_cpara.sym} 2200 1380 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
-N 2200 1350 2200 1320 {lab=PB}
-C {lab_pin.sym} 2200 1320 0 0 {name=l65 sig_type=std_logic lab=PB}
-N 2200 1410 2200 1480 {lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 1380 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-N 2400 1350 2400 1320 {lab=PBC}
-C {lab_pin.sym} 2400 1320 0 0 {name=l66 sig_type=std_logic lab=PBC}
-N 2400 1410 2400 1480 {lab=VSS}
-T {estimated wire loads: 10 fF on the long PB and PBC lines, 5 fF on NB, NBC, PBL, 2-3 fF on inner nodes} 1700 1540 0 0 0.2 0.2 {}
