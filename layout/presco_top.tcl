@@ -45,12 +45,49 @@ proc edge {inst side} {
     return [lindex $extent($inst) [lsearch {left bottom right top} $side]]
 }
 
+# Every metal4 and metal5 shape goes through shape, which refuses one that
+# touches or comes nearer than the spacing rule to another net's shape on the
+# same layer: the tracks are drawn by hand, so a crossing of two nets on one
+# layer stops the script rather than shorting them.
+set spacing 0.25
+proc shape {net layer x1 y1 x2 y2} {
+    global shapes spacing
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
+    if {[info exists shapes($layer)]} {
+        foreach other $shapes($layer) {
+            lassign $other onet ox1 oy1 ox2 oy2
+            if {$onet ne $net && $x1 < $ox2 + $spacing && $ox1 < $x2 + $spacing
+                && $y1 < $oy2 + $spacing && $oy1 < $y2 + $spacing} {
+                error "$net and $onet meet on $layer near ([snapped $x1], [snapped $y1])"
+            }
+        }
+    }
+    lappend shapes($layer) [list $net $x1 $y1 $x2 $y2]
+    draw_rect $layer $x1 $y1 $x2 $y2
+}
+
+# via3 lands on a leaf's metal3 spine; metal4 and metal5 pads of 0.4 um meet
+# the minimum area
+proc cut {net kind x y} {
+    draw_rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$kind eq "via3"} {
+        draw_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        set layers metal4
+    } else {
+        set layers {metal4 metal5}
+    }
+    foreach layer $layers {
+        shape $net $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
 # A straight trunk on metal4 (horizontal, y = at) or metal5 (vertical, x = at).
-# Each end is a leaf pin, inst.NET, or inst.NET@c to take the spine at c; a
-# leaf pin reaches a metal4 trunk by a metal5 drop and a metal5 trunk by a
-# metal4 stub. A bare number is a place on another track of the net (a ring
-# side, another trunk) that this trunk runs to and joins with via4; to:N runs
-# the trunk on to N without a via (a port on the boundary).
+# Each end is a leaf pin, inst.PIN, which a metal4 trunk reaches by a metal5
+# drop from the spine's nearest end and a metal5 trunk by a metal4 stub from
+# the spine's middle; inst.PIN@f takes the spine at the fraction f of its
+# height instead. A bare number is a place on another track of the net (a
+# ring side, another trunk) that the trunk runs to and joins with via4; to:N
+# runs the trunk on to N with no via (a port on the boundary).
 proc track {net layer at ends {width ""}} {
     global pin signal_width
     if {$width eq ""} { set width $signal_width }
@@ -63,40 +100,41 @@ proc track {net layer at ends {width ""}} {
             continue
         }
         if {[string is double -strict $end]} {
-            if {$layer eq "m4"} { draw_via via4 $end $at } else { draw_via via4 $at $end }
+            if {$layer eq "m4"} { cut $net via4 $end $at } else { cut $net via4 $at $end }
             set lo [expr {min($lo, $end)}] ; set hi [expr {max($hi, $end)}]
             continue
         }
         lassign [split $end @] key pick
         if {![info exists pin($key)]} { error "track $net: no pin $key" }
         lassign $pin($key) xs ylo yhi
+        if {$pick ne ""} { set pick [expr {$ylo + 0.4 + $pick * ($yhi - $ylo - 0.8)}] }
         if {$layer eq "m4"} {
             set yp [expr {$pick ne "" ? $pick : min(max($at, $ylo + 0.4), $yhi - 0.4)}]
-            draw_via via3 $xs $yp
+            cut $net via3 $xs $yp
             if {abs($yp - $at) > 0.001} {
-                draw_via via4 $xs $yp
-                draw_rect metal5 [expr {$xs - $s}] [expr {min($yp, $at) - 0.15}] [expr {$xs + $s}] [expr {max($yp, $at) + 0.15}]
-                draw_via via4 $xs $at
+                cut $net via4 $xs $yp
+                shape $net metal5 [expr {$xs - $s}] $yp [expr {$xs + $s}] $at
+                cut $net via4 $xs $at
             }
             set lo [expr {min($lo, $xs)}] ; set hi [expr {max($hi, $xs)}]
         } else {
             set yp [expr {$pick ne "" ? $pick : ($ylo + $yhi) / 2.0}]
-            draw_via via3 $xs $yp
-            draw_rect metal4 [expr {min($xs, $at) - 0.15}] [expr {$yp - $s}] [expr {max($xs, $at) + 0.15}] [expr {$yp + $s}]
-            draw_via via4 $at $yp
+            cut $net via3 $xs $yp
+            shape $net metal4 $xs [expr {$yp - $s}] $at [expr {$yp + $s}]
+            cut $net via4 $at $yp
             set lo [expr {min($lo, $yp)}] ; set hi [expr {max($hi, $yp)}]
         }
     }
     if {$layer eq "m4"} {
-        draw_rect metal4 [expr {$lo - 0.25}] [expr {$at - $h}] [expr {$hi + 0.25}] [expr {$at + $h}]
+        shape $net metal4 [expr {$lo - 0.2}] [expr {$at - $h}] [expr {$hi + 0.2}] [expr {$at + $h}]
     } else {
-        draw_rect metal5 [expr {$at - $h}] [expr {$lo - 0.25}] [expr {$at + $h}] [expr {$hi + 0.25}]
+        shape $net metal5 [expr {$at - $h}] [expr {$lo - 0.2}] [expr {$at + $h}] [expr {$hi + 0.2}]
     }
 }
 
 # A port of the top: a labelled square of metal on the track's end at the boundary
 proc boundary_pin {net index layer x1 y1 x2 y2} {
-    draw_rect $layer $x1 $y1 $x2 $y2
+    shape $net $layer $x1 $y1 $x2 $y2
     box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
     label $net c $layer
     port make $index
@@ -173,23 +211,23 @@ set height [expr {max([edge xmir top], [edge xcmp top]) + 14.0}]
 # ------------------------------------------------------------------------------
 # VSS outside on the boundary, VDD inside it; sides on metal4 (bottom, top)
 # and metal5 (left, right), via4 where they meet
-proc ring {inset w} {
+proc ring {net inset w} {
     global width height
     set x1 $inset ; set y1 $inset
     set x2 [expr {$width - $inset}] ; set y2 [expr {$height - $inset}]
-    draw_rect metal4 $x1 $y1 $x2 [expr {$y1 + $w}]
-    draw_rect metal4 $x1 [expr {$y2 - $w}] $x2 $y2
-    draw_rect metal5 $x1 $y1 [expr {$x1 + $w}] $y2
-    draw_rect metal5 [expr {$x2 - $w}] $y1 $x2 $y2
+    shape $net metal4 $x1 $y1 $x2 [expr {$y1 + $w}]
+    shape $net metal4 $x1 [expr {$y2 - $w}] $x2 $y2
+    shape $net metal5 $x1 $y1 [expr {$x1 + $w}] $y2
+    shape $net metal5 [expr {$x2 - $w}] $y1 $x2 $y2
     foreach cx [list [expr {$x1 + $w / 2.0}] [expr {$x2 - $w / 2.0}]] {
         foreach cy [list [expr {$y1 + $w / 2.0}] [expr {$y2 - $w / 2.0}]] {
-            foreach dx {-0.8 0 0.8} { foreach dy {-0.8 0 0.8} { draw_via via4 [expr {$cx + $dx}] [expr {$cy + $dy}] } }
+            foreach dx {-0.8 0 0.8} { foreach dy {-0.8 0 0.8} { cut $net via4 [expr {$cx + $dx}] [expr {$cy + $dy}] } }
         }
     }
     return [list [expr {$x1 + $w / 2.0}] [expr {$y1 + $w / 2.0}] [expr {$x2 - $w / 2.0}] [expr {$y2 - $w / 2.0}]]
 }
-lassign [ring 0.0 $power_width] vss_left vss_bottom vss_right vss_top
-lassign [ring 5.0 $power_width] vdd_left vdd_bottom vdd_right vdd_top
+lassign [ring VSS 0.0 $power_width] vss_left vss_bottom vss_right vss_top
+lassign [ring VDD 5.0 $power_width] vdd_left vdd_bottom vdd_right vdd_top
 
 # ------------------------------------------------------------------------------
 # Supplies of the leaves
@@ -199,15 +237,15 @@ track VDD m4 $vdd_bottom {xcore.VDD xamp.VDD xint.VDD} $power_width
 track VSS m4 $vss_top    {xmir.VSS xcmp.VSS} $power_width
 track VDD m4 $vdd_top    {xmir.VDD xcmp.VDD} $power_width
 
-track VDD m5 $riser(VDD)   [list xla.VDD xnl.VDD xlb.VDD $vdd_bottom $vdd_top]
-track VSS m5 $riser(VSS_A) [list xc1.VSS xla.VSS xnl.VSS xlb.VSS xc2.VSS $vss_bottom $vss_top]
+track VDD m5 $riser(VDD)   [list xla.VDD@0.9 xnl.VDD@0.75 xlb.VDD@0.9 $vdd_bottom $vdd_top]
+track VSS m5 $riser(VSS_A) [list xc1.VSS@0.1 xla.VSS@0.1 xnl.VSS xlb.VSS@0.1 xc2.VSS@0.1 $vss_bottom $vss_top]
 track VSS m5 $riser(VSS_B) [list $vss_bottom $vss_top]
 track VSS m5 $riser(VSS_C) [list $vss_bottom $vss_top]
 
 # ------------------------------------------------------------------------------
 # Bias channel
 # ------------------------------------------------------------------------------
-track EN    m4 $lane(EN)    [list xcore.EN xamp.EN xmir.EN to:0]
+track EN    m4 $lane(EN)    [list xcore.EN xamp.EN xmir.EN to:0.2]
 track PB    m4 $lane(PB)    {xcore.PB xamp.OUT xmir.PB}
 track PBC   m4 $lane(PBC)   {xcore.PBC xamp.PBC xmir.PBC}
 track NB    m4 $lane(NB)    {xamp.NB xmir.NB}
@@ -226,8 +264,8 @@ foreach net {T_LINA T_LINB T_NL} {
 # ------------------------------------------------------------------------------
 # Tails arrive as currents from the mirror and the interpolator, left of the
 # column; VREFF comes along the bottom edge from the extractor and its filter.
-track T_LINA m5 $riser(T_LINA) [list xla.TAIL xint.DIA $lane(T_LINA)]
-track T_LINB m5 $riser(T_LINB) [list xlb.TAIL xint.DIB $lane(T_LINB)]
+track T_LINA m5 $riser(T_LINA) [list xla.TAIL xint.DIA@0.2 $lane(T_LINA)]
+track T_LINB m5 $riser(T_LINB) [list xlb.TAIL xint.DIB@0.7 $lane(T_LINB)]
 track T_NL   m5 $riser(T_NL)   [list xnl.TAIL xint.DIN $lane(T_NL)]
 set vreff_y [expr {$vdd_bottom + $power_width / 2.0 + 3.0}]
 track VREFF m4 $vreff_y [list xcore.VREFF xcap.VREFF $riser(VREFF)]
@@ -247,14 +285,14 @@ lassign $pin(xmir.T_C1) x ylo yhi
 track T_C1 m4 [expr {($ylo + $yhi) / 2.0}] {xmir.T_C1 xcmp.T_C1}
 track EN   m4 [expr {$vdd_top - $power_width / 2.0 - 3.0}] {xmir.EN xcmp.EN}
 lassign $pin(xcmp.CLK) x ylo yhi
-track CLK  m4 [expr {($ylo + $yhi) / 2.0}] [list xcmp.CLK to:$width]
+track CLK  m4 [expr {($ylo + $yhi) / 2.0}] [list xcmp.CLK to:[expr {$width - 0.2}]]
 
 # ------------------------------------------------------------------------------
 # Ports on the boundary
 # ------------------------------------------------------------------------------
 set mid [expr {$height / 2.0}]
-draw_via via4 $vdd_left $mid
-draw_rect metal4 0 [expr {$mid - 1.0}] $vdd_left [expr {$mid + 1.0}]
+cut VDD via4 $vdd_left $mid
+shape VDD metal4 0 [expr {$mid - 1.0}] $vdd_left [expr {$mid + 1.0}]
 boundary_pin VDD 1 metal4 0 [expr {$mid - 1.0}] 2.0 [expr {$mid + 1.0}]
 boundary_pin VSS 2 metal5 0 [expr {$mid + 4.0}] $power_width [expr {$mid + 6.0}]
 lassign $pin(xcore.EN) x
@@ -262,9 +300,9 @@ boundary_pin EN 3 metal4 0 [expr {$lane(EN) - 0.2}] 2.0 [expr {$lane(EN) + 0.2}]
 set index 4
 foreach net {VPTAT VT0 VT80} {
     lassign $pin(xint.$net) x ylo yhi
-    draw_via via3 $x [expr {$ylo + 0.4}]
-    draw_via via4 $x [expr {$ylo + 0.4}]
-    draw_rect metal5 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$ylo + 0.55}]
+    cut $net via3 $x [expr {$ylo + 0.4}]
+    cut $net via4 $x [expr {$ylo + 0.4}]
+    shape $net metal5 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$ylo + 0.4}]
     boundary_pin $net $index metal5 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 2.0
     incr index
 }
@@ -272,6 +310,6 @@ lassign $pin(xcmp.CLK) x ylo yhi
 set y [expr {($ylo + $yhi) / 2.0}]
 boundary_pin CLK 7 metal4 [expr {$width - 2.0}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
 
-save presco_top
 gds write presco_top.gds
+lef write presco_top.lef -hide
 quit -noprompt
