@@ -39,7 +39,10 @@ def logical_lines(text):
 
 
 def read(path):
-    """(nets, couplings) of one extracted netlist: every net named, and {frozenset(a, b): farads}."""
+    """(nets, couplings) of one extracted netlist: every net named, and {frozenset(a, b): farads}.
+
+    SPICE names are case-blind and Magic writes a top's inner nets in lower case, so every
+    name is kept in lower case."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such netlist")
@@ -51,13 +54,13 @@ def read(path):
         head = words[0].lower()
         if head == ".subckt":
             subckt = True
-            nets.update(word for word in words[2:] if "=" not in word)
+            nets.update(word.lower() for word in words[2:] if "=" not in word)
         elif head.startswith("."):
             continue
         elif head.startswith("c"):
             if len(words) < 4:
                 raise InputError(f"{path}: capacitor without two nets and a value: {line!r}")
-            a, b = words[1], words[2]
+            a, b = words[1].lower(), words[2].lower()
             nets.update((a, b))
             if a != b:
                 key = frozenset((a, b))
@@ -65,7 +68,7 @@ def read(path):
         elif head.startswith(("x", "m", "r", "d")):
             # nodes, then the model, subcircuit or value, then parameters
             plain = [word for word in words[1:] if "=" not in word]
-            nets.update(plain[:-1])
+            nets.update(word.lower() for word in plain[:-1])
         else:
             raise InputError(f"{path}: unknown element: {line!r}")
     if not subckt:
@@ -79,9 +82,9 @@ def judge(path, pairs):
     rows = []
     for aggressor, victim, budget in pairs:
         for net in (aggressor, victim):
-            if net not in nets:
+            if net.lower() not in nets:
                 raise InputError(f"{path}: no net {net}")
-        farads = couplings.get(frozenset((aggressor, victim)), 0.0)
+        farads = couplings.get(frozenset((aggressor.lower(), victim.lower())), 0.0)
         rows.append((aggressor, victim, farads * 1e15, budget))
     return rows
 
@@ -89,12 +92,12 @@ def judge(path, pairs):
 def onto(path, victim, floor_ff=0.01):
     """Every coupling onto victim of at least floor_ff, largest first, as (net, fF)."""
     nets, couplings = read(path)
-    if victim not in nets:
+    if victim.lower() not in nets:
         raise InputError(f"{path}: no net {victim}")
     found = []
     for key, farads in couplings.items():
-        if victim in key and farads * 1e15 >= floor_ff:
-            other = next(iter(key - {victim}))
+        if victim.lower() in key and farads * 1e15 >= floor_ff:
+            other = next(iter(key - {victim.lower()}))
             found.append((other, farads * 1e15))
     return sorted(found, key=lambda item: -item[1])
 

@@ -9,9 +9,10 @@ from pathlib import Path
 from presco.couplings import logical_lines, read
 from presco.wave import InputError
 
+# Net names are compared in lower case, as read() keeps them.
 LEVELS = ["spice/presco_sce.spice", "spice/presco_osc.spice", "spice/presco_top.spice"]
 TOP = "presco_top"
-RAILS = ("CLK", "T_C2")
+RAILS = ("clk", "t_c2")
 
 
 def subcircuits(paths):
@@ -24,12 +25,13 @@ def subcircuits(paths):
             head = words[0].lower()
             if head == ".subckt":
                 name = words[1]
-                found[name] = ([w for w in words[2:] if "=" not in w], [])
+                found[name] = ([w.lower() for w in words[2:] if "=" not in w], [])
             elif head == ".ends":
                 name = None
             elif name and head.startswith("x"):
                 plain = [w for w in words[1:] if "=" not in w]
-                found[name][1].append((words[0].lower(), plain[-1], plain[:-1]))
+                found[name][1].append((words[0].lower(), plain[-1],
+                                       [n.lower() for n in plain[:-1]]))
     return found
 
 
@@ -60,7 +62,7 @@ def ports_of(path):
     for line in logical_lines(Path(path).read_text()):
         words = line.split()
         if words[0].lower() == ".subckt":
-            return words[1], [w for w in words[2:] if "=" not in w]
+            return words[1], [w.lower() for w in words[2:] if "=" not in w]
     raise InputError(f"{path}: no .subckt")
 
 
@@ -80,11 +82,12 @@ def routing(top_netlist, leaf_netlists, nets, levels=LEVELS):
     pins = leaf_pins(subcircuits(levels), leaves)
     top_nets, top_caps = read(top_netlist)
     rows = []
-    for net in nets:
+    for name in nets:
+        net = name.lower()
         if net not in top_nets:
-            raise InputError(f"{top_netlist}: no net {net}")
+            raise InputError(f"{top_netlist}: no net {name}")
         if net not in pins:
-            raise InputError(f"net {net} reaches no leaf of the SPICE levels")
+            raise InputError(f"net {name} reaches no leaf of the SPICE levels")
         inside = sum(total(caps[cell], port) for _, cell, port in pins[net])
         whole = total(top_caps, net)
         couple = {}
@@ -96,8 +99,8 @@ def routing(top_netlist, leaf_netlists, nets, levels=LEVELS):
                 for other_instance, _, rail_port in pins.get(rail, []):
                     if other_instance == instance:
                         own += caps[cell].get(frozenset((port, rail_port)), 0.0)
-            couple[rail] = (top_caps.get(frozenset((net, rail)), 0.0) - own) * 1e15
-        rows.append((net, whole * 1e15, inside * 1e15, (whole - inside) * 1e15, couple))
+            couple[rail.upper()] = (top_caps.get(frozenset((net, rail)), 0.0) - own) * 1e15
+        rows.append((name, whole * 1e15, inside * 1e15, (whole - inside) * 1e15, couple))
     return rows
 
 

@@ -46,8 +46,15 @@ def test_parallel_capacitors_add():
 
 def test_onto_largest_first():
     found = couplings.onto(case("known"), "INP")
-    assert [net for net, _ in found] == ["VSS", "T_C2", "CLK"]
+    assert [net for net, _ in found] == ["vss", "t_c2", "clk"]
     assert found[0][1] == pytest.approx(2.5)
+
+
+def test_names_are_case_blind():
+    """Magic writes a top's inner nets in lower case and its ports as given."""
+    rows = couplings.judge(case("known"), [("clk", "Inp", 0.3)])
+    assert rows[0][2] == pytest.approx(0.12)
+    assert couplings.onto(case("known"), "inp")[0][0] == "vss"
 
 
 def test_main_fails_over_budget(capsys):

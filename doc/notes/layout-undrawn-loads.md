@@ -11,3 +11,7 @@ layout only makes the row count as met on the schematic.
 (`build/netlist/presco_sce_cap.spice`, `presco_mirror.spice`) as the loads of the loop, and the
 row is judged on the extracted presco_sce_core and presco_sce_amp. DRC and LVS do not see the
 undrawn cells, which stay judged as schematics in `signoff/presco.toml`.
+
+**Later.** Once presco_sce_cap and presco_mirror were drawn, both were listed in
+`signoff/sce.toml` with their layouts, so xloop_pm is judged on the whole loop as extracted and
+the two schematic includes were removed.
