@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists model layout test check signoff couplings pending junction crossings sweep long curves \
+.PHONY: all osc netlists model layout test check signoff couplings wireload pending junction crossings sweep long curves \
         curves-sweep pictures clean
 
 all: osc
@@ -101,19 +101,29 @@ junction: netlists model
 test:
 	python3 -m pytest -q tests
 
-# The spec check is bound by simulation and leaves cores idle only near its end, so the drawn
-# cells' configurations run one at a time on one job beside it, within one limit of JOBS.
-ANALOG := $(filter-out signoff/presco.toml,$(CONFIGS))
+# Every configuration runs at once under one limit of JOBS cores: the spec check on all but
+# LANE_JOBS of them, and beside it one lane that runs the top's configuration and then the
+# leaves' one after another on LANE_JOBS. A configuration's log goes to build/logs.
+LANE_JOBS ?= 2
+LEAVES    := $(filter-out signoff/presco.toml signoff/top.toml,$(CONFIGS))
 signoff: netlists model layout
 	@mkdir -p build/logs
-	@( status=0; for c in $(ANALOG); do \
-	     signoff run $$c -j 1 > build/logs/$$(basename $$c .toml).log 2>&1 || { echo "signoff run $$c failed"; status=1; }; \
+	@( status=0; for c in signoff/top.toml $(LEAVES); do \
+	     signoff run $$c -j $(LANE_JOBS) > build/logs/$$(basename $$c .toml).log 2>&1 || { echo "signoff run $$c failed"; status=1; }; \
 	   done; exit $$status ) & lane=$$!; \
-	signoff run signoff/presco.toml -j $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )) > build/logs/presco.log 2>&1; main=$$?; \
-	wait $$lane; analog=$$?; \
-	for c in signoff/presco.toml $(ANALOG); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
+	signoff run signoff/presco.toml -j $$(( $(JOBS) > $(LANE_JOBS) ? $(JOBS) - $(LANE_JOBS) : 1 )) > build/logs/presco.log 2>&1; main=$$?; \
+	wait $$lane; others=$$?; \
+	for c in signoff/presco.toml signoff/top.toml $(LEAVES); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
 	[ $$main -eq 0 ] || echo "signoff run signoff/presco.toml failed"; \
-	[ $$main -eq 0 ] && [ $$analog -eq 0 ]
+	[ $$main -eq 0 ] && [ $$others -eq 0 ]
+
+# Routing capacitance of the top's nets that the SPICE levels carry as wire loads: the top's
+# flat extraction less each leaf's own, both from this check's runs.
+TOP_NETLIST := build/signoff/top/netlists/presco_top.spice
+LEAF_NETLISTS := $(CELLS:%=build/signoff/presco/netlists/%.spice)
+wireload:
+	@echo "== routing capacitance, $(TOP_NETLIST) less build/signoff/presco/netlists"
+	@python3 -m presco.wireload $(TOP_NETLIST) $(LEAF_NETLISTS) --nets V1,V2,T_C2,CLK
 
 # Couplings from CLK and T_C2 onto the comparator's inputs (V1, V2) in its extraction from the
 # comp configuration's run, against the layout budgets of 0.3 fF each.
@@ -122,12 +132,15 @@ couplings:
 	@echo "== couplings onto V1 and V2 inside presco_comp ($(COMP_NETLIST))"
 	@python3 -m presco.couplings $(COMP_NETLIST) CLK:INP:0.3 CLK:INN:0.3 T_C2:INP:0.3 T_C2:INN:0.3 \
 	  --list INP,INN
+	@echo "== couplings from CLK and T_C2 in the top ($(TOP_NETLIST))"
+	@python3 -m presco.couplings $(TOP_NETLIST) CLK:V1:0.3 CLK:V2:0.3 CLK:PB:0.5 CLK:VREFF:2.5 \
+	  T_C2:V1:0.3 T_C2:V2:0.3 T_C2:PB:0.5 T_C2:VREFF:2.5
 
 pending:
 	@echo "== signoff/pending (rows not met yet and parts not built yet)"
 	@cat signoff/pending
 
-check: netlists model layout test signoff couplings pending
+check: netlists model layout test signoff couplings wireload pending
 
 # Datasheet curves. The supply sweep (its 3.3 V run gives the start-up picture) and the C-V
 # bench run here; the histograms and the C-V markers read a finished sign-off run.

@@ -187,9 +187,10 @@ foreach {inst cell orient} {xc1 presco_mcap "" xla presco_ota_lin "" xnl presco_
 }
 set column_top [expr {$y - 6.0}]
 
-# supplies, V1 and V2 right of the core column, VSS between each
+# supplies, V1 and V2 right of the core column, VSS between each; 3 um apart,
+# as a closer shield would only trade routing capacitance for coupling to VSS
 set x [expr {$core_right + 3.0}]
-foreach net {VDD VSS_A V1 VSS_B V2 VSS_C} { set riser($net) $x ; set x [expr {$x + $pitch}] }
+foreach net {VDD VSS_A V1 VSS_B V2 VSS_C} { set riser($net) $x ; set x [expr {$x + 3.0}] }
 set width [expr {$x + 12.0}]
 
 # bias channel over the bottom tier
@@ -271,8 +272,9 @@ set vreff_y [expr {$vdd_bottom + $power_width / 2.0 + 3.0}]
 track VREFF m4 $vreff_y [list xcore.VREFF xcap.VREFF $riser(VREFF)]
 track VREFF m5 $riser(VREFF) [list xla.INP $vreff_y]
 
-track V1 m5 $riser(V1) {xc1.TOP xla.OUT xla.INN xnl.INP xnl.OUT xlb.INP xcmp.INP}
-track V2 m5 $riser(V2) {xc2.TOP xlb.INN xlb.OUT xnl.INN xcmp.INN}
+# the V1 and V2 stubs of one leaf at opposite ends of their spines
+track V1 m5 $riser(V1) {xc1.TOP xla.OUT xla.INN xnl.INP@0.1 xnl.OUT xlb.INP@0.1 xcmp.INP@0.9}
+track V2 m5 $riser(V2) {xc2.TOP xlb.INN@0.9 xlb.OUT xnl.INN@0.9 xcmp.INN@0.1}
 
 # ------------------------------------------------------------------------------
 # Comparator

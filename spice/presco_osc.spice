@@ -18,7 +18,8 @@ XNL VDD VSS V1 V2 V1 T_NL presco_ota_nl
 XC1 V1 VSS presco_mcap
 XC2 V2 VSS presco_mcap
 
-* wire loads
-XW1 V1 VSS cparasitic C=10f
-XW2 V2 VSS cparasitic C=10f
+* wire loads: the top's routing of V1 and V2, its flat extraction less each
+* leaf's own (python3 -m presco.wireload, top.toml and presco.toml extractions)
+XW1 V1 VSS cparasitic C=23.0f
+XW2 V2 VSS cparasitic C=15.7f
 .ends presco_osc

@@ -8,4 +8,10 @@ xmir VDD VSS EN PB PBC NB NBC PBL T_AMP T_LINA T_LINB T_NL T_I0 T_I80 T_C1 T_C2 
 xint VDD VSS VPTAT VT0 VT80 T_I0 T_I80 T_LINA T_LINB T_NL presco_interp
 xosc VDD VSS VREFF V1 V2 T_LINA T_LINB T_NL presco_osc
 xcmp VDD VSS EN V1 V2 CLK T_C1 T_C2 presco_comp
+
+* wire loads: the top's routing of the comparator's two rail-to-rail nets, its
+* flat extraction less each leaf's own, grounded parts only (their coupling to
+* each other, 0.04 fF, is listed in the datasheet)
+XWC2 T_C2 VSS cparasitic C=10.6f
+XWCK CLK VSS cparasitic C=3.6f
 .ends presco_top
