@@ -177,10 +177,14 @@ curves: netlists model layout
 pictures: layout
 	klayout -b -r layout/png.py -rd out=doc/layout_sce.png \
 	  -rd gds=build/layout/presco_sce_core.gds,build/layout/presco_sce_amp.gds
-	@for cell in ota_lin ota_nl mcap comp; do \
+	@for cell in ota_lin ota_nl mcap comp interp sce_cap; do \
 	  klayout -b -r layout/png.py -rd out=doc/layout_$$cell.png -rd gds=build/layout/presco_$$cell.gds \
 	    -rd size=1000x640 || exit 1; \
 	done
+	klayout -b -r layout/png.py -rd out=doc/layout_mirror.png -rd gds=build/layout/presco_mirror.gds \
+	  -rd size=900x600
+	klayout -b -r layout/png.py -rd out=doc/layout_top.png -rd gds=build/layout/presco_top.gds \
+	  -rd size=1400x900
 
 curves-sweep:
 	$(CURVES) sweep $(SWEEP_CSV) doc/freq_temp.png --run "$(SWEEP_LABEL)"
