@@ -184,7 +184,7 @@ pictures: layout
 	klayout -b -r layout/png.py -rd out=doc/layout_mirror.png -rd gds=build/layout/presco_mirror.gds \
 	  -rd size=900x600
 	klayout -b -r layout/png.py -rd out=doc/layout_top.png -rd gds=build/layout/presco_top.gds \
-	  -rd size=1400x900
+	  -rd size=1100x700
 
 curves-sweep:
 	$(CURVES) sweep $(SWEEP_CSV) doc/freq_temp.png --run "$(SWEEP_LABEL)"
