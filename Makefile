@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists model layout test check signoff couplings wireload pending junction crossings sweep long curves \
+.PHONY: all osc netlists model layout lean test check signoff couplings wireload pending junction crossings sweep long curves \
         curves-sweep pictures clean
 
 all: osc
@@ -101,12 +101,23 @@ junction: netlists model
 test:
 	python3 -m pytest -q tests
 
+# Simulated netlists: signoff's extraction of each drawn cell (build/extracted) with every MOS
+# device whose four terminals are one net (a dummy) left out, which carries no current and takes
+# about a quarter of each run's time. presco_mcap keeps its own extraction, because its planted
+# fault redraws the layout that the blocks bench must see.
+LEAN_CELLS := $(filter-out presco_mcap,$(CELLS)) presco_top
+lean: netlists layout
+	@mkdir -p build/logs
+	@signoff extract signoff/presco.toml > build/logs/extract_presco.log 2>&1 || { cat build/logs/extract_presco.log; exit 1; }
+	@signoff extract signoff/top.toml > build/logs/extract_top.log 2>&1 || { cat build/logs/extract_top.log; exit 1; }
+	python3 -m presco.lean build/extracted build/lean $(LEAN_CELLS)
+
 # Every configuration runs at once under one limit of JOBS cores: the spec check on all but
 # LANE_JOBS of them, and beside it one lane that runs the top's configuration and then the
 # leaves' one after another on LANE_JOBS. A configuration's log goes to build/logs.
 LANE_JOBS ?= 2
 LEAVES    := $(filter-out signoff/presco.toml signoff/top.toml,$(CONFIGS))
-signoff: netlists model layout
+signoff: netlists model layout lean
 	@mkdir -p build/logs
 	@( status=0; for c in signoff/top.toml $(LEAVES); do \
 	     signoff run $$c -j $(LANE_JOBS) > build/logs/$$(basename $$c .toml).log 2>&1 || { echo "signoff run $$c failed"; status=1; }; \

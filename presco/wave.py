@@ -92,7 +92,10 @@ def cell_sources(path):
     if not path.is_file():
         raise InputError(f"{path}: file not found")
     text = path.read_text()
-    cells = re.findall(r"^\* (\w+)(, extracted by Magic)?\s*\n\.subckt (\w+)", text, re.M)
+    # signoff heads each cell with "* CELL", or "* CELL, extracted by Magic" or "..., extracted
+    # by the project" (a netlist the project gives), and a netlist may add comments of its own
+    cells = re.findall(r"^\* (\w+)(, extracted by (?:Magic|the project))?\s*\n(?:\*[^\n]*\n)*"
+                       r"\.subckt (\w+)", text, re.M)
     if not cells or any(name != subckt for name, _, subckt in cells):
         raise InputError(f"{path}: no cell headers above the subcircuits")
     return {name: bool(tag) for name, tag, _ in cells}

@@ -439,13 +439,17 @@ def raw(freq, vectors, points=None):
 
 
 def cells(lin, nl):
-    """A whole-circuit cells.spice with each OTA cell extracted (True), schematic (False) or absent."""
+    """A whole-circuit cells.spice with each OTA cell extracted by Magic (True), given by the
+    project ("project", with a comment line of its own), schematic (False) or absent (None)."""
     lines = ["* whole-circuit cells", spice_banner("cells.spice")]
     for name, how in (("presco_sce_core", True), ("presco_ota_lin", lin), ("presco_ota_nl", nl),
                       ("presco_mirror", False)):
         if how is None:
             continue
-        lines.append(f"* {name}, extracted by Magic" if how else f"* {name}")
+        if how == "project":
+            lines += [f"* {name}, extracted by the project", f"* {name}, inert devices left out"]
+        else:
+            lines.append(f"* {name}, extracted by Magic" if how else f"* {name}")
         lines += [f".subckt {name} VDD VSS", ".ends"]
     return "\n".join(lines) + "\n"
 
@@ -465,6 +469,7 @@ def records_cases():
         "noise/cells_schematic.spice": cells(False, False),
         "noise/cells_mixed.spice": cells(True, False),
         "noise/cells_no_limiter.spice": cells(True, None),
+        "noise/cells_project.spice": cells("project", "project"),
     }
 
 
@@ -642,6 +647,26 @@ def wireload_cases():
     }
 
 
+def lean_cases():
+    """An extracted cell with two inert dummies (one of them continued on a '+' line), a device
+    with drain and source on one net, and a capacitor on the dummies' net."""
+    body = [
+        "* presco_demo, extracted by Magic",
+        ".subckt presco_demo VDD VSS A Y",
+        "X0 Y A VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.5u",
+        "X1 VSS VSS VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.5u",
+        "X2 vdd VDD VDD VDD sg13_hv_pmos ad=1p pd=4u",
+        "+ as=1p ps=4u w=1u l=0.5u",
+        "X3 Y A Y VDD sg13_hv_pmos w=1u l=0.5u",
+        "Cw0 A VSS 1.5e-15",
+        ".ends presco_demo",
+    ]
+    return {
+        "lean/presco_demo.spice": "\n".join(body) + "\n",
+        "lean/no_subckt.spice": "\n".join(body[2:4]) + "\n",
+    }
+
+
 # ---------------------------------------------------------------------------------------------
 # Writing
 
@@ -651,7 +676,7 @@ def cases():
     out = {}
     for part in (osc_cases, supply_cases, startup_cases, xstart_cases, xloop_cases,
                  enable_cases, sce_cases, records_cases, curves_cases, couplings_cases,
-                 wireload_cases):
+                 wireload_cases, lean_cases):
         out.update(part())
     return out
 

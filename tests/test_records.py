@@ -128,6 +128,7 @@ def test_negative_noise_and_truncated_raw_fail():
 def test_ota_netlist_source():
     assert ota_netlist(CASES / "noise" / "cells_extracted.spice") == "extracted"
     assert ota_netlist(CASES / "noise" / "cells_schematic.spice") == "schematic"
+    assert ota_netlist(CASES / "noise" / "cells_project.spice") == "extracted"
     for name in ("cells_mixed", "cells_no_limiter"):
         with pytest.raises(InputError):
             ota_netlist(CASES / "noise" / f"{name}.spice")
