@@ -103,13 +103,12 @@ test:
 
 # Simulated netlists: signoff's extraction of each drawn cell (build/extracted) with every MOS
 # device whose four terminals are one net (a dummy) left out, which carries no current and takes
-# about a quarter of each run's time. presco_mcap keeps its own extraction, because its planted
-# fault redraws the layout that the blocks bench must see.
-LEAN_CELLS := $(filter-out presco_mcap,$(CELLS)) presco_top
+# about a quarter of each run's time. presco.toml keeps Magic's own extraction of presco_mcap,
+# because its planted fault redraws the layout that the blocks bench must see.
+LEAN_CELLS := $(CELLS) presco_top
 lean: netlists layout
 	@mkdir -p build/logs
-	@signoff extract signoff/presco.toml > build/logs/extract_presco.log 2>&1 || { cat build/logs/extract_presco.log; exit 1; }
-	@signoff extract signoff/top.toml > build/logs/extract_top.log 2>&1 || { cat build/logs/extract_top.log; exit 1; }
+	@signoff extract signoff/extract/presco_extract.toml > build/logs/extract.log 2>&1 || { cat build/logs/extract.log; exit 1; }
 	python3 -m presco.lean build/extracted build/lean $(LEAN_CELLS)
 
 # Every configuration runs at once under one limit of JOBS cores: the spec check on all but
