@@ -36,14 +36,16 @@ Leaf cells (xschem, `xschem/`, each .sch is its own source): `presco_sce_core`, 
 `presco_sce_amp`, `presco_mirror`, `presco_interp`, `presco_ota_lin`, `presco_ota_nl`,
 `presco_mcap`, `presco_comp`. Levels above them (SPICE, `spice/`): `presco_sce.spice` (core,
 filter capacitors and amplifier, with the amplifier output AO as a port), `presco_osc.spice` (two
-linear OTAs, the limiter, two MOS capacitors), `presco_top.spice` (ports `VDD VSS EN VPTAT VT0
-VT80 CLK`, AO joined to PB). Six leaves are drawn in Magic, each by a short script in `layout/`
-that sources the drawing procedures of `layout/draw.tcl`: `presco_sce_core` and `presco_sce_amp`
-(`presco_sce.tcl`), `presco_ota_lin`, `presco_ota_nl`, `presco_mcap` and `presco_comp` (a script
-each), with common-centroid or interdigitated rows, dummies and guard rings (pictures in
-`doc/layout_*.png`). Every bench simulates their capacitance-only extraction. `presco_mirror`,
-`presco_interp` and `presco_sce_cap` are schematics with the kit's junction areas and estimated
-wire loads.
+linear OTAs, the limiter, two MOS capacitors, and the wire loads of V1 and V2),
+`presco_top.spice` (ports `VDD VSS EN VPTAT VT0 VT80 CLK`, AO joined to PB, and the wire loads of
+T_C2 and CLK). All nine leaves are drawn in Magic, each by a short script in `layout/` that
+sources the drawing procedures of `layout/draw.tcl` (`presco_sce.tcl` draws the extractor core
+and amplifier, the others one cell each), with common-centroid or interdigitated rows, dummies
+and guard rings. `layout/presco_top.tcl` places the nine leaves' GDS and joins them with
+straight metal4 and metal5 tracks into `presco_top`, with a VSS and a VDD ring and the seven
+ports on the boundary, and Magic writes its LEF abstract. Pictures are in `doc/layout_*.png`.
+Every bench simulates the capacitance-only extraction of the leaves; the wire loads in the SPICE
+levels stand for the top's routing and come from its flat extraction (datasheet, section 9).
 
 ## Results
 
@@ -155,10 +157,15 @@ aim; only shorter records would bring it back, and none was cut here.
 ## Set-up and use
 
     make            # netlists and layout, then the osc bench at typical, 27 C; names the rows it misses
-    make check      # what CI runs: netlists, model, layout, pytest, `signoff run` on each configuration,
-                    # the couplings onto V1 and V2 inside presco_comp, the pending list
+    make check      # what CI runs: netlists, model, layout, the lean netlists, pytest, `signoff run` on
+                    # each configuration, the couplings from CLK and T_C2 inside presco_comp and in the
+                    # top, the top's routing capacitance, the pending list
 
-Other targets: `make netlists`, `make layout` (Magic writes `build/layout/*.gds`), `make test`
+Other targets: `make netlists`, `make layout` (Magic writes `build/layout/*.gds`, and the top's
+LEF abstract `build/layout/presco_top.lef`), `make lean` (Magic's extraction of every drawn cell
+and of the top, each copied without its inert dummies into `build/lean/`, which every
+configuration simulates), `make wireload` (the routing capacitance of V1, V2, T_C2 and CLK from a
+finished check's runs), `make test`
 (pytest), `make junction` (the junction-area check of `doc/notes/junction-areas.md`), `make
 crossings` (each block's shortest bench at the five crossings of `doc/crossings.md`, outside CI),
 `make sweep` (the model from -20 to 85 C in 5 C steps and at 27 C at each corner, with the
@@ -186,10 +193,10 @@ stands in `signoff/pending`, which CI prints.
 |---|---|
 | `xschem/` | the nine leaf cells (`.sch`, `.sym`) |
 | `spice/` | the SPICE levels above the leaves |
-| `layout/` | `draw.tcl` (the drawing procedures), `presco_sce.tcl`, `presco_ota_lin.tcl`, `presco_ota_nl.tcl`, `presco_mcap.tcl`, `presco_comp.tcl` (Magic, a script a drawn cell), `png.py` (the layout pictures) |
-| `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap_vreff`, `comp` (judged in the drawn cells' configurations); `mcap`, `core`, `interp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
-| `presco/` | product Python: `couplings.py` (couplings between nets of an extracted cell, against their budgets), `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches: the core's describing function at the model's limit cycle), `fit.py` (fundamentals, load split and limiter fit), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
+| `layout/` | `draw.tcl` (the drawing procedures), `presco_sce.tcl`, `presco_mirror.tcl`, `presco_interp.tcl`, `presco_sce_cap.tcl`, `presco_ota_lin.tcl`, `presco_ota_nl.tcl`, `presco_mcap.tcl`, `presco_comp.tcl` (Magic, a script a leaf), `presco_top.tcl` (the top assembly and its abstract), `png.py` (the layout pictures) |
+| `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap_vreff`, `comp`, `mirror_tails`, `interp_steer`, `sce_cap` (judged in the leaves' configurations); `osc` and `startup` also run on the top in `signoff/top.toml`; `mcap`, `core`, `interp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
+| `presco/` | product Python: `couplings.py` (couplings between nets of an extracted cell, against their budgets), `wireload.py` (routing capacitance of a top net: the flat top extraction less each leaf's own), `lean.py` (extracted netlists without their inert dummies), `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches: the core's describing function at the model's limit cycle), `fit.py` (fundamentals, load split and limiter fit), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
 | `tests/` | pytest for `presco`, `cases/` (the synthetic input records that the tests read, written by `make_cases.py`, rerun with `python3 -m tests.make_cases` and compared byte for byte by a test) and `faults/` (the planted faults). There is no `fixtures/`, because no test input is taken from elsewhere. |
-| `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `sce.toml`, `ota_lin.toml`, `ota_nl.toml`, `mcap.toml`, `comp.toml` (the drawn cells, kind analog, one configuration a drawn block), `crossings/` (corners run outside CI), `pending` |
+| `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `top.toml` (the top assembly, kind analog), `sce.toml`, `mirror.toml`, `interp.toml`, `sce_cap.toml`, `ota_lin.toml`, `ota_nl.toml`, `mcap.toml`, `comp.toml` (the leaves, kind analog, one configuration a drawn block), `extract/` (the extraction-only configuration of `make lean`), `crossings/` and `records/` (run outside CI), `pending` |
 | `model/` | `presco_vdp.va`, the Van der Pol model (OpenVAF, compiled by `make model` into `build/model/`) |
-| `doc/` | `datasheet.md`, `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `records.md` and `records/` (long records, jitter estimate), `model_sweep.csv`, `attempts/` (recorded attempts at rows, met or out of reach), `notes/` (design failures, each with cause and fix), the layout pictures `layout_sce.png`, `layout_ota_lin.png`, `layout_ota_nl.png`, `layout_mcap.png`, `layout_comp.png` (`make pictures`); the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `idd.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |
+| `doc/` | `datasheet.md`, `design_review.rst` (every review finding, its fix and its run), `crossings.md`, `records.md` and `records/` (long records, jitter estimate), `model_sweep.csv`, `attempts/` (recorded attempts at rows, met or out of reach), `notes/` (design failures, each with cause and fix), the layout pictures `layout_top.png`, `layout_sce.png`, `layout_mirror.png`, `layout_interp.png`, `layout_sce_cap.png`, `layout_ota_lin.png`, `layout_ota_nl.png`, `layout_mcap.png`, `layout_comp.png` (`make pictures`); the curves that `make curves` generates: `freq_vdd.png`, `startup.png`, `idd.png`, `freq_mismatch.png`, `mcap_cv.png` (and `freq_temp.png` from `make curves-sweep`) |
