@@ -183,6 +183,29 @@ vtc2 t_c2 c2_t 0
 
 BIAS_NODES = ["pb", "pbc", "nb", "nbc", "pbl", "t_amp", "vreff"]
 
+# The decks here build the core from its leaves, so they carry the SPICE levels' wire loads
+# themselves, read from those files: instance, file, and the net it loads there.
+WIRE_LOADS = {"XW1": ("presco_osc.spice", "V1"), "XW2": ("presco_osc.spice", "V2"),
+              "XWC2": ("presco_top.spice", "T_C2"), "XWCK": ("presco_top.spice", "CLK")}
+
+
+def wire_loads():
+    """{instance: capacitance as written} of the wire loads in spice/presco_osc.spice and
+    spice/presco_top.spice."""
+    found = {}
+    for name, (file, net) in WIRE_LOADS.items():
+        path = ROOT / "spice" / file
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words[:1] == [name]:
+                if len(words) != 5 or words[1] != net or words[3] != "cparasitic" \
+                        or not words[4].startswith("C="):
+                    raise InputError(f"{path}: {name} is not a cparasitic on {net}: {line!r}")
+                found[name] = words[4][2:]
+        if name not in found:
+            raise InputError(f"{path}: no wire load {name}")
+    return found
+
 TAIL_NAMES = ["i_la", "i_lb", "i_nl", "i_c1", "i_c2"]
 
 
@@ -200,6 +223,7 @@ def bias_deck(run):
     The limiter sees no differential input, so the core is held quiet and the operating-point
     transient ends on a DC point; its tails and inputs sit where they do in the running core.
     """
+    load = wire_loads()
     return header(run, f"model bias: extractor operating point at {run.where()}") + f"""\
 .include {ROOT / 'spice' / 'presco_sce.spice'}
 
@@ -215,9 +239,11 @@ xlb vdd 0 q1 q2 q2 lb_t presco_ota_lin
 xnl vdd 0 q1 q1 q1 nl_t presco_ota_nl
 xc1 q1 0 presco_mcap
 xc2 q2 0 presco_mcap
-xw1 q1 0 cparasitic C=10f
-xw2 q2 0 cparasitic C=10f
+xw1 q1 0 cparasitic C={load["XW1"]}
+xw2 q2 0 cparasitic C={load["XW2"]}
 xcmp vdd 0 en q1 vreff clk c1_t c2_t presco_comp
+xwc2 c2_t 0 cparasitic C={load["XWC2"]}
+xwck clk 0 cparasitic C={load["XWCK"]}
 cclk clk 0 200f
 
 .control
@@ -244,6 +270,7 @@ def held_core(run, bias, title):
     that its element drives into the core node.
     """
     held = "\n".join(f"vh_{n} {n} 0 {bias[n]:.12g}" for n in BIAS_NODES)
+    load = wire_loads()
     return header(run, f"{title}, {run.where()}") + f"""\
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
@@ -266,15 +293,17 @@ xc1 mc1 0 presco_mcap
 vmc1 mc1 v1 0
 xc2 mc2 0 presco_mcap
 vmc2 mc2 v2 0
-xw1 w1 0 cparasitic C=10f
+xw1 w1 0 cparasitic C={load["XW1"]}
 vw1 w1 v1 0
-xw2 w2 0 cparasitic C=10f
+xw2 w2 0 cparasitic C={load["XW2"]}
 vw2 w2 v2 0
 
 * comparator and clock load
 xcmp vdd 0 en cm_p cm_n clk c1_t c2_t presco_comp
 vcmp cm_p v1 0
 vcmn cm_n v2 0
+xwc2 c2_t 0 cparasitic C={load["XWC2"]}
+xwck clk 0 cparasitic C={load["XWCK"]}
 cclk clk 0 200f
 
 * core nodes

@@ -91,3 +91,18 @@ def test_limiter_phase_sign_caught(core_run):
 def test_unread_pin_stops_the_bench(core_run):
     with pytest.raises(SimulationError, match="not read"):
         core_run(flip="i_cmp")
+
+
+def test_decks_carry_the_levels_wire_loads(tmp_path):
+    """The model's decks build the core from its leaves, so their wire loads must be the SPICE
+    levels' own, read from those files."""
+    loads = model.wire_loads()
+    assert set(loads) == {"XW1", "XW2", "XWC2", "XWCK"}
+    osc = (model.ROOT / "spice" / "presco_osc.spice").read_text()
+    assert f"XW1 V1 VSS cparasitic C={loads['XW1']}" in osc
+    assert f"XW2 V2 VSS cparasitic C={loads['XW2']}" in osc
+    run = model.Run(folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", corner="tt")
+    bias = {n: 1.0 for n in model.BIAS_NODES}
+    for deck in (model.bias_deck(run), model.held_core(run, bias, "test")):
+        assert f"xw1 " in deck and f"cparasitic C={loads['XW1']}" in deck
+        assert f"cparasitic C={loads['XWC2']}" in deck and f"cparasitic C={loads['XWCK']}" in deck
