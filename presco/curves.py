@@ -194,10 +194,12 @@ def run_point(folder):
 
 def netlist_source(folder):
     """Which cells a run simulated from their layout, read from its cells.spice headers."""
-    drawn = [cell for cell, extracted in cell_sources(Path(folder) / "cells.spice").items()
-             if extracted]
+    cells = cell_sources(Path(folder) / "cells.spice")
+    drawn = [cell for cell, extracted in cells.items() if extracted]
     if not drawn:
         return "every block from its schematic"
+    if len(drawn) == len(cells):
+        return f"every cell extracted (C only): {', '.join(drawn)}"
     return f"{', '.join(drawn)} extracted (C only), other blocks schematic"
 
 

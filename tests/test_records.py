@@ -132,3 +132,15 @@ def test_ota_netlist_source():
     for name in ("cells_mixed", "cells_no_limiter"):
         with pytest.raises(InputError):
             ota_netlist(CASES / "noise" / f"{name}.spice")
+
+
+def test_curve_caption_names_the_extracted_cells(tmp_path):
+    from presco.curves import netlist_source
+    (tmp_path / "cells.spice").write_text(
+        "* presco_mirror, extracted by the project\n.subckt presco_mirror A\n.ends\n"
+        "* presco_mcap, extracted by Magic\n.subckt presco_mcap A\n.ends\n")
+    assert netlist_source(tmp_path) == "every cell extracted (C only): presco_mirror, presco_mcap"
+    (tmp_path / "cells.spice").write_text(
+        "* presco_mirror\n.subckt presco_mirror A\n.ends\n"
+        "* presco_mcap, extracted by Magic\n.subckt presco_mcap A\n.ends\n")
+    assert netlist_source(tmp_path) == "presco_mcap extracted (C only), other blocks schematic"

@@ -50,109 +50,113 @@ levels stand for the top's routing and come from its flat extraction (datasheet,
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the
-curves, the model, the jitter estimate and the porting note. The table below holds each row's
-worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit 8b86aa9
-(2026-12-24, empty HOME, no standard input; 23 min 48 s in all on 8 cores, 1349 s for the spec
-check). `signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp alone, which is set
-out of reach, and the five configurations of the drawn cells (`sce`, `ota_lin`, `ota_nl`, `mcap`,
-`comp`) each end `SIGNOFF PASS`. In every bench of that run the six drawn cells are simulated from
-their extraction and the mirror, interpolator and filter from their schematics, which signoff
-labels "met on the schematic" because the netlist still holds schematic leaves. The model rows
-come from the `model` and `blocks` benches of the same run.
+curves, the model, the layout, the jitter estimate and the porting note. The table below holds
+each row's worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit
+@RUN (2026-12-24, empty HOME, no standard input; @TIME in all on 8 cores).
+`signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp alone, which is set out of
+reach, and the ten configurations of kind analog (the top and the nine leaves) each end
+`SIGNOFF PASS`. In every bench of `signoff/presco.toml` all nine leaves are simulated from their
+extraction (capacitance only, the inert dummies left out, `make lean`) and the SPICE levels add
+the wire loads of the top's routing; `signoff/top.toml` simulates the flat extraction of the
+whole block. The model rows come from the `model` and `blocks` benches of the same run.
 Corners: tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -20 C), ff_hot (ff, bcs, 3.6 V,
 85 C); rows with temperatures run each corner at -20, 27 and 85 C. "Worst" is the figure nearest
 its limit, at the place named.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| freq_typ | 0.95-1.05 MHz | 1.0081 MHz | tt, 27 C | met |
-| freq_max | <= 1.155 MHz | 1.0135 MHz | ff_hot, 27 C | met |
-| freq_min | >= 0.855 MHz | 0.97422 MHz | ss_cold, 85 C | met |
-| goal spread_pct | <= 10 % | 3.36 % | all corners and temperatures | met |
-| freq_stretch (stretch) | 0.95-1.05 MHz | 0.97422-1.0135 MHz | all | met |
-| supply | <= 1.5 % | 0.091 % | tt, 27 C | met |
-| sigma | <= 3 % | 1.11 % | tt, 30 samples | met |
-| sigma_stretch (stretch) | <= 1.5 % | 1.11 % | tt, 30 samples | met |
-| duty | 42-58 % | 48.86-51.26 % | all | met |
-| swing | >= 95 % | 100.13 % | tt, 85 C | met |
-| idd | <= 50 uA | 43.31 uA | tt, 27 C | met |
-| startup | <= 50 us | 7.22 us | ff_hot | met |
-| xloop_pm | >= 45 deg | 64.47 deg | tt (65.4 at most) | met |
-| xstart | <= 50 us | 5.60 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
-| model_agree | <= 3 % | 0.305 % (0.002-0.305 %) | tt | met |
-| duty_mc (project) | 42-58 % in every sample | 47.33-52.38 % | tt, 30 samples | met |
-| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.18 %, sigma 1.24 %: 47.47 to 54.89 % | ss_cold, 30 samples | met |
-| sigma_cold (project) | <= 3 % | 1.38 % | ss_cold, 30 samples | met |
+| freq_typ | 0.95-1.05 MHz | 1.0039 MHz | tt, 27 C | met |
+| freq_max | <= 1.155 MHz | 1.0100 MHz | ff_hot, 27 C | met |
+| freq_min | >= 0.855 MHz | 0.96916 MHz | ss_cold, 85 C | met |
+| goal spread_pct | <= 10 % | 3.46 % | all corners and temperatures | met |
+| freq_stretch (stretch) | 0.95-1.05 MHz | 0.96916-1.0100 MHz | all | met |
+| supply | <= 1.5 % | 0.088 % | tt, 27 C | met |
+| sigma | <= 3 % | 0.86 % | tt, 30 samples | met |
+| sigma_stretch (stretch) | <= 1.5 % | 0.86 % | tt, 30 samples | met |
+| duty | 42-58 % | 48.99-51.88 % | all | met |
+| swing | >= 95 % | 100.12 % | ff_hot, 27 C | met |
+| idd | <= 50 uA | 43.50 uA | tt, 27 C | met |
+| startup | <= 50 us | 7.41 us | ss_cold | met |
+| xloop_pm | >= 45 deg | 65.44 deg | tt (66.40 at most) | met |
+| xstart | <= 50 us | 5.63 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
+@MODELROW
+| duty_mc (project) | 42-58 % in every sample | 47.98-54.10 % | tt, 30 samples | met |
+| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 52.00 %, sigma 1.66 %: 47.02 to 56.97 % | ss_cold, 30 samples | met |
+| sigma_cold (project) | <= 3 % | 1.08 % | ss_cold, 30 samples | met |
 | sce_if (project) | 0.8-1.25 | 1.011-1.027 | all | met |
-| enable_restart (project) | <= 50 us | 15.6 us | ff_hot | met |
-| enable_ioff (project) | <= 1 uA | 0.0126 uA | ff_hot | met |
-| amp (project) | <= 100 mV | 138.4-163.6 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
+| enable_restart (project) | <= 50 us | 15.8 us | ff_hot | met |
+| enable_ioff (project) | <= 1 uA | 0.0119 uA | ff_hot | met |
+| amp (project) | <= 100 mV | 138.7-163.8 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
 | su_off (project) | <= 250 mV | 26.3 mV | ff_hot, -20 C | met |
-| blocks_g (project) | 11.33-13.84 uS | 11.739-12.725 uS | ss_cold / ff_hot | met |
-| blocks_gh (project) | 26.00-31.77 uS | 26.714-28.608 uS | ss_cold / tt | met |
-| blocks_c1 (project) | 2.044-2.497 pF | 2.2204-2.3517 pF | ss_cold / ff_hot | met |
-| blocks_c2 (project) | 1.527-1.865 pF | 1.5791-1.7422 pF | ss_cold / ff_hot | met |
+@BLOCKROWS
 
-The drawn cells' own configurations judge DRC, LVS and one row on the cell alone at every corner,
-on its extraction, with the bias chain and loads from their netlists.
+The top's own configuration runs the frequency, duty, swing, start-up, current, su_off and PB
+ripple rows on the flat extraction of presco_top, routing included, with DRC, LVS and the LEF
+abstract (datasheet, section 9).
 
-| configuration | row | limit | figures at tt / ss_cold / ff_hot | status |
+| row (signoff/top.toml) | limit | worst figure | where | status |
 |---|---|---|---|---|
-| sce | xloop_pm | >= 45 deg | 64.47 / 65.40 / 64.64 deg | met; DRC 0 errors, LVS match |
+| freq_typ | 0.95-1.05 MHz | 1.0033 MHz | tt, 27 C | met |
+| freq_max / freq_min | <= 1.155 / >= 0.855 MHz | 1.0086 / 0.96931 MHz | ff_hot 27 C / ss_cold 85 C | met |
+| goal spread_pct (from the top's own three) | <= 10 % | 3.39 % | all | met |
+| freq_stretch (stretch) | 0.95-1.05 MHz | 0.96931-1.0086 MHz | all | met |
+| duty | 42-58 % | 49.04-51.93 % | all | met |
+| swing | >= 95 % | 100.12 % | ff_hot, 85 C | met |
+| idd | <= 50 uA | 43.50 uA | tt, 27 C | met |
+| startup | <= 50 us | 7.50 us | ss_cold | met |
+| su_off (project) | <= 250 mV | 26.3 mV | ff_hot, -20 C | met |
+| pb_ripple (project, per-period PB ripple that moves f by 0.1 %) | <= 0.7 mV | 0.111 mV | ss_cold, 85 C | met |
+
+Each leaf's own configuration judges DRC, LVS and rows on the cell alone at every corner, on its
+extraction, with the bias chain and loads from their netlists.
+
+| configuration | rows | limit | figures at tt / ss_cold / ff_hot | status |
+|---|---|---|---|---|
+| sce | xloop_pm, on the extracted core, amplifier, filter and mirror | >= 45 deg | 65.44 / 66.40 / 65.64 deg | met; DRC 0 errors, LVS match |
+| mirror | each tail's current per unit over the lin tails' unit current | lin tails +-0.5 %, T_NL, T_AMP +-1 %, T_I0, T_I80 +-1.5 %, T_C1, T_C2 +-3 % | T_C2 1.0106 / 1.0125 / 1.0109, T_C1 1.0107 / 1.0120 / 1.0115, the others within 0.001 % | met; DRC 0 errors, LVS match |
+| interp | steered current DIA at VPTAT = VT0 and VT80, and the span | +-10 % about each corner's design figure | at VT0 0.695 / 0.500 / 0.946 uA, at VT80 1.986 / 1.466 / 2.515 uA | met; DRC 0 errors, LVS match |
+| sce_cap | c_vreff, c_vchw | 5.815-7.106 pF, 2.081-2.543 pF | 6.461 / 6.263 / 6.666 pF, 2.312 / 2.275 / 2.362 pF | met; DRC 0 errors, LVS match |
 | ota_lin | g_lin (G at its design tail) | 11.6-14.1 uS | 12.862 / 12.128 / 12.999 uS | met; DRC 0 errors, LVS match |
 | ota_nl | gh (Gh at its design tail) | 27.0-32.9 uS | 29.994 / 27.412 / 29.702 uS | met; DRC 0 errors, LVS match |
 | mcap | c_vreff (C at VREFF, 150 mV at 1 MHz) | 1.519-1.855 pF | 1.6870 / 1.6303 / 1.7443 pF | met; DRC 0 errors, LVS match |
-| comp | comp_duty (quadrature sines into 200 fF) | 48-52 % | 48.890 / 49.563 / 48.002 % | met; DRC 0 errors, LVS match |
+| comp | comp_duty (quadrature sines into 200 fF) | 48-52 % | 48.890 / 49.563 / 48.003 % | met; DRC 0 errors, LVS match |
 
-The comparator's duty row holds at ff_hot by 0.002 points (`doc/notes/layout-comp-duty-margin.md`).
-Inside presco_comp no coupling from CLK or T_C2 onto INP or INN is extracted (budget 0.3 fF each,
-`make couplings`), because two VSS rings and more than 27 um lie between them.
+The comparator's duty row holds at ff_hot by 0.003 points (`doc/notes/layout-comp-duty-margin.md`).
+No coupling from CLK or T_C2 onto V1, V2, PB or VREFF is extracted in the flat top, nor onto INP
+or INN inside presco_comp (budgets 0.3, 0.3, 0.5 and 2.5 fF, `make couplings`). The top's routing
+adds 23.0 fF to V1, 15.7 fF to V2, 10.6 fF to T_C2 and 3.6 fF to CLK (`make wireload`), which the
+SPICE levels carry as wire loads.
 
 The model takes G, Gh, vL, C1, C2, C12 and C21 from the core's describing function at its own
 limit cycle (`doc/datasheet.md`, section 6), and the block rows' windows sit 10 % either side
-of those figures at tt in the schematic design. Five planted faults are caught: the extractor
+of those figures at tt in the schematic design. Six planted faults are caught: the extractor
 amplifier's inputs swapped in `spice/presco_sce.spice` (xloop_pm gives no figure), presco_mcap
-drawn with four capacitor units in place of five in `layout/presco_mcap.tcl` (blocks_c1 falls to
-1.867-1.988 pF, below its window, at every corner), one weak S4 group's gate on the wrong net in
+drawn with four capacitor units in place of five in `layout/presco_mcap.tcl` (blocks_c1 falls
+below its window at every corner), one weak S4 group's gate on the wrong net in
 `layout/presco_sce.tcl` (LVS fails), one limiter input unit's gate on INP in
-`layout/presco_ota_nl.tcl` (LVS fails), and the presco_mcap schematic with four units against the
-drawn five (LVS fails). Areas: presco_sce_core 35 996 um2, presco_sce_amp 23 734 um2,
-presco_ota_lin 3 265 um2 (twice in the core), presco_ota_nl 2 545 um2, presco_mcap 3 575 um2
-(twice), presco_comp 3 315 um2. The crossings outside CI are in `doc/crossings.md`, the review
-findings with their runs in `doc/design_review.rst`, the mismatch shares in
-`doc/notes/mismatch-shares.md`, and the model's long records and jitter estimate in
-`doc/records.md`.
+`layout/presco_ota_nl.tcl` (LVS fails), the presco_mcap schematic with four units against the
+drawn five (LVS fails), and in `layout/presco_top.tcl` the T_LINA riser landed on lin B's tail
+spine, which joins two tails and opens a third (the top's LVS fails). Areas: presco_top
+237 936 um2 (618.4 x 384.8 um), presco_mirror 43 230 um2, presco_sce_core 35 996 um2,
+presco_sce_amp 23 734 um2, presco_sce_cap 11 414 um2, presco_interp 5 554 um2, presco_mcap
+3 575 um2 (twice), presco_comp 3 315 um2, presco_ota_lin 3 265 um2 (twice), presco_ota_nl
+2 545 um2. The crossings outside CI are in `doc/crossings.md`, the review findings with their
+runs in `doc/design_review.rst`, the mismatch shares in `doc/notes/mismatch-shares.md`, and the
+model's long records and jitter estimate in `doc/records.md`.
 
 ## CI time
 
-The CI run of 8b86aa9 took 23 min 48 s on 8 cores (1428 s). `make check` runs
-`signoff/presco.toml` on 7 jobs and the five configurations of the drawn cells one after another
-on the eighth. The spec check of presco.toml took 1349 s and its two faults 68 s. The other
-configurations took about 15 min together and ended long before it: comp 343 s (its three
-comparator runs 9.4 min of simulation), sce about 210 s, mcap 150 s, ota_lin and ota_nl about
-95 s each. The next table gives the simulation time of each presco.toml bench, summed over its
-runs from the run folders' file times.
-
-| bench | runs | time summed over runs | before (CI of c47839f, two drawn cells) |
-|---|---|---|---|
-| osc | 69 (9 corner points, 60 mismatch samples) | 103 min | 103 min |
-| enable | 3 | 16.5 min | 16.0 min |
-| startup | 3 | 10.9 min | 11.8 min |
-| model | 3 | 5.8 min | 5.7 min |
-| xstart | 6 | 5.0 min | 5.6 min |
-| supply | 1 (three supplies in one deck) | 4.7 min | 4.3 min |
-| blocks | 3 | 3.3 min | 3.9 min |
-| xloop | 3 | 2.6 min | 2.7 min |
-| sce | 3 | 2.0 min | 2.1 min |
-
-The extraction of the four new cells did not slow the benches. One osc run at tt, 27 C with the
-six cells extracted took 80.7 s on its own before the whole run (`signoff sim`, one job), and
-84.6 s in the CI run. Two later CI runs of the same benches gave every figure of the first to the last digit but
-ran slower on the same machine: 29 min 41 s on commit 2ca136c (spec check 1644 s) and 32 min
-13 s on commit 4a7be9f (spec check 1813 s, runs summed 206 min against 155 min, osc 133 min). The
-cause of the slowdown was not found. The spec check is bound by the sum of its runs, which keep
-all 7 of its jobs busy to within 2 min of its end, so on the slower runs CI is over the 30 min
-aim; only shorter records would bring it back, and none was cut here.
+`make check` runs every configuration at once under one limit of 8 jobs: the spec check of
+`signoff/presco.toml` on 6, and beside it one lane on 2 that runs `signoff/top.toml` and then
+the eight leaves' configurations one after another. In the CI run of @RUN the whole of
+`.ci/run` took @TIME, the spec check 1580 s of rows and its two faults 102 s; the lane ended
+about two minutes before it. Each configuration's time is in `doc/notes/ci-time-configurations.md`.
+The dummies whose four terminals share one net (152 of the 656 devices of the whole circuit)
+are left out of every simulated netlist, which no row reads and which took the same checks
+from 2486 s to the figure above (`doc/notes/ci-time-lean-netlists.md`). The machine's speed has
+varied between runs of identical benches before (23 min 48 s to 32 min 13 s for one commit
+of the earlier design), so a run can come out over the 30 min aim; no row, corner or sample
+count was cut to meet it.
 
 ## Set-up and use
 

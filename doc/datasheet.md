@@ -65,65 +65,66 @@ passives and temperature were run once outside CI (`doc/crossings.md`).
 ## 4. Electrical characteristics
 
 Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
-8b86aa9 (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
-The extractor core and amplifier, both linear OTAs, the limiter, both MOS capacitors and the
-comparator are simulated from their extracted layout (capacitance only) in every bench, and the
-mirror, the interpolator and the filter capacitors from their schematics. Min and max are taken
-over the corners and temperatures that each row names, and typ is tt at 27 °C.
+@RUN (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
+All nine leaf cells are simulated from their extracted layout (capacitance only, the inert
+dummies left out, section 9) in every bench, and the SPICE levels above them carry the wire
+loads of the top's routing. Min and max are taken over the corners and temperatures that each row
+names, and typ is tt at 27 °C. The rows that the top's own configuration runs on the flat
+extraction of the whole block, routing included, are compared with these in section 9.4.
 
 | parameter | row | limit | min | typ | max | unit | where min / max |
 |---|---|---|---|---|---|---|---|
-| frequency, typical | freq_typ | 0.95–1.05 | | 1.0081 | | MHz | tt, 27 °C |
-| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.97422 | 1.0081 | 1.0135 | MHz | ss_cold 85 °C / ff_hot 27 °C |
-| spread about typical | goal spread_pct | ≤ 10 | | | 3.36 | % | ss_cold 85 °C |
-| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.97422 | 1.0081 | 1.0135 | MHz | ss_cold 85 °C / ff_hot 27 °C |
-| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.091 | | % | tt, 27 °C |
-| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 1.11 | | % | tt, 27 °C |
-| frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.38 | % | ss_cold |
-| duty cycle | duty | 42–58 | 48.86 | 50.36 | 51.26 | % | ss_cold 85 °C / ss_cold −20 °C |
-| duty cycle, 30 samples | duty_mc | 42–58 | 47.33 | | 52.38 | % | tt, 27 °C |
-| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 47.47 | 51.18 | 54.89 | % | ss_cold |
-| CLK swing as a share of VDD | swing | ≥ 95 | 100.13 | 100.13 | | % | tt 85 °C |
-| supply current | idd | < 50 | | 43.31 | | µA | tt, 27 °C |
-| start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.35 | 6.69 | 7.22 | µs | ss_cold / ff_hot |
-| extractor start-up, 10 µs ramp | xstart | ≤ 50 | 4.53 | 4.64 | 5.60 | µs | ss_cold / ff_hot |
+| frequency, typical | freq_typ | 0.95–1.05 | | 1.0039 | | MHz | tt, 27 °C |
+| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.96916 | 1.0039 | 1.0100 | MHz | ss_cold 85 °C / ff_hot 27 °C |
+| spread about typical | goal spread_pct | ≤ 10 | | | 3.46 | % | ss_cold 85 °C |
+| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.96916 | 1.0039 | 1.0100 | MHz | ss_cold 85 °C / ff_hot 27 °C |
+| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.088 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 0.86 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.08 | % | ss_cold |
+| duty cycle | duty | 42–58 | 48.99 | 50.74 | 51.88 | % | ff_hot 85 °C / ss_cold −20 °C |
+| duty cycle, 30 samples | duty_mc | 42–58 | 47.98 | | 54.10 | % | tt, 27 °C |
+| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 47.02 | 52.00 | 56.97 | % | ss_cold |
+| CLK swing as a share of VDD | swing | ≥ 95 | 100.12 | 100.12 | | % | ff_hot 27 °C |
+| supply current | idd | < 50 | | 43.50 | | µA | tt, 27 °C |
+| start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.74 | 6.74 | 7.41 | µs | tt / ss_cold |
+| extractor start-up, 10 µs ramp | xstart | ≤ 50 | 1.10 | 4.42 | 5.63 | µs | ss_cold / ff_hot |
 | extractor start-up, 1 ms ramp | xstart | ≤ 50 | | 0 | | µs | every corner |
-| extractor loop phase margin | xloop_pm | ≥ 45 | 64.47 | 64.47 | 65.40 | deg | tt / ss_cold |
-| restart after EN low | enable_restart | ≤ 50 | 11.86 | 12.31 | 15.55 | µs | ss_cold / ff_hot |
-| supply current, EN low | enable_ioff | ≤ 1 | 0.0040 | 0.0076 | 0.0126 | µA | ss_cold / ff_hot |
+| extractor loop phase margin | xloop_pm | ≥ 45 | 65.44 | 65.44 | 66.40 | deg | tt / ss_cold |
+| restart after EN low | enable_restart | ≤ 50 | 12.36 | 12.74 | 15.82 | µs | ss_cold / ff_hot |
+| supply current, EN low | enable_ioff | ≤ 1 | 0.0033 | 0.0070 | 0.0119 | µA | ss_cold / ff_hot |
 | strong-branch inversion level, simulated over predicted | sce_if | 0.8–1.25 | 1.011 | 1.019 | 1.027 | | ff_hot / ss_cold |
-| start-up gate over the settled window | su_off | ≤ 250 | 9.3 | 15.3 | 26.3 | mV | ss_cold 85 °C / ff_hot −20 °C |
-| V1 peak about VREFF | amp | ≤ 100 | 138.4 | 158.6 | 163.6 | mV | not met, see section 10 |
-| model frequency against transistors | model_agree | ≤ 3 | 0.002 | 0.305 | 0.305 | % | ff_hot / tt |
-| G of lin A and lin B, model parameter | blocks_g | 11.33–13.84 | 11.739 | 12.522 | 12.725 | µS | ss_cold / ff_hot |
-| Gh of the limiter, model parameter | blocks_gh | 26.00–31.77 | 26.714 | 28.608 | 28.608 | µS | ss_cold / tt |
-| C1, model parameter | blocks_c1 | 2.044–2.497 | 2.2204 | 2.2966 | 2.3517 | pF | ss_cold / ff_hot |
-| C2, model parameter | blocks_c2 | 1.527–1.865 | 1.5791 | 1.6514 | 1.7422 | pF | ss_cold / ff_hot |
+| start-up gate over the settled window | su_off | ≤ 250 | 9.2 | 15.3 | 26.3 | mV | ss_cold 85 °C / ff_hot −20 °C |
+| V1 peak about VREFF | amp | ≤ 100 | 138.7 | 158.9 | 163.8 | mV | not met, see section 10 |
+@MODELROWS
 
-The supply current at the other corners is 30.0 µA (ss_cold, −20 °C, 3.0 V) to 59.8 µA (ff_hot,
+The supply current at the other corners is 30.2 µA (ss_cold, −20 °C, 3.0 V) to 60.0 µA (ff_hot,
 85 °C, 3.6 V). The idd row applies at tt, 27 °C only. The frequency over temperature is, in MHz:
 
 | corner | −20 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| tt | 0.98965 | 1.00812 | 0.98541 |
-| ss_cold | 0.98018 | 0.99797 | 0.97422 |
-| ff_hot | 0.99407 | 1.01353 | 0.99512 |
+| tt | 0.98565 | 1.00393 | 0.98086 |
+| ss_cold | 0.97555 | 0.99313 | 0.96916 |
+| ff_hot | 0.99061 | 1.00999 | 0.99124 |
 
-The osc bench reads the last 20 clock periods of a 45 µs record. On the earlier design, with
+The osc bench reads the last 20 clock periods of a 45 µs record. On an earlier design, with
 four of these cells still schematics, the nine points lay within 0.034 % of those of a 50 µs
-record (`doc/notes/ci-time-records.md`).
+record (`doc/notes/ci-time-records.md`). The duty under mismatch in the cold reaches 56.97 % at
+mean + 3σ, 1.03 points inside its limit. The same circuit gave 56.34 % in a run that kept the
+inert dummies (CI run of a6c0495): each sample's draws fall on other devices when the device
+list changes, and a sigma of 30 samples moves by about 13 % from one set of draws to another.
 
 ## 5. Typical curves
 
 Each curve names its run and its source in its caption line. They are generated by
-`make curves` (`presco/curves.py`) from the CI run of commit 8b86aa9 and single runs at the same
-commit, with the six drawn cells extracted, and the temperature sweep by `make sweep`.
+`make curves` (`presco/curves.py`) from the CI run of commit e8fb996 and single runs at the same
+commit, with all nine leaves extracted, and the temperature sweep by `make sweep`.
 
 Frequency against temperature at each corner, from the model (block parameters from the
 describing function at every 5 °C and at 27 °C, `doc/model_sweep.csv`), with the transistor
-points of the osc bench. The sweep (`make sweep SWEEP_JOBS=6`, 24 min) ran in the fresh clone of
-commit 8b86aa9 after its CI run, with the six drawn cells extracted. The model lies 0.002–0.31 %
-above the transistor points at −20, 27 and 85 °C at every corner:
+points of the osc bench. The sweep (`make sweep SWEEP_JOBS=6`, 24 min) ran in a fresh clone of
+commit 8b86aa9, with six leaves drawn and extracted and the mirror, the interpolator and the
+filter from their schematics. It was not rerun with the nine leaves drawn. On that design the
+model lay 0.002–0.31 % above the transistor points at −20, 27 and 85 °C at every corner:
 
 ![frequency against temperature](freq_temp.png)
 
@@ -136,9 +137,9 @@ Start-up at tt, 27 °C, from a 10 µs supply ramp:
 ![start-up](startup.png)
 
 Supply current over two settled periods at tt, 27 °C. The comparator's common-source stage
-conducts while CLK is high, so the current steps from 40.2 µA with CLK low to 46.4 µA with it
-high, with spikes up to 90.7 µA at the rising edges. The mean is 43.31 µA and the component at
-the clock frequency 4.66 µA peak:
+conducts while CLK is high, so the current steps from 40.6 µA with CLK low to 46.3 µA with it
+high, with spikes up to 93.9 µA at the rising edges. The mean is 43.50 µA and the component at
+the clock frequency 4.48 µA peak:
 
 ![supply current](idd.png)
 
@@ -240,8 +241,8 @@ separated.
 The strong branch of the extractor is set by size ratios alone (S2/S1 = 3, S5/S4 = 5). The
 exact balance of the channel-voltage equations with the ACM interpolation function predicts an
 inversion level of 46.9; the strong-inversion asymptote of the reference (eq. 13) gives 70.2.
-The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of 8b86aa9,
-extracted extractor).
+The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of @RUN,
+every leaf extracted).
 
 | corner | simulated i_f | simulated / predicted | VCHW simulated | VCHW predicted | I_X |
 |---|---|---|---|---|---|
@@ -253,68 +254,162 @@ VCHS equals VCHW within 0.01 mV at every corner.
 
 ## 9. Layout
 
-Six of the nine leaf cells are drawn in Magic, each by a short Tcl script in `layout/` that
-places unit devices in straight rows with source/drain and gate tracks in the channels between
-them, tap rings and tap stripes, and metal3 spines that carry the nets out of the rows. The
-drawing procedures are shared (`layout/draw.tcl`), and each script holds its cell's placement,
-matching and ports. The next table lists the drawn cells with their matching and their areas from
-the CI run of commit 8b86aa9.
+### 9.1 Leaf cells
+
+All nine leaf cells are drawn in Magic, each by a short Tcl script in `layout/` that places unit
+devices in straight rows with source/drain and gate tracks in the channels between them, tap
+rings and tap stripes, and metal3 spines that carry the nets out of the rows. The drawing
+procedures are shared (`layout/draw.tcl`), and each script holds its cell's placement, matching
+and ports. The leaves use metal1 to metal3 only. The next table lists the cells with their
+matching, their areas and their wiring capacitance from the CI run of commit @RUN.
 
 | cell | script | matching | area (µm²) | wiring (fF) |
 |---|---|---|---|---|
 | presco_sce_core | `presco_sce.tcl` | both branches in one common-centroid array, dummies at the row ends | 35 996 | 1 855 |
 | presco_sce_amp | `presco_sce.tcl` | input pair and folding sinks ABBA, dummies | 23 734 | 987 |
+| presco_mirror | `presco_mirror.tcl` | all 49 PB-gated copies of I_X (both reference legs, T_AMP, T_LINA, T_LINB, T_NL, T_I0, T_I80) in one row, mirror-symmetric about its centre with a dummy at each end, the cascodes in a row of their own in the same order; the PBL group (T_C1, the PBL diode, the decoupling, T_C2 last) in its own VDD ring at the far end | 43 230 | 1 900 |
+| presco_interp | `presco_interp.tcl` | each input pair common-centroid (A1 A2 A1 A2 A2 A1 A2 A1 between dummies), the output mirrors interdigitated in two rows, the NMOS mirror mirror-symmetric | 5 554 | 216 |
+| presco_sce_cap | `presco_sce_cap.tcl` | 4 rows of 8 units inside a ring of dummies, VCHW in the lower two rows and VREFF in the upper two with a VSS tap stripe between them | 11 414 | 455 |
 | presco_ota_lin (lin A, lin B) | `presco_ota_lin.tcl` | input strings ABBA, degeneration pair side by side between dummies, load mirror ABBA with dummies | 3 265 | 115 |
 | presco_ota_nl | `presco_ota_nl.tcl` | input pair ABBA, load mirror ABBA with dummies | 2 545 | 78 |
 | presco_mcap (on V1, on V2) | `presco_mcap.tcl` | five units in a row between dummies, a row of dummies above and below, all inside one VSS ring | 3 575 | 61 |
 | presco_comp | `presco_comp.tcl` | input pair ABBA in its own T_C1 well, mirror side by side between dummies, output stage in blocks of its own behind VSS rings | 3 315 | 80 |
 
-The OTA-C core (lin A, lin B, the limiter and both capacitors) covers 16 224 µm² of cell area,
-and the six drawn leaves 79 270 µm². The mirror, the interpolator and the filter capacitors are
-not drawn yet, and no top-level layout joins the cells. Each drawn cell has its own
-configuration of kind analog (`signoff/sce.toml`, `ota_lin.toml`, `ota_nl.toml`, `mcap.toml`,
-`comp.toml`), which judges DRC (0 errors), LVS (match) and one row on the cell alone at every
-corner (README, Results), and every bench of `signoff/presco.toml` simulates the six
+Every leaf has its own configuration of kind analog (`signoff/sce.toml`, `mirror.toml`,
+`interp.toml`, `sce_cap.toml`, `ota_lin.toml`, `ota_nl.toml`, `mcap.toml`, `comp.toml`), which
+judges DRC (0 errors), LVS (match) and rows on the cell alone at every corner (README,
+Results). `signoff/sce.toml` judges the extractor's loop on the core, the amplifier, the filter
+and the mirror, all four extracted. Every bench of `signoff/presco.toml` simulates the nine
 extractions.
 
-A rail-to-rail net (CLK, T_C2) coupled onto a core node moves the frequency by 0.33–0.39 % per
-fF onto V1 or V2, so the drawn cells keep these couplings within 0.3 fF. Only presco_comp holds
-both kinds of net. The next table gives its couplings from the extraction of the CI run
-(`make couplings`).
+### 9.2 Top assembly
 
-| coupling in presco_comp | extracted | budget |
+`layout/presco_top.tcl` places the nine leaves' GDS as instances and joins their metal3 spines
+with straight metal4 (horizontal) and metal5 (vertical) tracks, drawn by hand, with no router.
+Each track shape is checked against the other nets' shapes on its layer as it is drawn, so a
+crossing stops the script. The floorplan is shown below.
+
+- The bias cells stand in a row along the bottom, left to right: the extractor core, its
+  amplifier, and the interpolator with the filter capacitors above it.
+- A channel over the bias row carries PB, PBC, NB, NBC, T_AMP, VCHS, VCHW, T_I0, T_I80, EN and
+  the three core tails to the mirror, which lies above the channel. The tails leave the mirror as
+  currents and reach the core on metal5 risers left of it.
+- The OTA-C core stands as a column right of the bias row, from the bottom: presco_mcap on V1,
+  lin A, the limiter, lin B and presco_mcap on V2 (turned over). V1 and V2 rise right of the
+  column, 3 µm apart with a VSS riser between them and VSS on either side.
+- The comparator, turned over so that its inputs face the core, sits on top of the column at the
+  right edge, where CLK leaves the block. The mirror's PBL group (T_C1, T_C2) is the top row of
+  the mirror, next to the comparator, and T_C1 and T_C2 run from it at that height and drop into
+  the comparator from above, away from the core, the channel and VREFF.
+- VREFF runs along the bottom edge from the extractor and its filter to lin A. A VSS ring on the
+  boundary and a VDD ring inside it take every leaf's supply.
+
+The block measures 618.4 × 384.8 µm (237 936 µm², against 139 468 µm² for the nine leaves; the upper
+left corner is empty). Its abstract is written by Magic's `lef write -hide`: each pin on its
+own net's metal and every other layer as one obstruction. The next table gives the pins from the
+abstract (`build/layout/presco_top.lef`), with the origin at the lower left corner.
+
+| pin | layer | position (µm) | edge |
+|---|---|---|---|
+| VDD | Metal4 | (0, 191.38) to (6.40, 193.38) | left |
+| VSS | Metal5 | (0, 2.40) to (3.00, 382.36), the left side of the VSS ring | left |
+| EN | Metal4 | (0, 222.03) to (179.46, 222.43) | left |
+| VPTAT | Metal5 | (428.39, 0) to (428.79, 48.42) | bottom |
+| VT0 | Metal5 | (427.19, 0) to (427.59, 49.22) | bottom |
+| VT80 | Metal5 | (429.59, 0) to (429.99, 67.09) | bottom |
+| CLK | Metal4 | (580.18, 333.03) to (618.40, 333.43) | right |
+
+![layout of presco_top](layout_top.png)
+
+### 9.3 Routing capacitance and coupling
+
+The wire loads that the SPICE levels add for the top's routing (`spice/presco_osc.spice` on V1
+and V2, `spice/presco_top.spice` on T_C2 and CLK) are each net's capacitance in the flat top
+extraction less its capacitance inside each leaf's own extraction (`make wireload`,
+`presco/wireload.py`). Coupling between the two rail-to-rail nets is listed apart. The next
+table gives them from the CI run of commit @RUN (top from `signoff/top.toml`, leaves from
+`signoff/presco.toml`).
+
+| net | flat top (fF) | inside the leaves (fF) | routing (fF) | coupling apart (fF) | wire load in the SPICE level |
+|---|---|---|---|---|---|
+| V1 | 148.77 | 125.73 | 23.04 | 0 to CLK, 0 to T_C2 | 23.0 fF (`presco_osc.spice`, XW1) |
+| V2 | 113.03 | 97.38 | 15.66 | 0 to CLK, 0 to T_C2 | 15.7 fF (`presco_osc.spice`, XW2) |
+| T_C2 | 52.94 | 42.29 | 10.65 | 0.04 to CLK | 10.6 fF (`presco_top.spice`, XWC2) |
+| CLK | 10.99 | 7.36 | 3.63 | 0.04 to T_C2 | 3.6 fF (`presco_top.spice`, XWCK) |
+
+A rail-to-rail net coupled onto a core node moves the frequency by 0.33–0.39 % per fF onto V1 or
+V2, 0.17–0.18 % per fF onto PB and 0.04 % per fF onto VREFF, so the layout keeps these
+couplings within the budgets of the next table (`make couplings`, flat top extraction of the CI
+run of commit @RUN, leaves' own wiring included).
+
+| coupling | extracted | budget |
 |---|---|---|
-| CLK onto INP (V1) | 0 fF | 0.3 fF |
-| CLK onto INN (V2) | 0 fF | 0.3 fF |
-| T_C2 onto INP (V1) | 0 fF | 0.3 fF |
-| T_C2 onto INN (V2) | 0 fF | 0.3 fF |
-| Y1 (first-stage output) onto INP / INN, not budgeted | 0.05 / 0.67 fF | |
+| CLK onto V1 | 0 fF | 0.3 fF |
+| CLK onto V2 | 0 fF | 0.3 fF |
+| CLK onto PB | 0 fF | 0.5 fF |
+| CLK onto VREFF | 0 fF | 2.5 fF |
+| T_C2 onto V1 | 0 fF | 0.3 fF |
+| T_C2 onto V2 | 0 fF | 0.3 fF |
+| T_C2 onto PB | 0 fF | 0.5 fF |
+| T_C2 onto VREFF | 0 fF | 2.5 fF |
+| T_C2 onto CLK, and onto T_C1 (not budgeted) | 1.05 fF, 0.18 fF | |
 
-The input pair sits at one end of the cell behind two VSS rings, more than 27 µm from any CLK or
-T_C2 shape, beyond the 8 µm within which Magic extracts coupling, so these couplings are zero in
-the extraction rather than small. The OTAs and capacitors hold no rail-to-rail net.
+Magic extracts coupling within 8 µm, and no CLK or T_C2 shape comes that near V1, V2, PB or
+VREFF in the top, so these couplings are zero in the extraction rather than small. Inside
+presco_comp the input pair sits more than 27 µm from any CLK or T_C2 shape behind two VSS rings
+(INP and INN are V1 and V2 there), and in presco_mirror the T_C2 row is the last row of the PBL
+group, behind the group's own VDD ring (T_C2 onto PB, PBC and every tail 0 fF; onto PBL 2.5 fF,
+on 4 pF of decoupling).
 
-The extraction gives V1 about 110 fF and V2 about 35 fF more than the 10 fF wire loads that the
-schematic level allowed (`doc/notes/layout-core-frequency-shift.md`). Of this, about 47 fF on
-each node comes from the kit's Magic rules, which give every transistor gate the gate poly's
-field capacitance on top of the device's own (`doc/notes/layout-mcap-gate-area-cap.md`). The
-presco_mcap unit length was set to 8.4 µm so that the frequency is centred on the extracted
-core. A core without that extraction term would run about 2.3 % faster than the figures here
-(an estimate, not run), inside every frequency row.
+### 9.4 Fully extracted top against the leaves
 
-![layout of the extractor](layout_sce.png)
+`signoff/top.toml` runs the frequency, duty, swing, start-up, current, su_off and PB ripple rows
+on the flat extraction of presco_top, routing included. `signoff/presco.toml` runs them on the
+leaves' extractions with the wire loads above. The next table sets the two side by side (CI run
+of commit @RUN).
 
-![layout of presco_ota_lin](layout_ota_lin.png)
+| row | limit | presco_top, flat | presco.toml, leaves | difference |
+|---|---|---|---|---|
+| freq_typ | 0.95–1.05 MHz | 1.00330 | 1.00393 | −0.063 % |
+| freq_max, at ff_hot 27 °C | ≤ 1.155 MHz | 1.00855 | 1.00999 | −0.142 % |
+| freq_min, at ss_cold 85 °C | ≥ 0.855 MHz | 0.96931 | 0.96916 | +0.015 % |
+| goal spread_pct | ≤ 10 % | 3.39 | 3.46 | |
+| freq_stretch (stretch) | 0.95–1.05 MHz | 0.96931–1.00855 | 0.96916–1.00999 | |
+| duty | 42–58 % | 49.04–51.93 | 48.99–51.88 | +0.05 to +0.08 points |
+| swing | ≥ 95 % | 100.12–100.17 | 100.12–100.17 | within 0.011 % |
+| idd | ≤ 50 µA | 43.50 | 43.50 | +0.003 % |
+| startup | ≤ 50 µs | 6.87–7.50 | 6.74–7.41 | +0.09 to +0.18 µs |
+| su_off | ≤ 250 mV | 9.3–26.3 | 9.2–26.3 | +0.01 to +0.06 mV |
+| pb_ripple | ≤ 0.7 mV | 0.047–0.111 | 0.043–0.106 | see below |
 
-![layout of presco_ota_nl](layout_ota_nl.png)
+The frequency, duty, swing and current agree within 0.2 % (the frequency within 0.16 %, the
+flat top slightly slower at ff_hot), so the wire loads of section 9.3 stand for the routing.
+Three figures differ by more:
 
-![layout of presco_mcap](layout_mcap.png)
+- Start-up is 0.09–0.18 µs (1.3–2.5 %) later on the flat top, a tenth of a clock period against
+  a limit of 50 µs. The routing capacitance of the bias nets, which the leaves' runs do not
+  carry, is not the cause: the tt start-up deck of the leaves' run rerun by hand with that
+  capacitance added to VSS (PB 55, PBC 46, NB 30, NBC 33, VREFF 46, T_AMP 23, T_I0 30, T_I80 27,
+  VCHS 35, VCHW 50, EN 59 fF, the three core tails 30–36 fF, from `presco.wireload` on every
+  net) gave 6.7442 µs against 6.7443 µs. The rest of the difference lies in what the flat
+  extraction holds and the leaves with their wire loads do not, the routing's couplings between
+  nets; it was not separated further.
+- su_off is up to 0.06 mV (0.23 %) higher at ff_hot, −20 °C, on a figure of 26.3 mV against a
+  limit of 250 mV. Its cause was not separated.
+- The per-period PB ripple is 0.04–0.11 mV in both, and the two runs differ point by point by up
+  to 0.045 mV in both directions, as much as the figure itself, so the two cannot be told
+  apart at this level. The row's limit (0.7 mV) is six times the largest figure. The leaves' figure is printed by the osc bench of `signoff/presco.toml`, which
+  has no row on it.
 
-![layout of presco_comp](layout_comp.png)
+The extraction gives each MOS gate the gate poly's field capacitance on top of the device's own,
+about 47 fF on each presco_mcap (`doc/notes/layout-mcap-gate-area-cap.md`). The presco_mcap unit
+length was set to 8.4 µm so that the frequency is centred on the extracted core. A core without
+that extraction term would run about 2.3 % faster than the figures here (an estimate, not run),
+inside every frequency row.
 
 ## 10. Open rows
 
-The V1 peak (row amp, 100 mV) is missed with 138.4–163.6 mV (CI run of 8b86aa9). The MOS capacitor leaves strong
+The V1 peak (row amp, 100 mV) is missed with 138.7–163.8 mV (CI run of @RUN). The MOS capacitor leaves strong
 inversion on the low half-cycle, so the frequency and the duty follow the amplitude. Three
 recorded attempts at the limiter (`doc/attempts/amp-1.md` to `amp-3.md`) reached 103.7 mV at
 tt, 27 °C at best, and each moved the frequency by about 6 %. A fourth moved capacitance from

@@ -1,7 +1,8 @@
 # CI time: inert dummies in the simulated netlists
 
 **Symptom.** With all nine leaves drawn and the top's configuration added, `.ci/run` took
-2486 s (41 min 26 s) in a fresh clone of commit a6c0495 on 8 cores. The spec check of
+2486 s (41 min 26 s) in a fresh clone of commit a6c0495 on 8 cores, with up to four other
+ngspice runs (the scratch runs below) beside it for about ten minutes. The spec check of
 `signoff/presco.toml` took 2329 s on 6 jobs, its runs summing to about 237 core-minutes (osc
 157, enable 23, startup 14, supply 8). `signoff/top.toml` took 1204 s of rows on 2 jobs (osc 23,
 startup 15 core-minutes) and the eight leaf configurations 16 min after it on the same 2 jobs.
