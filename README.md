@@ -52,7 +52,7 @@ levels stand for the top's routing and come from its flat extraction (datasheet,
 The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the
 curves, the model, the layout, the jitter estimate and the porting note. The table below holds
 each row's worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit
-@RUN (2026-12-24, empty HOME, no standard input; @TIME in all on 8 cores).
+17f1ecf (2026-12-24, empty HOME, no standard input; 27 min 29 s (1649 s) in all on 8 cores).
 `signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp alone, which is set out of
 reach, and the ten configurations of kind analog (the top and the nine leaves) each end
 `SIGNOFF PASS`. In every bench of `signoff/presco.toml` all nine leaves are simulated from their
@@ -79,7 +79,7 @@ its limit, at the place named.
 | startup | <= 50 us | 7.41 us | ss_cold | met |
 | xloop_pm | >= 45 deg | 65.44 deg | tt (66.40 at most) | met |
 | xstart | <= 50 us | 5.63 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
-@MODELROW
+| model_agree | <= 3 % | 0.315 % (0.002-0.315 %) | tt | met |
 | duty_mc (project) | 42-58 % in every sample | 47.98-54.10 % | tt, 30 samples | met |
 | duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 52.00 %, sigma 1.66 %: 47.02 to 56.97 % | ss_cold, 30 samples | met |
 | sigma_cold (project) | <= 3 % | 1.08 % | ss_cold, 30 samples | met |
@@ -88,7 +88,10 @@ its limit, at the place named.
 | enable_ioff (project) | <= 1 uA | 0.0119 uA | ff_hot | met |
 | amp (project) | <= 100 mV | 138.7-163.8 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
 | su_off (project) | <= 250 mV | 26.3 mV | ff_hot, -20 C | met |
-@BLOCKROWS
+| blocks_g (project) | 11.33-13.84 uS | 11.734-12.724 uS | ss_cold / ff_hot | met |
+| blocks_gh (project) | 26.00-31.77 uS | 26.729-28.622 uS | ss_cold / tt | met |
+| blocks_c1 (project) | 2.044-2.497 pF | 2.2361-2.3660 pF | ss_cold / ff_hot | met |
+| blocks_c2 (project) | 1.527-1.865 pF | 1.5795-1.7441 pF | ss_cold / ff_hot | met |
 
 The top's own configuration runs the frequency, duty, swing, start-up, current, su_off and PB
 ripple rows on the flat extraction of presco_top, routing included, with DRC, LVS and the LEF
@@ -148,9 +151,9 @@ model's long records and jitter estimate in `doc/records.md`.
 
 `make check` runs every configuration at once under one limit of 8 jobs: the spec check of
 `signoff/presco.toml` on 6, and beside it one lane on 2 that runs `signoff/top.toml` and then
-the eight leaves' configurations one after another. In the CI run of @RUN the whole of
-`.ci/run` took @TIME, the spec check 1580 s of rows and its two faults 102 s; the lane ended
-about two minutes before it. Each configuration's time is in `doc/notes/ci-time-configurations.md`.
+the eight leaves' configurations one after another. In the CI run of 17f1ecf the whole of
+`.ci/run` took 27 min 29 s (1649 s), the spec check 1550 s of rows and its two faults 75 s; the lane ended
+about one minute before it. Each configuration's time is in `doc/notes/ci-time-configurations.md`.
 The dummies whose four terminals share one net (152 of the 656 devices of the whole circuit)
 are left out of every simulated netlist, which no row reads and which took the same checks
 from 2486 s to the figure above (`doc/notes/ci-time-lean-netlists.md`). The machine's speed has

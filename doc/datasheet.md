@@ -65,7 +65,7 @@ passives and temperature were run once outside CI (`doc/crossings.md`).
 ## 4. Electrical characteristics
 
 Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
-@RUN (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
+17f1ecf (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
 All nine leaf cells are simulated from their extracted layout (capacitance only, the inert
 dummies left out, section 9) in every bench, and the SPICE levels above them carry the wire
 loads of the top's routing. Min and max are taken over the corners and temperatures that each row
@@ -95,7 +95,11 @@ extraction of the whole block, routing included, are compared with these in sect
 | strong-branch inversion level, simulated over predicted | sce_if | 0.8–1.25 | 1.011 | 1.019 | 1.027 | | ff_hot / ss_cold |
 | start-up gate over the settled window | su_off | ≤ 250 | 9.2 | 15.3 | 26.3 | mV | ss_cold 85 °C / ff_hot −20 °C |
 | V1 peak about VREFF | amp | ≤ 100 | 138.7 | 158.9 | 163.8 | mV | not met, see section 10 |
-@MODELROWS
+| model frequency against transistors | model_agree | ≤ 3 | 0.002 | 0.315 | 0.315 | % | ff_hot / tt |
+| G of lin A and lin B, model parameter | blocks_g | 11.33–13.84 | 11.734 | 12.519 | 12.724 | µS | ss_cold / ff_hot |
+| Gh of the limiter, model parameter | blocks_gh | 26.00–31.77 | 26.729 | 28.622 | 28.622 | µS | ss_cold / tt |
+| C1, model parameter | blocks_c1 | 2.044–2.497 | 2.2361 | 2.3108 | 2.3660 | pF | ss_cold / ff_hot |
+| C2, model parameter | blocks_c2 | 1.527–1.865 | 1.5795 | 1.6527 | 1.7441 | pF | ss_cold / ff_hot |
 
 The supply current at the other corners is 30.2 µA (ss_cold, −20 °C, 3.0 V) to 60.0 µA (ff_hot,
 85 °C, 3.6 V). The idd row applies at tt, 27 °C only. The frequency over temperature is, in MHz:
@@ -189,29 +193,30 @@ passes, starting from the design's swing. The bench prints how far the last pass
 and V2 (void above 0.1 %), and the sum of the element currents at each node as a share of the
 capacitor current there (void above 2 %). That sum is the residual of the fixed point, since at
 its own limit cycle the core's node currents cancel. The next table gives the parameters and
-the agreement at each corner (CI run of commit 8b86aa9, the six drawn cells extracted).
+the agreement at each corner (CI run of commit 17f1ecf, every leaf extracted).
 
 | corner | G (µS) | G_A / G_B (µS) | Gh (µS) | vL (mV) | C1 (pF) | C2 (pF) | C12 (fF) | C21 (fF) | model f (MHz) | transistor f (MHz) | error (%) | model V1 (mV) | transistor V1 (mV) | residual V1 / V2 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.522 | 12.612 / 12.432 | 28.608 | 110.6 | 2.2966 | 1.6514 | 745.1 | −46.4 | 1.01119 | 1.00812 | 0.305 | 158.8 | 158.6 | 1.50 / 0.73 |
-| ss_cold | 11.739 | 11.801 / 11.678 | 26.714 | 95.1 | 2.2204 | 1.5791 | 735.8 | −65.7 | 0.98303 | 0.98018 | 0.291 | 138.1 | 138.4 | 1.44 / 0.54 |
-| ff_hot | 12.725 | 12.897 / 12.554 | 28.294 | 118.6 | 2.3517 | 1.7422 | 727.2 | −12.0 | 0.99514 | 0.99512 | 0.002 | 152.5 | 151.2 | 1.66 / 1.35 |
+| tt | 12.519 | 12.602 / 12.437 | 28.622 | 110.7 | 2.3108 | 1.6527 | 747.2 | −50.6 | 1.00709 | 1.00393 | 0.315 | 158.7 | 158.9 | 1.46 / 0.68 |
+| ss_cold | 11.734 | 11.787 / 11.681 | 26.729 | 95.2 | 2.2361 | 1.5795 | 737.6 | −71.3 | 0.97848 | 0.97555 | 0.300 | 138.1 | 138.7 | 1.38 / 0.47 |
+| ff_hot | 12.724 | 12.891 / 12.559 | 28.311 | 118.5 | 2.3660 | 1.7441 | 730.9 | −15.1 | 0.99125 | 0.99124 | 0.002 | 152.3 | 151.2 | 1.61 / 1.31 |
 
 The last pass moved f, V1 and V2 by 0.011 % at most.
 
-The model agrees with the transistors within 0.31 % at the three corners, against the 3 % of
+The model agrees with the transistors within 0.32 % at the three corners, against the 3 % of
 the row model_agree. It runs 0.3 % fast at tt and ss_cold and agrees to 0.002 % at ff_hot, and
-its V1 is within 0.9 % of the transistors'. The earlier parameters, DC slopes and C-V tables
+its V1 is within 0.8 % of the transistors'. The earlier parameters, DC slopes and C-V tables
 stepped over one node at a time, left it 3.5–6.0 % fast (`doc/attempts/model_agree-1.md` to
-`-4.md`, `doc/notes/model-describing-function.md`). Over temperature the model held the
-transistors' points within 0.23 % at −20, 27 and 85 °C at every corner on the earlier design
-(section 5).
+`-4.md`, `doc/notes/model-describing-function.md`). The model's decks take the wire loads of the
+SPICE levels from those files (`doc/notes/model-wire-load-copy.md`). Over temperature the model
+held the transistors' points within 0.23 % at −20, 27 and 85 °C at every corner on the earlier
+design (section 5).
 
 The `blocks` bench prints the parameters alone and carries the project rows blocks_g,
 blocks_gh, blocks_c1 and blocks_c2 on windows of 10 % about their tt values. A capacitor unit
 missing from presco_mcap moves the model's frequency and the transistors' alike, so model_agree
-cannot catch it. Drawn with four units, the cell drops C1 to 1.867–1.988 pF over the three
-corners in the CI run, below the window of blocks_c1.
+cannot catch it. Drawn with four units, the cell drops C1 below the window of blocks_c1 at every corner, which
+the planted fault shows in every CI run.
 
 ## 7. Period jitter
 
@@ -241,7 +246,7 @@ separated.
 The strong branch of the extractor is set by size ratios alone (S2/S1 = 3, S5/S4 = 5). The
 exact balance of the channel-voltage equations with the ACM interpolation function predicts an
 inversion level of 46.9; the strong-inversion asymptote of the reference (eq. 13) gives 70.2.
-The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of @RUN,
+The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of 17f1ecf,
 every leaf extracted).
 
 | corner | simulated i_f | simulated / predicted | VCHW simulated | VCHW predicted | I_X |
@@ -261,7 +266,7 @@ devices in straight rows with source/drain and gate tracks in the channels betwe
 rings and tap stripes, and metal3 spines that carry the nets out of the rows. The drawing
 procedures are shared (`layout/draw.tcl`), and each script holds its cell's placement, matching
 and ports. The leaves use metal1 to metal3 only. The next table lists the cells with their
-matching, their areas and their wiring capacitance from the CI run of commit @RUN.
+matching, their areas and their wiring capacitance from the CI run of commit 17f1ecf.
 
 | cell | script | matching | area (µm²) | wiring (fF) |
 |---|---|---|---|---|
@@ -327,7 +332,7 @@ The wire loads that the SPICE levels add for the top's routing (`spice/presco_os
 and V2, `spice/presco_top.spice` on T_C2 and CLK) are each net's capacitance in the flat top
 extraction less its capacitance inside each leaf's own extraction (`make wireload`,
 `presco/wireload.py`). Coupling between the two rail-to-rail nets is listed apart. The next
-table gives them from the CI run of commit @RUN (top from `signoff/top.toml`, leaves from
+table gives them from the CI run of commit 17f1ecf (top from `signoff/top.toml`, leaves from
 `signoff/presco.toml`).
 
 | net | flat top (fF) | inside the leaves (fF) | routing (fF) | coupling apart (fF) | wire load in the SPICE level |
@@ -340,7 +345,7 @@ table gives them from the CI run of commit @RUN (top from `signoff/top.toml`, le
 A rail-to-rail net coupled onto a core node moves the frequency by 0.33–0.39 % per fF onto V1 or
 V2, 0.17–0.18 % per fF onto PB and 0.04 % per fF onto VREFF, so the layout keeps these
 couplings within the budgets of the next table (`make couplings`, flat top extraction of the CI
-run of commit @RUN, leaves' own wiring included).
+run of commit 17f1ecf, leaves' own wiring included).
 
 | coupling | extracted | budget |
 |---|---|---|
@@ -366,7 +371,7 @@ on 4 pF of decoupling).
 `signoff/top.toml` runs the frequency, duty, swing, start-up, current, su_off and PB ripple rows
 on the flat extraction of presco_top, routing included. `signoff/presco.toml` runs them on the
 leaves' extractions with the wire loads above. The next table sets the two side by side (CI run
-of commit @RUN).
+of commit 17f1ecf).
 
 | row | limit | presco_top, flat | presco.toml, leaves | difference |
 |---|---|---|---|---|
@@ -409,7 +414,7 @@ inside every frequency row.
 
 ## 10. Open rows
 
-The V1 peak (row amp, 100 mV) is missed with 138.7–163.8 mV (CI run of @RUN). The MOS capacitor leaves strong
+The V1 peak (row amp, 100 mV) is missed with 138.7–163.8 mV (CI run of 17f1ecf). The MOS capacitor leaves strong
 inversion on the low half-cycle, so the frequency and the duty follow the amplitude. Three
 recorded attempts at the limiter (`doc/attempts/amp-1.md` to `amp-3.md`) reached 103.7 mV at
 tt, 27 °C at best, and each moved the frequency by about 6 %. A fourth moved capacitance from
