@@ -623,7 +623,7 @@ def wireload_cases():
     """A top of two leaves under one level: V1 has 16 fF inside the leaves and 5.5 fF of
     routing, 0.5 fF of it to CLK; CLK has 1 fF inside leaf a."""
     levels = "\n".join([
-        "* wireload case: SPICE levels",
+        spice_banner("levels.spice"),
         ".subckt presco_osc V1 CLK VSS",
         "xa V1 CLK VSS leafa",
         "xw V1 VSS cparasitic C=10f",
@@ -633,17 +633,20 @@ def wireload_cases():
         "xb V1 VSS leafb",
         ".ends presco_top",
     ]) + "\n"
-    leaf_a = [".subckt leafa P Q G", "Cw0 P G 10f", "Cw1 P Q 1f", "Cw2 P n1 0.5f",
+    leaf_a = ["* leafa, extracted by Magic", spice_banner("leafa.spice"), ".subckt leafa P Q G", "Cw0 P G 10f", "Cw1 P Q 1f", "Cw2 P n1 0.5f",
               "Cw3 Q G 2f", ".ends leafa"]
-    leaf_b = [".subckt leafb P G", "Cw0 P G 4.5f", ".ends leafb"]
-    top = [".subckt presco_top V1 CLK VSS", "Cw0 V1 VSS 19.5f", "Cw1 V1 CLK 1.5f",
+    leaf_b = ["* leafb, extracted by Magic", spice_banner("leafb.spice"), ".subckt leafb P G",
+              "Cw0 P G 4.5f", ".ends leafb"]
+    top = ["* presco_top, extracted by Magic", spice_banner("top.spice"),
+           ".subckt presco_top V1 CLK VSS", "Cw0 V1 VSS 19.5f", "Cw1 V1 CLK 1.5f",
            "Cw2 V1 xosc_xa_n1 0.5f", "Cw3 CLK VSS 2.25f", ".ends presco_top"]
     return {
         "wireload/levels.spice": levels,
         "wireload/leafa.spice": "\n".join(leaf_a) + "\n",
         "wireload/leafb.spice": "\n".join(leaf_b) + "\n",
         "wireload/top.spice": "\n".join(top) + "\n",
-        "wireload/leafb_three_ports.spice": "\n".join([".subckt leafb P G H", ".ends leafb"]) + "\n",
+        "wireload/leafb_three_ports.spice": "\n".join([spice_banner("leafb_three_ports.spice"),
+                                                        ".subckt leafb P G H", ".ends leafb"]) + "\n",
     }
 
 
@@ -652,6 +655,7 @@ def lean_cases():
     with drain and source on one net, and a capacitor on the dummies' net."""
     body = [
         "* presco_demo, extracted by Magic",
+        spice_banner("presco_demo.spice"),
         ".subckt presco_demo VDD VSS A Y",
         "X0 Y A VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.5u",
         "X1 VSS VSS VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.5u",
@@ -663,7 +667,7 @@ def lean_cases():
     ]
     return {
         "lean/presco_demo.spice": "\n".join(body) + "\n",
-        "lean/no_subckt.spice": "\n".join(body[2:4]) + "\n",
+        "lean/no_subckt.spice": "\n".join([spice_banner("no_subckt.spice")] + body[3:5]) + "\n",
     }
 
 
