@@ -27,7 +27,7 @@ notes.
      - The model's C read with the core live is wrong by about a quarter
      - serious
      - C1 and C2 each from Im(Y)/omega with both core nodes held by sources that follow VREFF, every load attached, stepped over the swing; the transfer terms C12 and C21 taken from the same steps (doc/notes/model-c-cross-terms.md)
-     - model bench prints c1_pf, c2_pf, c12_ff, c21_ff at every corner; row model_agree in CI, met at 0.002-0.315 % in the CI run of 17f1ecf (3.5-6.0 % with these one-node tables, before R15)
+     - model bench prints c1_pf, c2_pf, c12_ff, c21_ff at every corner; row model_agree in CI, met at 0.002-0.315 % in the CI run of 024f25f (3.5-6.0 % with these one-node tables, before R15)
    * - DR3
      - The MOS capacitor leaves inversion at the planned swing
      - serious
@@ -197,7 +197,7 @@ notes.
      - Drawing presco_mcap would disarm the fault that moves a model figure
      - serious
      - the missing unit planted in layout/presco_mcap.tcl (tests/faults/mcap_unit_missing.patch, build = "make layout"), still aimed at blocks_c1, and presco.toml keeps Magic's own extraction of presco_mcap so that the blocks bench sees the redrawn cell; the schematic patch kept as an LVS fault of signoff/mcap.toml; the top's planted fault is in layout/presco_top.tcl (a T_LINA riser landed on lin B's tail spine, tests/faults/top_tail_short.patch)
-     - faults in CI (CI run of 17f1ecf): mcap_unit_missing caught by blocks_c1; mcap_unit_missing_sch caught by LVS; top_tail_short caught by the top's LVS
+     - faults in CI (CI run of 024f25f): mcap_unit_missing caught by blocks_c1; mcap_unit_missing_sch caught by LVS; top_tail_short caught by the top's LVS
    * - R23
      - The amplitude attempt's keep branch would gate the model work
      - serious
@@ -207,7 +207,7 @@ notes.
      - The drawing plan eased its own bars (CI 40 min, a moved row to pending)
      - serious
      - the leaves' and the top's configurations run beside the spec check under one job limit (make check); the frequency drop of each drawing step traced and mended in the layout (doc/notes/layout-core-frequency-shift.md, layout-top-core-routing.md), so that no met row moved to pending
-     - CI run of 17f1ecf: 1649 s (27 min 29 s) in a fresh clone on 8 cores; every row met before is met with the nine leaves drawn; signoff/pending holds only amp
+     - CI run of 024f25f: 1450 s (24 min 10 s) in a fresh clone on 8 cores; every row met before is met with the nine leaves drawn; signoff/pending holds only amp
    * - R25
      - A test case cut from a real osc record would be a committed waveform, absent in a fresh clone
      - minor
@@ -222,29 +222,29 @@ notes.
      - Wire loads taken from the flat top extraction would count each leaf's own wiring twice
      - serious
      - python3 -m presco.wireload (make wireload): a net's routing capacitance is its capacitance in the flat top extraction less its capacitance inside each leaf's own extraction, through the SPICE levels' instances; coupling to CLK or T_C2 listed apart; the results are the wire loads of spice/presco_osc.spice (V1 23.0 fF, V2 15.7 fF) and spice/presco_top.spice (T_C2 10.6 fF, CLK 3.6 fF), none in the top's LVS schematic (make netlists drops every cparasitic)
-     - make wireload in CI (CI run of 17f1ecf, top.toml and presco.toml extractions): V1 148.77 - 125.73 = 23.04 fF, V2 15.66 fF, T_C2 10.65 fF, CLK 3.63 fF, CLK-T_C2 routing 0.04 fF; pytest test_wireload.py; flat top at tt 1.00330 MHz against 1.00393 MHz on the leaves with these wire loads (datasheet 9.4)
+     - make wireload in CI (CI run of 024f25f, top.toml and presco.toml extractions): V1 148.77 - 125.73 = 23.04 fF, V2 15.66 fF, T_C2 10.65 fF, CLK 3.63 fF, CLK-T_C2 routing 0.04 fF; pytest test_wireload.py; flat top at tt 1.00330 MHz against 1.00393 MHz on the leaves with these wire loads (datasheet 9.4)
    * - R28
      - Frequency rows copied into the top's configuration as absolute bounds would ease the ±10 % row
      - serious
      - signoff/top.toml carries freq_typ, freq_max, freq_min at every corner and -20, 27, 85 C, the goal spread_pct from its own three, freq_stretch as a stretch row, swing, duty, startup, idd, su_off and pb_ripple, each at the specification's limit
-     - signoff run signoff/top.toml in CI (CI run of 17f1ecf): SIGNOFF PASS, spread_pct 3.39 %, freq 0.96931-1.00855 MHz, swing 100.12 % at least, duty 49.04-51.93 %
+     - signoff run signoff/top.toml in CI (CI run of 024f25f): SIGNOFF PASS, spread_pct 3.39 %, freq 0.96931-1.00855 MHz, swing 100.12 % at least, duty 49.04-51.93 %
    * - R29
      - The comparator's rail-to-rail node T_C2 sits in the mirror's row, and its routing never reaches the duty rows
      - serious
      - the PBL group (T_C1, the PBL diode, the decoupling, T_C2 last) at the mirror's far end in its own VDD ring; in the top T_C1 and T_C2 leave the mirror at that height and drop into the comparator from above, CLK leaves at the right edge, VSS risers between V1 and V2; T_C2 and CLK routing as wire loads in spice/presco_top.spice; duty_mc and the duty_cold rows rerun; su_off and a PB ripple row (0.7 mV, the per-period ripple that moves f by 0.1 %, derived from 5 and 10 fF of T_C2 onto PB) on the top
-     - CI run of 17f1ecf: T_C2 onto PB, PBC and every tail 0 fF in the mirror and in the top; duty_mc 47.98-54.10 %, duty_cold mean +- 3 sigma 47.02-56.97 % (1.03 points inside the limit, 54.89 % before; the same circuit gave 56.34 % with its dummies simulated, other draws of the same seeds); top su_off 26.3 mV at most, pb_ripple 0.111 mV at most
+     - CI run of 024f25f: T_C2 onto PB, PBC and every tail 0 fF in the mirror and in the top; duty_mc 47.98-54.10 %, duty_cold mean +- 3 sigma 47.02-56.97 % (1.03 points inside the limit, 54.89 % before; the same circuit gave 56.34 % with its dummies simulated, other draws of the same seeds); top su_off 26.3 mV at most, pb_ripple 0.111 mV at most
    * - R30
      - The top's rows and CI time disagree with the done-when
      - serious
      - the top carries the frequency, spread, swing, duty, start-up, current, su_off and PB ripple rows; mismatch, supply, enable, loop and model rows stay in signoff/presco.toml; one flat-top osc run (154 s) and the top's DRC (22-25 s alone) timed before the rows; configurations concurrent under one job limit (presco.toml on 6 jobs, the top and then the leaves on 2); the 152 dummies whose four terminals are one net left out of every simulated netlist (make lean, doc/notes/ci-time-lean-netlists.md), which no row reads; a faster supply ramp in the osc bench tried and rejected
-     - CI run of a6c0495 with the dummies simulated: 2486 s; CI run of e8fb996: 1710 s; CI run of 17f1ecf: 1649 s (27 min 29 s), spec check 1550 s, the top's rows 741 s; doc/notes/ci-time-configurations.md
+     - CI run of a6c0495 with the dummies simulated: 2486 s; CI run of e8fb996: 1710 s; CI run of 17f1ecf: 1649 s; CI run of 024f25f: 1450 s (24 min 10 s), spec check 1347 s, the top's rows 640 s; doc/notes/ci-time-configurations.md
    * - R31
      - The filter's row and the extractor's loop would miss the drawn filter and mirror
      - minor
      - presco_sce_cap drawn with both rows, c_vreff and c_vchw, at every corner in signoff/sce_cap.toml; presco_mirror and presco_sce_cap listed as drawn cells in signoff/sce.toml, so xloop sees their extraction
-     - CI run of 17f1ecf: sce_cap SIGNOFF PASS (c_vreff 6.26-6.67 pF, c_vchw 2.28-2.36 pF); sce SIGNOFF PASS, xloop_pm 65.44-66.40 deg on the extracted core, amplifier, filter and mirror
+     - CI run of 024f25f: sce_cap SIGNOFF PASS (c_vreff 6.26-6.67 pF, c_vchw 2.28-2.36 pF); sce SIGNOFF PASS, xloop_pm 65.44-66.40 deg on the extracted core, amplifier, filter and mirror
    * - R32
      - A few femtofarads from a rail-to-rail net onto the core's nodes or PB move the frequency by percents
      - serious
      - budgets of 0.3 fF from CLK or T_C2 onto V1 or V2, 0.5 fF onto PB and 2.5 fF onto VREFF, held by placement (the comparator's input pair behind two VSS rings, the PBL group behind its own VDD ring, the rail-to-rail tracks at the top right away from the core column, the channel and VREFF); the couplings listed from presco_comp's and the flat top's extraction against their budgets, failing CI when over (make couplings)
-     - make couplings in CI (CI run of 17f1ecf): CLK and T_C2 onto V1, V2, PB and VREFF 0 fF in the flat top, and onto INP and INN 0 fF in presco_comp (beyond Magic's 8 um coupling halo); doc/datasheet.md section 9.3
+     - make couplings in CI (CI run of 024f25f): CLK and T_C2 onto V1, V2, PB and VREFF 0 fF in the flat top, and onto INP and INN 0 fF in presco_comp (beyond Magic's 8 um coupling halo); doc/datasheet.md section 9.3

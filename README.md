@@ -52,7 +52,7 @@ levels stand for the top's routing and come from its flat extraction (datasheet,
 The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the
 curves, the model, the layout, the jitter estimate and the porting note. The table below holds
 each row's worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit
-17f1ecf (2026-12-24, empty HOME, no standard input; 27 min 29 s (1649 s) in all on 8 cores).
+024f25f (2026-12-24, empty HOME, no standard input; 24 min 10 s, 1450 s, in all on 8 cores).
 `signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp alone, which is set out of
 reach, and the ten configurations of kind analog (the top and the nine leaves) each end
 `SIGNOFF PASS`. In every bench of `signoff/presco.toml` all nine leaves are simulated from their
@@ -151,8 +151,8 @@ model's long records and jitter estimate in `doc/records.md`.
 
 `make check` runs every configuration at once under one limit of 8 jobs: the spec check of
 `signoff/presco.toml` on 6, and beside it one lane on 2 that runs `signoff/top.toml` and then
-the eight leaves' configurations one after another. In the CI run of 17f1ecf the whole of
-`.ci/run` took 27 min 29 s (1649 s), the spec check 1550 s of rows and its two faults 75 s; the lane ended
+the eight leaves' configurations one after another. In the CI run of 024f25f the whole of
+`.ci/run` took 24 min 10 s (1450 s), the spec check 1347 s of rows and its two faults 81 s; the lane ended
 about one minute before it. Each configuration's time is in `doc/notes/ci-time-configurations.md`.
 The dummies whose four terminals share one net (152 of the 656 devices of the whole circuit)
 are left out of every simulated netlist, which no row reads and which took the same checks

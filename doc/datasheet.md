@@ -65,7 +65,7 @@ passives and temperature were run once outside CI (`doc/crossings.md`).
 ## 4. Electrical characteristics
 
 Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
-17f1ecf (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
+024f25f (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
 All nine leaf cells are simulated from their extracted layout (capacitance only, the inert
 dummies left out, section 9) in every bench, and the SPICE levels above them carry the wire
 loads of the top's routing. Min and max are taken over the corners and temperatures that each row
@@ -193,7 +193,7 @@ passes, starting from the design's swing. The bench prints how far the last pass
 and V2 (void above 0.1 %), and the sum of the element currents at each node as a share of the
 capacitor current there (void above 2 %). That sum is the residual of the fixed point, since at
 its own limit cycle the core's node currents cancel. The next table gives the parameters and
-the agreement at each corner (CI run of commit 17f1ecf, every leaf extracted).
+the agreement at each corner (CI run of commit 024f25f, every leaf extracted).
 
 | corner | G (µS) | G_A / G_B (µS) | Gh (µS) | vL (mV) | C1 (pF) | C2 (pF) | C12 (fF) | C21 (fF) | model f (MHz) | transistor f (MHz) | error (%) | model V1 (mV) | transistor V1 (mV) | residual V1 / V2 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -246,7 +246,7 @@ separated.
 The strong branch of the extractor is set by size ratios alone (S2/S1 = 3, S5/S4 = 5). The
 exact balance of the channel-voltage equations with the ACM interpolation function predicts an
 inversion level of 46.9; the strong-inversion asymptote of the reference (eq. 13) gives 70.2.
-The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of 17f1ecf,
+The `sce` bench reads the simulated level from VCHS, as in the next table (CI run of 024f25f,
 every leaf extracted).
 
 | corner | simulated i_f | simulated / predicted | VCHW simulated | VCHW predicted | I_X |
@@ -266,7 +266,7 @@ devices in straight rows with source/drain and gate tracks in the channels betwe
 rings and tap stripes, and metal3 spines that carry the nets out of the rows. The drawing
 procedures are shared (`layout/draw.tcl`), and each script holds its cell's placement, matching
 and ports. The leaves use metal1 to metal3 only. The next table lists the cells with their
-matching, their areas and their wiring capacitance from the CI run of commit 17f1ecf.
+matching, their areas and their wiring capacitance from the CI run of commit 024f25f.
 
 | cell | script | matching | area (µm²) | wiring (fF) |
 |---|---|---|---|---|
@@ -332,7 +332,7 @@ The wire loads that the SPICE levels add for the top's routing (`spice/presco_os
 and V2, `spice/presco_top.spice` on T_C2 and CLK) are each net's capacitance in the flat top
 extraction less its capacitance inside each leaf's own extraction (`make wireload`,
 `presco/wireload.py`). Coupling between the two rail-to-rail nets is listed apart. The next
-table gives them from the CI run of commit 17f1ecf (top from `signoff/top.toml`, leaves from
+table gives them from the CI run of commit 024f25f (top from `signoff/top.toml`, leaves from
 `signoff/presco.toml`).
 
 | net | flat top (fF) | inside the leaves (fF) | routing (fF) | coupling apart (fF) | wire load in the SPICE level |
@@ -345,7 +345,7 @@ table gives them from the CI run of commit 17f1ecf (top from `signoff/top.toml`,
 A rail-to-rail net coupled onto a core node moves the frequency by 0.33–0.39 % per fF onto V1 or
 V2, 0.17–0.18 % per fF onto PB and 0.04 % per fF onto VREFF, so the layout keeps these
 couplings within the budgets of the next table (`make couplings`, flat top extraction of the CI
-run of commit 17f1ecf, leaves' own wiring included).
+run of commit 024f25f, leaves' own wiring included).
 
 | coupling | extracted | budget |
 |---|---|---|
@@ -371,7 +371,7 @@ on 4 pF of decoupling).
 `signoff/top.toml` runs the frequency, duty, swing, start-up, current, su_off and PB ripple rows
 on the flat extraction of presco_top, routing included. `signoff/presco.toml` runs them on the
 leaves' extractions with the wire loads above. The next table sets the two side by side (CI run
-of commit 17f1ecf).
+of commit 024f25f).
 
 | row | limit | presco_top, flat | presco.toml, leaves | difference |
 |---|---|---|---|---|
@@ -414,7 +414,7 @@ inside every frequency row.
 
 ## 10. Open rows
 
-The V1 peak (row amp, 100 mV) is missed with 138.7–163.8 mV (CI run of 17f1ecf). The MOS capacitor leaves strong
+The V1 peak (row amp, 100 mV) is missed with 138.7–163.8 mV (CI run of 024f25f). The MOS capacitor leaves strong
 inversion on the low half-cycle, so the frequency and the duty follow the amplitude. Three
 recorded attempts at the limiter (`doc/attempts/amp-1.md` to `amp-3.md`) reached 103.7 mV at
 tt, 27 °C at best, and each moved the frequency by about 6 %. A fourth moved capacitance from

@@ -32,7 +32,8 @@ e8fb996 (1710 s in all), from `signoff run`'s own lines and the log files' times
 The lane ended at 26 min and the spec check at 28 min, so the spec check still sets the time.
 The CI run of commit 17f1ecf, with the model's wire loads mended, took 1649 s with the same
 split: the top's configuration 12 min 39 s, the lane 25 min 53 s, the spec check 27 min 6 s
-(1550 s of rows, faults 75 s).
+(1550 s of rows, faults 75 s). The CI run of commit 024f25f took 1450 s: the top's configuration
+10 min 55 s, the lane 22 min 26 s, the spec check 23 min 48 s (1347 s of rows, faults 81 s).
 Its runs summed to 145 core-minutes for the deck benches (osc 102, enable 16, startup 12,
 xstart 5, supply 5, xloop 3, sce 2) besides the model and blocks benches. The DRC of one cell
 took up to eight times as long under the full load as alone (the top 107 and 205 s in two CI
