@@ -14,7 +14,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
 
-.PHONY: all osc netlists model layout lean test check signoff couplings wireload pending junction crossings sweep long curves \
+.PHONY: all osc netlists model layout rules lean gatecap test check signoff couplings wireload pending junction crossings sweep long curves \
         curves-sweep pictures clean
 
 all: osc
@@ -101,15 +101,41 @@ junction: netlists model
 test:
 	python3 -m pytest -q tests
 
-# Simulated netlists: signoff's extraction of each drawn cell (build/extracted) with every MOS
-# device whose four terminals are one net (a dummy) left out, which carries no current and takes
-# about a quarter of each run's time. presco.toml keeps Magic's own extraction of presco_mcap,
-# because its planted fault redraws the layout that the blocks bench must see.
+# Extraction rules: a copy of the kit's Magic folder whose gate poly area and well overlap
+# lines skip the FET types, because the device models already hold the gate capacitance.
+KIT_MAGIC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
+RULES     := build/magic
+rules: $(RULES)/ihp-sg13g2-extract.tech
+$(RULES)/ihp-sg13g2-extract.tech: presco/rules.py $(KIT_MAGIC)/ihp-sg13g2-extract.tech
+	python3 -m presco.rules $(KIT_MAGIC) $(RULES)
+
+# Simulated netlists. signoff extract matches every drawn cell and the top under the kit's rules
+# and names their nets; presco.recap extracts the same flat layouts under the corrected rules,
+# checks that each net pair lost its gates' area term and nothing else, and gives the named
+# netlists those capacitors (build/lean). signoff takes the area term for wiring and refuses
+# presco_mcap and presco_sce_cap without it, so those two are also written under the kit's rules
+# (build/lean_kit; signoff/pending). presco.lean leaves out every dummy whose four terminals are
+# one net.
 LEAN_CELLS := $(CELLS) presco_top
-lean: netlists layout
+KIT_CELLS  := presco_mcap presco_sce_cap
+RECAP      := python3 -m presco.recap --rc $(RULES)/ihp-sg13g2.magicrc
+lean: netlists layout rules
 	@mkdir -p build/logs
 	@signoff extract signoff/extract/presco_extract.toml > build/logs/extract.log 2>&1 || { cat build/logs/extract.log; exit 1; }
-	python3 -m presco.lean build/extracted build/lean $(LEAN_CELLS)
+	$(RECAP) --work build/rules cells --matched build/signoff/presco_extract.extract/cells \
+	  --named build/extracted --out build/corrected $(LEAN_CELLS)
+	python3 -m presco.lean build/corrected build/lean $(LEAN_CELLS)
+	python3 -m presco.lean build/extracted build/lean_kit $(KIT_CELLS)
+
+# One presco_mcap unit extracted under both rule sets: the only change must be its gate area
+# times the area cap, from TOP to VSS.
+gatecap: rules
+	@mkdir -p build/rules/unit
+	@cd build/rules/unit && magic -dnull -noconsole -rcfile $(KIT_MAGIC)/ihp-sg13g2.magicrc \
+	  ../../../tests/cases/rules/mcap_unit.tcl > draw.log 2>&1 && test -s mcap_unit.gds \
+	  || { tail -20 draw.log; exit 1; }
+	$(RECAP) --work build/rules/unit unit --kit-rc $(KIT_MAGIC)/ihp-sg13g2.magicrc \
+	  build/rules/unit/mcap_unit.gds mcap_unit
 
 # Every configuration runs at once under one limit of JOBS cores: the spec check on all but
 # LANE_JOBS of them, and beside it one lane that runs the top's configuration and then the
@@ -128,11 +154,11 @@ signoff: netlists model layout lean
 	[ $$main -eq 0 ] && [ $$others -eq 0 ]
 
 # Routing capacitance of the top's nets that the SPICE levels carry as wire loads: the top's
-# flat extraction less each leaf's own, both from this check's runs.
+# flat extraction less each leaf's own, all under the corrected rules (make lean).
 TOP_NETLIST := build/signoff/top/netlists/presco_top.spice
-LEAF_NETLISTS := $(CELLS:%=build/signoff/presco/netlists/%.spice)
+LEAF_NETLISTS := $(CELLS:%=build/lean/%.spice)
 wireload:
-	@echo "== routing capacitance, $(TOP_NETLIST) less build/signoff/presco/netlists"
+	@echo "== routing capacitance, $(TOP_NETLIST) less build/lean"
 	@python3 -m presco.wireload $(TOP_NETLIST) $(LEAF_NETLISTS) --nets V1,V2,T_C2,CLK
 
 # Couplings from CLK and T_C2 onto the comparator's inputs (V1, V2) in its extraction from the

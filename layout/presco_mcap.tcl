@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Units and sizes (build/netlist/presco_mcap.spice)
 # ------------------------------------------------------------------------------
 set units    5
-set unit_w   10.0  ;  set unit_l   8.4
+set unit_w   10.0  ;  set unit_l   8.66
 
 # ------------------------------------------------------------------------------
 # presco_mcap

@@ -22,3 +22,6 @@ With the cell extracted in the whole circuit, C1 and C2 rose by 48 fF each in th
 at tt, which with the OTAs' wiring on V1 took f 3.9 % low; the unit length was then cut to
 8.4 um (`layout-core-frequency-shift.md`). The extractor's cells carry the same term on their
 gates.
+
+The extraction now leaves the gate-area term out (`layout-extraction-rules.md`), and the unit
+was lengthened to 8.66 um to centre f on the flat top again.
