@@ -176,7 +176,7 @@ pending:
 	@echo "== signoff/pending (rows not met yet and parts not built yet)"
 	@cat signoff/pending
 
-check: netlists model layout test signoff couplings wireload pending
+check: netlists model layout gatecap test signoff couplings wireload pending
 
 # Datasheet curves. The supply sweep (its 3.3 V run gives the start-up picture) and the C-V
 # bench run here; the histograms and the C-V markers read a finished sign-off run.

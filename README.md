@@ -164,15 +164,20 @@ count was cut to meet it.
 ## Set-up and use
 
     make            # netlists and layout, then the osc bench at typical, 27 C; names the rows it misses
-    make check      # what CI runs: netlists, model, layout, the lean netlists, pytest, `signoff run` on
+    make check      # what CI runs: netlists, model, layout, the lean netlists, the extraction rules'
+                    # check on one capacitor unit, pytest, `signoff run` on
                     # each configuration, the couplings from CLK and T_C2 inside presco_comp and in the
                     # top, the top's routing capacitance, the pending list
 
 Other targets: `make netlists`, `make layout` (Magic writes `build/layout/*.gds`, and the top's
-LEF abstract `build/layout/presco_top.lef`), `make lean` (Magic's extraction of every drawn cell
-and of the top, each copied without its inert dummies into `build/lean/`, which every
-configuration simulates), `make wireload` (the routing capacitance of V1, V2, T_C2 and CLK from a
-finished check's runs), `make test`
+LEF abstract `build/layout/presco_top.lef`), `make rules` (a copy of the kit's Magic folder in
+`build/magic/` whose gate poly area and well overlap lines leave out the FET types, whose
+capacitance the device models hold), `make lean` (every drawn cell and the top matched by
+`signoff extract`, extracted again under those rules, and copied without their inert dummies into
+`build/lean/`, which the configurations simulate; `build/lean_kit/` holds presco_mcap and
+presco_sce_cap under the kit's rules, which signoff takes instead), `make gatecap` (one
+presco_mcap unit under both rule sets), `make wireload` (the routing capacitance of V1, V2, T_C2
+and CLK: the top's extraction less the leaves'), `make test`
 (pytest), `make junction` (the junction-area check of `doc/notes/junction-areas.md`), `make
 crossings` (each block's shortest bench at the five crossings of `doc/crossings.md`, outside CI),
 `make sweep` (the model from -20 to 85 C in 5 C steps and at 27 C at each corner, with the
@@ -200,9 +205,9 @@ stands in `signoff/pending`, which CI prints.
 |---|---|
 | `xschem/` | the nine leaf cells (`.sch`, `.sym`) |
 | `spice/` | the SPICE levels above the leaves |
-| `layout/` | `draw.tcl` (the drawing procedures), `presco_sce.tcl`, `presco_mirror.tcl`, `presco_interp.tcl`, `presco_sce_cap.tcl`, `presco_ota_lin.tcl`, `presco_ota_nl.tcl`, `presco_mcap.tcl`, `presco_comp.tcl` (Magic, a script a leaf), `presco_top.tcl` (the top assembly and its abstract), `png.py` (the layout pictures) |
+| `layout/` | `draw.tcl` (the drawing procedures), `extract_flat.tcl` (Magic's flat extraction under the corrected rules), `presco_sce.tcl`, `presco_mirror.tcl`, `presco_interp.tcl`, `presco_sce_cap.tcl`, `presco_ota_lin.tcl`, `presco_ota_nl.tcl`, `presco_mcap.tcl`, `presco_comp.tcl` (Magic, a script a leaf), `presco_top.tcl` (the top assembly and its abstract), `png.py` (the layout pictures) |
 | `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap_vreff`, `comp`, `mirror_tails`, `interp_steer`, `sce_cap` (judged in the leaves' configurations); `osc` and `startup` also run on the top in `signoff/top.toml`; `mcap`, `core`, `interp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
-| `presco/` | product Python: `couplings.py` (couplings between nets of an extracted cell, against their budgets), `wireload.py` (routing capacitance of a top net: the flat top extraction less each leaf's own), `lean.py` (extracted netlists without their inert dummies), `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches: the core's describing function at the model's limit cycle), `fit.py` (fundamentals, load split and limiter fit), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
+| `presco/` | product Python: `couplings.py` (couplings between nets of an extracted cell, against their budgets), `wireload.py` (routing capacitance of a top net: the flat top extraction less each leaf's own), `lean.py` (extracted netlists without their inert dummies), `rules.py` (the kit's extraction rules without the gate-area term), `recap.py` (the named netlists with the capacitors of those rules, each net pair checked against its gates' area), `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches: the core's describing function at the model's limit cycle), `fit.py` (fundamentals, load split and limiter fit), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
 | `tests/` | pytest for `presco`, `cases/` (the synthetic input records that the tests read, written by `make_cases.py`, rerun with `python3 -m tests.make_cases` and compared byte for byte by a test) and `faults/` (the planted faults). There is no `fixtures/`, because no test input is taken from elsewhere. |
 | `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `top.toml` (the top assembly, kind analog), `sce.toml`, `mirror.toml`, `interp.toml`, `sce_cap.toml`, `ota_lin.toml`, `ota_nl.toml`, `mcap.toml`, `comp.toml` (the leaves, kind analog, one configuration a drawn block), `extract/` (the extraction-only configuration of `make lean`), `crossings/` and `records/` (run outside CI), `pending` |
 | `model/` | `presco_vdp.va`, the Van der Pol model (OpenVAF, compiled by `make model` into `build/model/`) |
