@@ -3,9 +3,9 @@ enable: restart after EN-low pulses of 200 ns and 100 us, and the EN-low current
 * enable.sp   restart after EN-low pulses, off current
 * ============================================================================
 VDD vdd 0 PWL(0 0 10u {vdd})
-* EN falls at 50 us, once the core has settled, and each restart gets 40 us,
-* 2.5 times the slowest seen (15.8 us, ff_hot).
-VEN en_s 0 PWL(0 0 10u {vdd} 50u {vdd} 50.01u 0 50.2u 0 50.21u {vdd} 90u {vdd} 90.01u 0 190u 0 190.01u {vdd})
+* EN falls at 35 us, once the core has settled, and each restart gets 30 us,
+* about twice the slowest seen (15.8 us, ff_hot).
+VEN en_s 0 PWL(0 0 10u {vdd} 35u {vdd} 35.01u 0 35.2u 0 35.21u {vdd} 65u {vdd} 65.01u 0 165u 0 165.01u {vdd})
 REN en_s en 10k
 .include $ROOT/benches/inputs.inc
 .options klu
@@ -13,7 +13,7 @@ REN en_s en 10k
 set wr_singlescale
 set wr_vecnames
 save vdd en clk xdut.v1 xdut.vreff VDD#branch
-tran 2n 230u 0 10n uic
+tran 2n 195u 0 10n uic
 let idd = -i(VDD)
 let v1 = v(xdut.v1)
 let vreff = v(xdut.vreff)

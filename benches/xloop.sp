@@ -16,12 +16,13 @@ ii 0 pb dc 0 ac 0
 xmir vdd 0 en pb pbc nb nbc pbl t_amp vtl vtl vtl vtl vtl vtl vtl presco_mirror
 
 * Newton, gmin and source stepping fail on this loop, which also has a dead DC
-* solution, so the operating point comes from a 300 us operating-point transient.
+* solution, so the operating point comes from a 100 us operating-point transient.
+* op and both ac runs repeat it; 300 us gave the same margin to 1e-6 deg.
 * VCHS and VCHW are printed to show a run that stopped off the balance.
 .save v(ao) v(pb) i(vi) v(xdut.vchs) v(xdut.vchw) v(vref)
 
 .control
-optran 0 0 0 100n 300u 0
+optran 0 0 0 100n 100u 0
 op
 let vchs_mv = 1e3*v(xdut.vchs)
 let vchw_mv = 1e3*v(xdut.vchw)

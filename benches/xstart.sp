@@ -15,9 +15,10 @@ xmir vdd 0 en pb pbc nb nbc pbl t_amp t_lina t_linb t_nl t_i0 t_i80 t_c1 t_c2 pr
 .include $ROOT/benches/loads.inc
 
 .save v(vdd) i(vpamp) v(xdut.xcore.su) i(vdd)
-* Steps of at most tramp / 10000 (20 ns for the 10 us ramp): the 1 ms ramp gave
-* the same figures at 100 ns as at 20 ns, in a fifth of the time.
-.tran 20n {tramp + 40u} 0 {max(20n, tramp / 10000)} uic
+* Steps of at most tramp / 2000, and 20 ns for the 10 us ramp: the 1 ms ramp
+* gave the same figures at 500 ns as at 100 and 20 ns (doc/notes/ci-time-table.md).
+.options klu
+.tran 20n {tramp + 40u} 0 {max(20n, tramp / 2000)} uic
 
 .control
 run

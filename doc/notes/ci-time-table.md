@@ -1,0 +1,139 @@
+# CI time: where it goes, and the records cut to shorten it
+
+`make check` runs the spec check of `signoff/presco.toml` on 6 jobs beside one lane on 2 jobs
+that runs `signoff/top.toml` and then the eight leaf configurations one after another. Every
+configuration is bound by ngspice time, and the whole-circuit osc runs are about two thirds of
+it: 69 in presco.toml, 9 in top.toml and 3 more inside the model bench. The spec check of
+presco.toml sets the CI time. `.ci/run` took 1450 s in the CI run of 024f25f and 1992 s and
+2003 s in two later runs of the same work, so the machine's other load moves it by a third.
+
+## 1. Benches and runs
+
+The next table gives each bench's record (its `.tran` length and largest step), its runs in
+each configuration (points times samples) and the wall time of one run at one corner, before
+and after the changes of section 4. The wall times are single runs made for this note
+(`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`, on 569657b with and without the
+new decks), two of them at a time, with one to four ngspice runs of other work beside them on
+the 8 cores; they scatter by about 15 % with that load. Runs are named by their folders under
+`build/scratch/` of that work (osc_tt, enable_new_sscold and so on).
+
+| configuration | bench | record / largest step | runs | one run before (s) | one run after (s) |
+|---|---|---|---|---|---|
+| presco | osc | 45 us / 10 ns | 9 + 30 + 30 = 69 (3 corners x -20, 27, 85 C; 30 samples at tt and at ss_cold) | 84.8 tt, 94.4 ss_cold, 103.3 ff_hot | same |
+| presco | supply | 3 x 45 us / 10 ns | 1 (tt) | 261.0 | same |
+| presco | startup | 90 us, now 40 us / 10 ns | 3 | 228.1 tt, 204.4 ss_cold | 111.4 tt, 106.4 ss_cold |
+| presco | enable | 230 us, now 195 us / 10 ns | 3 | 346.4 tt, 327.9 ss_cold, 317.6 ff_hot | 282.9 tt, 278.4 ss_cold, 286.7 ff_hot |
+| presco | xloop | operating-point transient 300 us, now 100 us / 100 ns, run 3 times | 3, and 3 in its fault | 56.7 tt, 59.4 ss_cold | 24.0 tt, 24.7 ss_cold |
+| presco | xstart | ramp + 40 us / 20 ns (10 us ramp); 100 ns, now 500 ns (1 ms ramp) | 6 (3 corners x 2 ramps) | 29.9 and 76.3 tt | 29.1 and 21.8 tt |
+| presco | sce | 60 us / 20 ns | 3 | 32.6 | same |
+| presco | model | osc.sp beside the describing-function decks, 2 to 3 processes | 3 | 92.3 | same |
+| presco | blocks | describing-function decks, 2 processes | 3, and 3 in its fault | 70.4 | same |
+| top | osc | 45 us / 10 ns | 9 | 88.9 tt | same |
+| top | startup | 90 us, now 40 us / 10 ns | 3 | 186.3 tt, 195.2 ss_cold | 96.6 tt, 81.3 ss_cold |
+| comp | comp | 32 us / 2 ns | 3 | 98.3 tt, 119.8 ss_cold | same |
+| interp | steer | 40 us / 50 ns | 3 | 9.7 | same |
+| mcap | mcap | 32 us / 5 ns | 3 | 41.7 | same |
+| mirror | tails | 30 us / 20 ns | 3 | 12.7 | same |
+| ota_lin, ota_nl | ota | 82 us / 20 ns | 3 each | 25.4, 23.8 | same |
+| sce | xloop | as in presco | 3 | 52.1 | 24 (as presco's) |
+| sce_cap | sce_cap | 32 us / 5 ns | 3 | 43.7 | same |
+
+Summed over every run and fault, the simulations took 213 core-minutes before and take 194
+after, of which the osc runs are 123 (63 %).
+
+## 2. Configurations
+
+The next table sets each configuration's time in the CI records beside the time that the
+schedule model of section 6 gives from the single runs, in the schedule of `make check`.
+
+| configuration | jobs | CI record | model before | model after |
+|---|---|---|---|---|
+| presco.toml, rows and faults | 6 | 1347 s and 81 s (024f25f), 1844 s in all (the 1992 s run) | 1660 s | 1533 s |
+| top.toml | 2 | 655 s (024f25f); DRC 107 s, spec 788 s (e8fb996) | 829 s | 637 s |
+| the eight leaves after it | 2 | 691 s (024f25f); comp 255 s, sce 121 s, sce_cap 100 s (e8fb996) | 752 s | 700 s |
+| the lane | 2 | 1346 s (024f25f) | 1581 s | 1337 s |
+
+The leaves, run whole one after another with the new decks (`signoff run signoff/NAME.toml
+-j 2`, runs in `build/scratch/lane/`), took comp 201 s, interp 20 s, mcap 113 s, mirror 40 s,
+ota_lin 68 s, ota_nl 89 s, sce 101 s and sce_cap 130 s, 12.7 min together. Of comp's 201 s,
+its DRC took 117 s, nearly all of it waiting for one of the two cores that the spec runs held:
+signoff gives each KLayout run of the DRC a core of the configuration's own pool, so a cell's
+DRC under load is a wait, not work.
+
+## 3. Critical path
+
+The spec check of presco.toml is the critical path. Its 94 runs go to 6 cores in the order of
+its rows, and it ends with the 30 ss_cold osc samples, the blocks runs and then the two faults,
+which rerun xloop and blocks at the three corners (about 100 s with most cores idle). What sets
+it is the 69 osc runs that its rows need, each 45 us long: the slowest ss_cold seed settles by
+about 21 us and the rows read the 20 periods after it (`doc/notes/ci-time-records.md`). One osc
+run spends 85 % of its time evaluating devices, with 3.25 Newton iterations per time point and
+21 % of its 10 287 time points rejected (run var/osc_tt_acct, `rusage all`), so no deck option
+that keeps the accuracy shortens it. The lane ends 1.4 min (024f25f) to 3.3 min (model, new
+decks) before presco.toml.
+
+## 4. Changes kept
+
+Each change was checked against the record it replaces at tt and at ss_cold, the slowest point
+of these benches, and at ff_hot where that corner is the slowest. The next table gives the
+figures that the rows read, before and after.
+
+| bench | change | figures, before and after | run time |
+|---|---|---|---|
+| startup (presco and top) | record 90 to 40 us, KLU in place of the sparse solver | t_start, presco: 6.744 to 6.757 us at tt, 7.408 to 7.424 us at ss_cold, 7.290 to 7.250 us at ff_hot; top: 6.865 to 6.910 us at tt, 7.502 to 7.515 us at ss_cold | about half |
+| enable | EN pulses at 35 and 65 us in place of 50 and 90 us, 30 us for each restart, record 230 to 195 us | t_restart1 / t_restart2: 12.744 / 11.774 to 12.759 / 11.778 us at tt, 12.357 / 11.536 to 12.312 / 11.502 us at ss_cold, 15.326 / 15.823 to 15.294 / 15.827 us at ff_hot; ioff 0.00704 to 0.00702, 0.00330 to 0.00323, 0.01194 to 0.01193 uA | 15 to 18 % less |
+| xloop (presco and sce) | operating-point transient 300 to 100 us | pm_deg 65.441110 to 65.441110 at tt, 66.401088 to 66.401088 at ss_cold; VCHS and VCHW equal to 1 uV | 57 to 24 s |
+| xstart | largest step tramp / 10 000 to tramp / 2000 (500 ns for the 1 ms ramp, 20 ns kept for 10 us), KLU | 1 ms ramp: t_start 0 in both, t_ready 374.871 to 374.899 us at tt and 407.246 to 407.263 us at ss_cold, ix_final, su_end and backflow equal to six digits; 10 us ramp: every figure equal to eight digits | 1 ms ramp 76 to 22-26 s |
+
+Runs: startup_tt, startup_sscold, var/startup_ff_hot_90sparse, top_startup_tt and
+top_startup_sscold (before); startup40_tt, startup40_sscold, startup_new_ffhot cut at 40 us,
+top_startup40_tt and top_startup40_sscold (after). enable_tt, enable_sscold,
+var/enable_ff_hot_230 (before); enable_new_tt, enable_new_sscold, enable_new_ffhot (after).
+xloop_tt, xloop_sscold (before); var/xloop_tt_100, var/xloop_ss_cold_100 and the whole
+`signoff run signoff/sce.toml` (after). xstart1m_tt, xstart1m_sscold, xstart10u_tt,
+xstart10u_sscold (before) and the same names with _new (after).
+
+A restart still gets about twice the slowest seen (15.8 us at ff_hot). One longer than 30 us
+is now reported as not measured, and fails its row, where 40 us was the bound before; the row's
+limit is 50 us either way. The planted fault with the amplifier's inputs swapped still leaves
+xloop_pm unmeasured at every corner with the shorter operating-point transient (DC loop gain
+-29 to -32 dB, negative; run fault_xloop on a patched copy).
+
+The startup figure moves by a whole period with the record length at some corners, because the
+final amplitude is a time average of the envelope over the last 5 us and V1 swings unequally
+about VREFF: at ss_cold the 90 us record's waveform cut at 55, 60 and 70 us gives 6.44 to
+6.46 us, and cut at 35 to 50 us or 80 to 90 us gives 7.40 to 7.43 us. Records of 35 to 50 us
+give the 90 us figure within 0.05 us at every point checked, so 40 us was taken. The KLU runs
+give the sparse solver's waveform: cut at 35 to 45 us they match it to four digits.
+
+## 5. Tried and rejected
+
+- comp: CLK read from 22 us in place of 25 us, record 32 to 28.5 us. Duty moved by -0.009
+  points at tt and +0.003 at ss_cold, but from 48.003 to 47.992 % at ff_hot (runs
+  var/comp_tt_win, var/comp_ss_cold_win, var/comp_ff_hot_win and the whole comp.toml run), under
+  the 48 % floor, which the row meets there by 0.003 points (`layout-comp-duty-margin.md`).
+- supply: record 45 to 40 us. f at 3.3 V moved by +0.065 % and fchange from 0.0875 to 0.0467 %
+  (supply_tt's waveforms cut and measured again). 42 us stays within 0.012 % but saves 18 s.
+- startup records of 55 to 70 us: a period early at ss_cold, as above.
+- The job split of `make check`. In the schedule model, presco.toml on 7 jobs beside the lane on
+  2 ends 50 s sooner, but the lane then becomes the critical path, and with lane runs 15 %
+  slower than their single runs it ends 130 s later than the present split. The lane on 3 jobs,
+  the top and the leaves in two lanes of their own, and the leaves ahead of the top all came out
+  longer or the same. The split stays at 6 and 2.
+- The enable bench's 100 us EN-low stretch still takes about 10 000 steps of 10 ns: ngspice holds
+  one largest step for a whole transient, and the stretch must stay 100 us long.
+
+## 6. Estimated CI time
+
+The estimate comes from a schedule model of `make signoff`: every run of section 1 as a process
+of its single-run wall time, the 8 cores shared equally among the processes that run, each
+configuration's runs taking cores from its own pool in the order of its rows, DRC as three
+single-core KLayout runs, and the faults after the rest of their configuration. On the old
+decks the model gives 1660 s for presco.toml against 1428 s in the CI run of 024f25f and 1844 s
+in the 1992 s run, and 1581 s for the lane against 1346 s in 024f25f. On the new decks it gives
+1533 s for presco.toml and 1337 s for the lane, 8 % less. Scaled by the same ratios, with the
+time that each CI run spent outside presco.toml (22 s and 148 s), `.ci/run` takes about
+1340 s (22 min 20 s) on the 8 cores as they were in the run of 024f25f, within the 25 minutes,
+and about 1850 s (31 min) under the load of the 1992 s run. The osc runs alone, at 123
+core-minutes, fill the 8 cores for 15 min, so that load can only be met by fewer or shorter
+osc runs, which the rows and the settling of the core set.
