@@ -39,8 +39,11 @@ group MNE  n $enn_w    $enn_l    VSS  EN   ENB
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
+# Keep every row within about 20 um: the top places the cell against the core
+# column's supply risers, and a wider cell puts its VDD spine onto them.
 # Input pair ABBA about the row centre, an off dummy at each end; the mirror
 # alternates A, B between two VSS dummies, so both halves see the same edges.
+# The cascode MPC shares the VDD well of the NOR pull-up.
 set pair_row   [row pr [concat DP [centroid [list A $pair_n B $pair_n]] DP]]
 set mirror_row [row mr [list DM MNA MNB DM]]
 set cs_row     [row cs [lrepeat $cs_n MNC]]

@@ -54,9 +54,10 @@ N 320 100 320 130 {lab=Y1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=MNA l=3.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=MNB l=3.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {mirror load 1u/3.5u: W/L 0.29 puts it in strong
-inversion, its gm far under the pair's, so its dVT
-(sigma ~ 3.7 mV) reaches the input at about a fifth;
-small gates keep CD fast; CD also biases the cascode} -60 260 0 0 0.2 0.2 {}
+inversion, its gm far under the pair's, so the dVT
+between the two (sigma ~ 5 mV) reaches the input at
+about 0.3; small gates keep CD fast; CD also biases
+the cascode} -60 260 0 0 0.2 0.2 {}
 N 120 130 120 140 {lab=CD}
 N 120 140 120 170 {lab=CD}
 N 80 200 80 140 {lab=CD}
@@ -81,9 +82,10 @@ N 620 230 620 460 {lab=VSS}
 N 620 170 620 0 {lab=Z}
 N 620 0 620 -70 {lab=Z}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MPC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode 1u/0.5u, gate on CD: holds T_C2 near
-CD + VSG (1.6-2.5 V), so the tail's heavy T_C2
-net hardly moves and only Z swings} 660 -160 0 0 0.2 0.2 {}
+T {cascode 1u/0.5u, gate on CD: holds T_C2 at
+CD + VSG (2.3-2.5 V) while the CS conducts, so
+the tail's heavy T_C2 net hardly moves and only
+Z swings on the CLK edges} 660 -160 0 0 0.2 0.2 {}
 N 620 -130 620 -200 {lab=T_C2}
 C {lab_pin.sym} 620 -200 3 1 {name=l13 sig_type=std_logic lab=T_C2}
 N 580 -100 540 -100 {lab=CD}
