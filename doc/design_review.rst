@@ -4,7 +4,8 @@ PRESCO design review
 The table holds every finding of the plan reviews (DR1-DR12 and the two cases P1, P2 of the
 second plan review), of the review of the first cut (R1-R14) and of the review of the drawn
 extractor, the model and the datasheet with its two follow-ups (R15-R26), and of the review of
-the whole-IP drawing plan with its follow-up (R27-R32), with its severity, the fix and the test
+the whole-IP drawing plan with its follow-up (R27-R32), of the review of the whole IP drawn
+(R33-R37) and of the plan of the modes (R38-R45, not built yet), with its severity, the fix and the test
 or run that covers it. "In CI" names rows judged by ``signoff run`` in
 ``.ci/run``. Figures marked schematic or by hand come from single bench runs named in the
 notes.
@@ -248,3 +249,68 @@ notes.
      - serious
      - budgets of 0.3 fF from CLK or T_C2 onto V1 or V2, 0.5 fF onto PB and 2.5 fF onto VREFF, held by placement (the comparator's input pair behind two VSS rings, the PBL group behind its own VDD ring, the rail-to-rail tracks at the top right away from the core column, the channel and VREFF); the couplings listed from presco_comp's and the flat top's extraction against their budgets, failing CI when over (make couplings)
      - make couplings in CI (CI run of 024f25f): CLK and T_C2 onto V1, V2, PB and VREFF 0 fF in the flat top, and onto INP and INN 0 fF in presco_comp (beyond Magic's 8 um coupling halo); doc/datasheet.md section 9.3
+   * - R33
+     - The frequency was centred on a capacitance that the silicon does not have: the kit's Magic rules give every MOS gate the gate poly's field-oxide area capacitance and its well overlap, on top of the model's gate capacitance
+     - serious
+     - make rules writes build/magic/, a copy of the kit's Magic folder whose nine gate-poly area and well overlap lines name allpolynonfet (perimeter lines kept, devices written with pre_layout=0); make lean extracts every matched flat layout again under it and presco.recap gives the named netlists those capacitors, failing unless each net pair lost exactly its gates' W L times 87.433 aF/um2 and nothing else; presco_mcap units 8.4 to 8.66 um; signoff refuses presco_mcap and presco_sce_cap without the term (under half of Magic's capacitance), so presco.toml, mcap.toml, sce_cap.toml and sce.toml simulate those two under the kit's rules, listed in signoff/pending with the reason 'tool:'; doc/notes/layout-extraction-rules.md
+     - make gatecap in CI: one 10u/8.66u unit 11.3031 fF under the kit's rules, 3.7577 fF under the corrected ones, 7.5454 fF apart against 7.5455 fF from its gate area, nothing else moved; make lean in CI, every cell and the flat top (1387.5 fF left out of 6552.2 fF); freq_typ on the flat top under the corrected rules 1.00176 MHz (CI run of 2de69b3, top.toml SIGNOFF PASS; 0.97959 MHz under the kit's rules, single run); datasheet section 9.5
+   * - R34
+     - The comparator's duty row had no margin and the binding duty figure little
+     - serious
+     - presco_comp redrawn: pair 2 x 16u/1u a side (gate area kept), mirror load 1u/3.5u in strong inversion (its offset share 3.7 to 1.5 mV), CS 2 x 0.6u/1u on a new node Z, a 1u/0.5u PMOS cascode from T_C2 to Z with its gate on CD so that the heavy T_C2 net stays at 2.3-2.5 V; comp_duty window unchanged; doc/notes/comp-duty-margin.md
+     - comp.toml in the CI run of 2de69b3: SIGNOFF PASS, comp_duty 49.709 / 50.037 / 49.481 % at tt / ss_cold / ff_hot (48.890 / 49.563 / 48.003 % before); presco.toml in the same run: duty_cold mean 51.58 %, sigma 1.08 %, mean +- 3 sigma 48.35-54.82 % (3.18 points inside 58 %; 47.02-56.97 % before), duty_mc 48.14-52.51 %, duty 49.42-51.32 % at the nine points
+   * - R35
+     - CI passed its 30-minute aim before the modes add to it
+     - moderate
+     - doc/notes/ci-time-table.md: each bench's record, runs and wall time, each configuration's time, the critical path (the 69 osc runs of presco.toml, 63 % of the simulation); cuts, each checked against the record it replaces: startup 90 to 40 us with KLU (t_start within 0.045 us), enable's pulses 15 us sooner and 35 us less record (restart within 0.045 us), xloop's operating-point transient 300 to 100 us (phase margin equal to 1e-7 deg), xstart's 1 ms ramp at 500 ns steps (t_ready within 0.03 us); a shorter comp and supply record and other job splits tried and rejected; no row, corner, sample count or temperature cut
+     - .ci/run in a fresh clone of 2de69b3, empty HOME: green, 2576 s, with three ngspice runs of other work beside it for its first 15 min and a 4-job model sweep for its last 17 (spec check 2399 s of rows); within 25 min on a free machine not shown, the table's schedule model gives about 22 min (an estimate); open
+   * - R36
+     - The model's temperature sweep was made on an older netlist
+     - moderate
+     - make sweep rerun on the netlist that CI simulates; the datasheet's model section and doc/freq_temp.png from it
+     - make sweep SWEEP_JOBS=4 on the sources of 2de69b3 (doc/model_sweep.csv, doc/freq_temp.png; datasheet sections 5 and 6)
+   * - R37
+     - The supply-ripple path grew with the drawing (2.45 ns p-p period on the flat top from 50 mV at 100 kHz on VDD, against 648 ps on the schematic-level core)
+     - minor
+     - none yet; no repair was asked, and the figure is a goal for the supply-rejection work
+     - not rerun
+   * - R38
+     - ENL as the logic's reset would cut the last pulse and leave no power-on reset
+     - serious
+     - in the plan of the modes: ENL synchronised as data, a power-on reset from VDDL (presco_sup), bench and co-simulation with ENL high from power-up
+     - not built yet
+   * - R39
+     - A dead or stuck clock could not be seen, and a clock stuck high would deadlock the stop
+     - serious
+     - in the plan of the modes: a missing-clock detector in presco_sup (no CLKD edge for 3-10 us) that clears RDY, closes the gate and lets ENA follow ENL; the co-simulation drops VDD with VDDL up
+     - not built yet
+   * - R40
+     - Through d_cosim the logic would never see VDDL
+     - serious
+     - in the plan of the modes: the synthesised netlist simulated as transistors on the kit's cell SPICE, on the VDDL node, with no bridge
+     - not built yet
+   * - R41
+     - The flow's stock report times one typical corner with no derate
+     - serious
+     - in the plan of the modes: setup timed at the slow and hold at the fast library, one corner at a time, 5 % derate, slacks, routing violations and antenna count printed as figures of command benches
+     - not built yet
+   * - R42
+     - The plan of the modes had no CI line
+     - serious
+     - in the plan of the modes: one co-simulation run and the flow timed before rows are written, only simulated time that a row reads, the flow beside the spec check; CI within 25 min first (R35)
+     - not built yet; R35 above
+   * - R43
+     - ENL falling just before the edge that raises RDY is a race that can pulse EN
+     - minor
+     - in the plan of the modes: ENA never pulses while ENL is steady; the bench sweeps ENL's fall across the RDY edge
+     - not built yet
+   * - R44
+     - The down-shifter's trip point spends the duty budget
+     - minor
+     - in the plan of the modes: its duty measured with presco_comp's output stage driving it, against CLK's VDD/2 crossings, over VDDL and VDD
+     - not built yet
+   * - R45
+     - The stop bound held only at divide by one
+     - minor
+     - in the plan of the modes: the bound per ratio (2^DIV periods plus the synchroniser), the stop exercised at divide by eight
+     - not built yet

@@ -29,7 +29,7 @@ LVDS-AER links" (Zamarreno-Ramos, Serrano-Gotarredona, Linares-Barranco), sectio
  │ presco_mcap on V1 and on V2 (gate on the node, S/D/B on VSS)                   │
  └──────────────────────────────┬─────────────────────────────────────────────────┘
                                 ▼ V1, V2
-                     presco_comp: PMOS pair -> NMOS CS -> NOR with EN -> CLK (200 fF)
+                     presco_comp: PMOS pair -> NMOS CS with a cascode -> NOR with EN -> CLK (200 fF)
 ```
 
 Leaf cells (xschem, `xschem/`, each .sch is its own source): `presco_sce_core`, `presco_sce_cap`,
@@ -52,46 +52,51 @@ levels stand for the top's routing and come from its flat extraction (datasheet,
 The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the
 curves, the model, the layout, the jitter estimate and the porting note. The table below holds
 each row's worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit
-024f25f (2026-12-24, empty HOME, no standard input; 24 min 10 s, 1450 s, in all on 8 cores).
-`signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp alone, which is set out of
-reach, and the ten configurations of kind analog (the top and the nine leaves) each end
-`SIGNOFF PASS`. In every bench of `signoff/presco.toml` all nine leaves are simulated from their
-extraction (capacitance only, the inert dummies left out, `make lean`) and the SPICE levels add
-the wire loads of the top's routing; `signoff/top.toml` simulates the flat extraction of the
-whole block. The model rows come from the `model` and `blocks` benches of the same run.
-Corners: tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V, -20 C), ff_hot (ff, bcs, 3.6 V,
-85 C); rows with temperatures run each corner at -20, 27 and 85 C. "Worst" is the figure nearest
-its limit, at the place named.
+2de69b3 (2026-12-24, empty HOME, no standard input; exit 0 after 2576 s, with other simulations
+beside it, section CI time). `signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp
+alone, which is set out of reach, and the ten configurations of kind analog (the top and the nine
+leaves) each end `SIGNOFF PASS`. Every simulated netlist is extracted under a copy of the kit's
+Magic rules that leaves out the gate-area capacitance which the device models already hold
+(datasheet, section 9.5). In every bench of `signoff/presco.toml` the leaves are simulated from
+their extraction (capacitance only, the inert dummies left out, `make lean`) and the SPICE levels
+add the wire loads of the top's routing. signoff refuses presco_mcap and presco_sce_cap under the
+corrected rules, so `signoff/presco.toml` simulates those two under the kit's rules, about 38 fF
+too much on each core node, and its frequencies read about 1.8 % below the flat top's
+(`signoff/pending`). `signoff/top.toml` simulates the flat extraction of the whole block under the
+corrected rules, and the frequency is centred there. The model rows come from the `model` and
+`blocks` benches of the same run. Corners: tt (3.3 V, 27 C), ss_cold (ss, wcs passives, 3.0 V,
+-20 C), ff_hot (ff, bcs, 3.6 V, 85 C); rows with temperatures run each corner at -20, 27 and
+85 C. "Worst" is the figure nearest its limit, at the place named.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| freq_typ | 0.95-1.05 MHz | 1.0039 MHz | tt, 27 C | met |
-| freq_max | <= 1.155 MHz | 1.0100 MHz | ff_hot, 27 C | met |
-| freq_min | >= 0.855 MHz | 0.96916 MHz | ss_cold, 85 C | met |
+| freq_typ | 0.95-1.05 MHz | 0.9836 MHz (1.00176 MHz on the flat top) | tt, 27 C | met |
+| freq_max | <= 1.155 MHz | 0.98933 MHz | ff_hot, 27 C | met |
+| freq_min | >= 0.855 MHz | 0.94952 MHz | ss_cold, 85 C | met |
 | goal spread_pct | <= 10 % | 3.46 % | all corners and temperatures | met |
-| freq_stretch (stretch) | 0.95-1.05 MHz | 0.96916-1.0100 MHz | all | met |
-| supply | <= 1.5 % | 0.088 % | tt, 27 C | met |
-| sigma | <= 3 % | 0.86 % | tt, 30 samples | met |
-| sigma_stretch (stretch) | <= 1.5 % | 0.86 % | tt, 30 samples | met |
-| duty | 42-58 % | 48.99-51.88 % | all | met |
-| swing | >= 95 % | 100.12 % | ff_hot, 27 C | met |
-| idd | <= 50 uA | 43.50 uA | tt, 27 C | met |
-| startup | <= 50 us | 7.41 us | ss_cold | met |
-| xloop_pm | >= 45 deg | 65.44 deg | tt (66.40 at most) | met |
-| xstart | <= 50 us | 5.63 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
-| model_agree | <= 3 % | 0.315 % (0.002-0.315 %) | tt | met |
-| duty_mc (project) | 42-58 % in every sample | 47.98-54.10 % | tt, 30 samples | met |
-| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 52.00 %, sigma 1.66 %: 47.02 to 56.97 % | ss_cold, 30 samples | met |
+| freq_stretch (stretch) | 0.95-1.05 MHz | 0.94952-0.98933 MHz (0.96814-1.00626 MHz on the flat top) | ss_cold, 85 C | missed here by 0.05 %, because presco_mcap carries the kit's gate-area term; met on the flat top |
+| supply | <= 1.5 % | 0.081 % | tt, 27 C | met |
+| sigma | <= 3 % | 0.85 % | tt, 30 samples | met |
+| sigma_stretch (stretch) | <= 1.5 % | 0.85 % | tt, 30 samples | met |
+| duty | 42-58 % | 49.42-51.32 % | all | met |
+| swing | >= 95 % | 100.18 % | ff_hot, 85 C | met |
+| idd | <= 50 uA | 43.24 uA | tt, 27 C | met |
+| startup | <= 50 us | 7.28 us | ff_hot | met |
+| xloop_pm | >= 45 deg | 65.81 deg | tt (66.80 at most) | met |
+| xstart | <= 50 us | 5.34 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
+| model_agree | <= 3 % | 0.298 % (0.033-0.298 %) | tt | met |
+| duty_mc (project) | 42-58 % in every sample | 48.14-52.51 % | tt, 30 samples | met |
+| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.58 %, sigma 1.08 %: 48.35 to 54.82 % | ss_cold, 30 samples | met |
 | sigma_cold (project) | <= 3 % | 1.08 % | ss_cold, 30 samples | met |
 | sce_if (project) | 0.8-1.25 | 1.011-1.027 | all | met |
-| enable_restart (project) | <= 50 us | 15.8 us | ff_hot | met |
-| enable_ioff (project) | <= 1 uA | 0.0119 uA | ff_hot | met |
-| amp (project) | <= 100 mV | 138.7-163.8 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
+| enable_restart (project) | <= 50 us | 16.10 us | ff_hot | met |
+| enable_ioff (project) | <= 1 uA | 0.0117 uA | ff_hot | met |
+| amp (project) | <= 100 mV | 138.4-163.8 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
 | su_off (project) | <= 250 mV | 26.3 mV | ff_hot, -20 C | met |
-| blocks_g (project) | 11.33-13.84 uS | 11.734-12.724 uS | ss_cold / ff_hot | met |
-| blocks_gh (project) | 26.00-31.77 uS | 26.729-28.622 uS | ss_cold / tt | met |
-| blocks_c1 (project) | 2.044-2.497 pF | 2.2361-2.3660 pF | ss_cold / ff_hot | met |
-| blocks_c2 (project) | 1.527-1.865 pF | 1.5795-1.7441 pF | ss_cold / ff_hot | met |
+| blocks_g (project) | 11.29-13.80 uS | 11.760-12.744 uS | ss_cold / ff_hot | met |
+| blocks_gh (project) | 25.86-31.60 uS | 26.85-28.73 uS | ss_cold / tt | met |
+| blocks_c1 (project) | 2.112-2.581 pF | 2.2718-2.4092 pF | ss_cold / ff_hot | met |
+| blocks_c2 (project) | 1.530-1.870 pF | 1.6290-1.7885 pF | ss_cold / ff_hot | met |
 
 The top's own configuration runs the frequency, duty, swing, start-up, current, su_off and PB
 ripple rows on the flat extraction of presco_top, routing included, with DRC, LVS and the LEF
@@ -99,36 +104,37 @@ abstract (datasheet, section 9).
 
 | row (signoff/top.toml) | limit | worst figure | where | status |
 |---|---|---|---|---|
-| freq_typ | 0.95-1.05 MHz | 1.0033 MHz | tt, 27 C | met |
-| freq_max / freq_min | <= 1.155 / >= 0.855 MHz | 1.0086 / 0.96931 MHz | ff_hot 27 C / ss_cold 85 C | met |
-| goal spread_pct (from the top's own three) | <= 10 % | 3.39 % | all | met |
-| freq_stretch (stretch) | 0.95-1.05 MHz | 0.96931-1.0086 MHz | all | met |
-| duty | 42-58 % | 49.04-51.93 % | all | met |
-| swing | >= 95 % | 100.12 % | ff_hot, 85 C | met |
-| idd | <= 50 uA | 43.50 uA | tt, 27 C | met |
-| startup | <= 50 us | 7.50 us | ss_cold | met |
-| su_off (project) | <= 250 mV | 26.3 mV | ff_hot, -20 C | met |
-| pb_ripple (project, per-period PB ripple that moves f by 0.1 %) | <= 0.7 mV | 0.111 mV | ss_cold, 85 C | met |
+| freq_typ | 0.95-1.05 MHz | 1.00176 MHz | tt, 27 C | met |
+| freq_max / freq_min | <= 1.155 / >= 0.855 MHz | 1.00626 / 0.96814 MHz | ff_hot 27 C / ss_cold 85 C | met |
+| goal spread_pct (from the top's own three) | <= 10 % | 3.36 % | all | met |
+| freq_stretch (stretch) | 0.95-1.05 MHz | 0.96814-1.00626 MHz | all | met |
+| duty | 42-58 % | 49.46-51.41 % | all | met |
+| swing | >= 95 % | 100.18 % | ff_hot, 85 C | met |
+| idd | <= 50 uA | 43.25 uA | tt, 27 C | met |
+| startup | <= 50 us | 7.43 us | ff_hot | met |
+| su_off (project) | <= 250 mV | 26.4 mV | ff_hot, -20 C | met |
+| pb_ripple (project, per-period PB ripple that moves f by 0.1 %) | <= 0.7 mV | 0.104 mV | ss_cold, 85 C | met |
 
 Each leaf's own configuration judges DRC, LVS and rows on the cell alone at every corner, on its
 extraction, with the bias chain and loads from their netlists.
 
 | configuration | rows | limit | figures at tt / ss_cold / ff_hot | status |
 |---|---|---|---|---|
-| sce | xloop_pm, on the extracted core, amplifier, filter and mirror | >= 45 deg | 65.44 / 66.40 / 65.64 deg | met; DRC 0 errors, LVS match |
-| mirror | each tail's current per unit over the lin tails' unit current | lin tails +-0.5 %, T_NL, T_AMP +-1 %, T_I0, T_I80 +-1.5 %, T_C1, T_C2 +-3 % | T_C2 1.0106 / 1.0125 / 1.0109, T_C1 1.0107 / 1.0120 / 1.0115, the others within 0.001 % | met; DRC 0 errors, LVS match |
+| sce | xloop_pm, on the extracted core, amplifier, filter and mirror | >= 45 deg | 65.81 deg to 66.80 deg | met; DRC 0 errors, LVS match |
+| mirror | each tail's current per unit over the lin tails' unit current | lin tails +-0.5 %, T_NL, T_AMP +-1 %, T_I0, T_I80 +-1.5 %, T_C1, T_C2 +-3 % | T_C1 and T_C2 1.0106-1.0125, the others within 0.001 % | met; DRC 0 errors, LVS match |
 | interp | steered current DIA at VPTAT = VT0 and VT80, and the span | +-10 % about each corner's design figure | at VT0 0.695 / 0.500 / 0.946 uA, at VT80 1.986 / 1.466 / 2.515 uA | met; DRC 0 errors, LVS match |
-| sce_cap | c_vreff, c_vchw | 5.815-7.106 pF, 2.081-2.543 pF | 6.461 / 6.263 / 6.666 pF, 2.312 / 2.275 / 2.362 pF | met; DRC 0 errors, LVS match |
-| ota_lin | g_lin (G at its design tail) | 11.6-14.1 uS | 12.862 / 12.128 / 12.999 uS | met; DRC 0 errors, LVS match |
-| ota_nl | gh (Gh at its design tail) | 27.0-32.9 uS | 29.994 / 27.412 / 29.702 uS | met; DRC 0 errors, LVS match |
-| mcap | c_vreff (C at VREFF, 150 mV at 1 MHz) | 1.519-1.855 pF | 1.6870 / 1.6303 / 1.7443 pF | met; DRC 0 errors, LVS match |
-| comp | comp_duty (quadrature sines into 200 fF) | 48-52 % | 48.890 / 49.563 / 48.003 % | met; DRC 0 errors, LVS match |
+| sce_cap (kit rules) | c_vreff, c_vchw | 5.815-7.106 pF, 2.081-2.543 pF | 6.263-6.666 pF, 2.276-2.362 pF | met; DRC 0 errors, LVS match |
+| ota_lin | g_lin (G at its design tail) | 11.6-14.1 uS | 12.128-12.999 uS | met; DRC 0 errors, LVS match |
+| ota_nl | gh (Gh at its design tail) | 27.0-32.9 uS | 27.413-29.995 uS | met; DRC 0 errors, LVS match |
+| mcap (kit rules) | c_vreff (C at VREFF, 150 mV at 1 MHz) | 1.565-1.913 pF | 1.6803-1.7978 pF | met; DRC 0 errors, LVS match |
+| comp | comp_duty (quadrature sines into 200 fF) | 48-52 % | 49.709 / 50.037 / 49.481 % | met; DRC 0 errors, LVS match |
 
-The comparator's duty row holds at ff_hot by 0.003 points (`doc/notes/layout-comp-duty-margin.md`).
-No coupling from CLK or T_C2 onto V1, V2, PB or VREFF is extracted in the flat top, nor onto INP
-or INN inside presco_comp (budgets 0.3, 0.3, 0.5 and 2.5 fF, `make couplings`). The top's routing
-adds 23.0 fF to V1, 15.7 fF to V2, 10.6 fF to T_C2 and 3.6 fF to CLK (`make wireload`), which the
-SPICE levels carry as wire loads.
+The comparator holds its duty row at least 1.48 points inside the window and the cold duty under
+mismatch 3.18 points inside (`doc/notes/comp-duty-margin.md`). No coupling from CLK or T_C2 onto
+V1, V2, PB or VREFF is extracted in the flat top, nor onto INP or INN inside presco_comp
+(budgets 0.3, 0.3, 0.5 and 2.5 fF, `make couplings`). The top's routing adds 23.2 fF to V1,
+15.8 fF to V2, 9.2 fF to T_C2 and 3.6 fF to CLK (`make wireload`, CI run of 2de69b3). The SPICE
+levels carry 23.0, 15.7, 10.6 and 3.6 fF, the T_C2 load from before the comparator's cascode.
 
 The model takes G, Gh, vL, C1, C2, C12 and C21 from the core's describing function at its own
 limit cycle (`doc/datasheet.md`, section 6), and the block rows' windows sit 10 % either side
@@ -142,7 +148,7 @@ drawn five (LVS fails), and in `layout/presco_top.tcl` the T_LINA riser landed o
 spine, which joins two tails and opens a third (the top's LVS fails). Areas: presco_top
 237 936 um2 (618.4 x 384.8 um), presco_mirror 43 230 um2, presco_sce_core 35 996 um2,
 presco_sce_amp 23 734 um2, presco_sce_cap 11 414 um2, presco_interp 5 554 um2, presco_mcap
-3 575 um2 (twice), presco_comp 3 315 um2, presco_ota_lin 3 265 um2 (twice), presco_ota_nl
+3 659 um2 (twice), presco_comp 3 497 um2, presco_ota_lin 3 265 um2 (twice), presco_ota_nl
 2 545 um2. The crossings outside CI are in `doc/crossings.md`, the review findings with their
 runs in `doc/design_review.rst`, the mismatch shares in `doc/notes/mismatch-shares.md`, and the
 model's long records and jitter estimate in `doc/records.md`.
@@ -151,15 +157,15 @@ model's long records and jitter estimate in `doc/records.md`.
 
 `make check` runs every configuration at once under one limit of 8 jobs: the spec check of
 `signoff/presco.toml` on 6, and beside it one lane on 2 that runs `signoff/top.toml` and then
-the eight leaves' configurations one after another. In the CI run of 024f25f the whole of
-`.ci/run` took 24 min 10 s (1450 s), the spec check 1347 s of rows and its two faults 81 s; the lane ended
-about one minute before it. Each configuration's time is in `doc/notes/ci-time-configurations.md`.
-The dummies whose four terminals share one net (152 of the 656 devices of the whole circuit)
-are left out of every simulated netlist, which no row reads and which took the same checks
-from 2486 s to the figure above (`doc/notes/ci-time-lean-netlists.md`). The machine's speed has
-varied between runs of identical benches before (23 min 48 s to 32 min 13 s for one commit
-of the earlier design), so a run can come out over the 30 min aim; no row, corner or sample
-count was cut to meet it.
+the eight leaves' configurations one after another. The CI run of 2de69b3 took 2576 s (42 min
+56 s), with three ngspice runs of other work beside it for its first 15 minutes and a 4-job
+model sweep for its last 17 (spec check of presco.toml 2399 s of rows, faults 129 s). It is not
+a measure of CI on a free machine, and CI within 25 minutes has not been shown. Where the time
+goes is tabled in `doc/notes/ci-time-table.md`: the 69 osc runs of the spec check are 63 % of
+the simulation. The startup, enable, xloop and xstart records were shortened there, each checked
+against the record it replaces, which takes the simulation from 213 to 194 core-minutes; that
+note's schedule model gives about 22 minutes on a free machine (an estimate, not run). No row,
+corner, sample count or temperature was cut.
 
 ## Set-up and use
 

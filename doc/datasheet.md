@@ -65,57 +65,56 @@ passives and temperature were run once outside CI (`doc/crossings.md`).
 ## 4. Electrical characteristics
 
 Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
-024f25f (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
+2de69b3 (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
 All nine leaf cells are simulated from their extracted layout (capacitance only, the inert
 dummies left out, section 9) in every bench, and the SPICE levels above them carry the wire
-loads of the top's routing. Min and max are taken over the corners and temperatures that each row
-names, and typ is tt at 27 °C. The rows that the top's own configuration runs on the flat
-extraction of the whole block, routing included, are compared with these in section 9.4.
+loads of the top's routing. The extraction leaves out the gate-area term of the kit's rules
+(section 9.5), but for presco_mcap and presco_sce_cap, which signoff takes only under the kit's
+rules. The frequencies here therefore read about 1.8 % below those of the flat top, whose
+figures section 9.4 gives and on which freq_typ is centred. Min and max are taken over the
+corners and temperatures that each row names, and typ is tt at 27 °C.
 
 | parameter | row | limit | min | typ | max | unit | where min / max |
 |---|---|---|---|---|---|---|---|
-| frequency, typical | freq_typ | 0.95–1.05 | | 1.0039 | | MHz | tt, 27 °C |
-| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.96916 | 1.0039 | 1.0100 | MHz | ss_cold 85 °C / ff_hot 27 °C |
+| frequency, typical | freq_typ | 0.95–1.05 | | 0.9836 | | MHz | tt, 27 °C |
+| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.94952 | 0.9836 | 0.98933 | MHz | ss_cold 85 °C / ff_hot 27 °C |
 | spread about typical | goal spread_pct | ≤ 10 | | | 3.46 | % | ss_cold 85 °C |
-| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.96916 | 1.0039 | 1.0100 | MHz | ss_cold 85 °C / ff_hot 27 °C |
-| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.088 | | % | tt, 27 °C |
-| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 0.86 | | % | tt, 27 °C |
+| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.94952 | 0.9836 | 0.98933 | MHz | missed at ss_cold 85 °C, met on the flat top (0.96814) |
+| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.081 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 0.85 | | % | tt, 27 °C |
 | frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.08 | % | ss_cold |
-| duty cycle | duty | 42–58 | 48.99 | 50.74 | 51.88 | % | ff_hot 85 °C / ss_cold −20 °C |
-| duty cycle, 30 samples | duty_mc | 42–58 | 47.98 | | 54.10 | % | tt, 27 °C |
-| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 47.02 | 52.00 | 56.97 | % | ss_cold |
-| CLK swing as a share of VDD | swing | ≥ 95 | 100.12 | 100.12 | | % | ff_hot 27 °C |
-| supply current | idd | < 50 | | 43.50 | | µA | tt, 27 °C |
-| start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.74 | 6.74 | 7.41 | µs | tt / ss_cold |
-| extractor start-up, 10 µs ramp | xstart | ≤ 50 | 1.10 | 4.42 | 5.63 | µs | ss_cold / ff_hot |
+| duty cycle | duty | 42–58 | 49.42 | 50.55 | 51.32 | % | ss_cold 85 °C / ff_hot −20 °C |
+| duty cycle, 30 samples | duty_mc | 42–58 | 48.14 | | 52.51 | % | tt, 27 °C |
+| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 48.35 | 51.58 | 54.82 | % | ss_cold |
+| CLK swing as a share of VDD | swing | ≥ 95 | 100.18 | | 100.43 | % | ff_hot 85 °C |
+| supply current | idd | < 50 | | 43.24 | | µA | tt, 27 °C |
+| start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.01 | | 7.28 | µs | ff_hot at most |
+| extractor start-up, 10 µs ramp | xstart | ≤ 50 | | | 5.34 | µs | ff_hot |
 | extractor start-up, 1 ms ramp | xstart | ≤ 50 | | 0 | | µs | every corner |
-| extractor loop phase margin | xloop_pm | ≥ 45 | 65.44 | 65.44 | 66.40 | deg | tt / ss_cold |
-| restart after EN low | enable_restart | ≤ 50 | 12.36 | 12.74 | 15.82 | µs | ss_cold / ff_hot |
-| supply current, EN low | enable_ioff | ≤ 1 | 0.0033 | 0.0070 | 0.0119 | µA | ss_cold / ff_hot |
-| strong-branch inversion level, simulated over predicted | sce_if | 0.8–1.25 | 1.011 | 1.019 | 1.027 | | ff_hot / ss_cold |
-| start-up gate over the settled window | su_off | ≤ 250 | 9.2 | 15.3 | 26.3 | mV | ss_cold 85 °C / ff_hot −20 °C |
-| V1 peak about VREFF | amp | ≤ 100 | 138.7 | 158.9 | 163.8 | mV | not met, see section 10 |
-| model frequency against transistors | model_agree | ≤ 3 | 0.002 | 0.315 | 0.315 | % | ff_hot / tt |
-| G of lin A and lin B, model parameter | blocks_g | 11.33–13.84 | 11.734 | 12.519 | 12.724 | µS | ss_cold / ff_hot |
-| Gh of the limiter, model parameter | blocks_gh | 26.00–31.77 | 26.729 | 28.622 | 28.622 | µS | ss_cold / tt |
-| C1, model parameter | blocks_c1 | 2.044–2.497 | 2.2361 | 2.3108 | 2.3660 | pF | ss_cold / ff_hot |
-| C2, model parameter | blocks_c2 | 1.527–1.865 | 1.5795 | 1.6527 | 1.7441 | pF | ss_cold / ff_hot |
+| extractor loop phase margin | xloop_pm | ≥ 45 | 65.81 | 65.81 | 66.80 | deg | tt |
+| restart after EN low | enable_restart | ≤ 50 | 12.18 | | 16.10 | µs | ff_hot at most |
+| supply current, EN low | enable_ioff | ≤ 1 | 0.0033 | | 0.0117 | µA | ff_hot at most |
+| strong-branch inversion level, simulated over predicted | sce_if | 0.8–1.25 | 1.011 | | 1.027 | | ff_hot / ss_cold |
+| start-up gate over the settled window | su_off | ≤ 250 | 9.3 | | 26.3 | mV | ff_hot −20 °C at most |
+| V1 peak about VREFF | amp | ≤ 100 | 138.4 | | 163.8 | mV | not met, see section 10 |
+| model frequency against transistors | model_agree | ≤ 3 | 0.033 | 0.298 | 0.298 | % | ff_hot / tt |
+| G of lin A and lin B, model parameter | blocks_g | 11.29–13.80 | 11.760 | 12.541 | 12.744 | µS | ss_cold / ff_hot |
+| Gh of the limiter, model parameter | blocks_gh | 25.86–31.60 | 26.85 | 28.73 | 28.73 | µS | ss_cold / tt |
+| C1, model parameter | blocks_c1 | 2.112–2.581 | 2.2718 | 2.3464 | 2.4092 | pF | ss_cold / ff_hot |
+| C2, model parameter | blocks_c2 | 1.530–1.870 | 1.6290 | 1.7000 | 1.7885 | pF | ss_cold / ff_hot |
 
-The supply current at the other corners is 30.2 µA (ss_cold, −20 °C, 3.0 V) to 60.0 µA (ff_hot,
-85 °C, 3.6 V). The idd row applies at tt, 27 °C only. The frequency over temperature is, in MHz:
+The frequency over temperature is, in MHz:
 
 | corner | −20 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| tt | 0.98565 | 1.00393 | 0.98086 |
-| ss_cold | 0.97555 | 0.99313 | 0.96916 |
-| ff_hot | 0.99061 | 1.00999 | 0.99124 |
+| tt | 0.96533 | 0.98360 | 0.96046 |
+| ss_cold | 0.95549 | 0.97310 | 0.94952 |
+| ff_hot | 0.97013 | 0.98933 | 0.96983 |
 
-The osc bench reads the last 20 clock periods of a 45 µs record. On an earlier design, with
-four of these cells still schematics, the nine points lay within 0.034 % of those of a 50 µs
-record (`doc/notes/ci-time-records.md`). The duty under mismatch in the cold reaches 56.97 % at
-mean + 3σ, 1.03 points inside its limit. The same circuit gave 56.34 % in a run that kept the
-inert dummies (CI run of a6c0495): each sample's draws fall on other devices when the device
-list changes, and a sigma of 30 samples moves by about 13 % from one set of draws to another.
+The osc bench reads the last 20 clock periods of a 45 µs record. The blocks windows sit 10 %
+either side of the tt values of this design. The comparator was redrawn for duty margin
+(`doc/notes/comp-duty-margin.md`): the cold duty under mismatch now reaches 54.82 % at mean + 3σ,
+3.18 points inside its limit, against 56.97 % before.
 
 ## 5. Typical curves
 
@@ -193,19 +192,19 @@ passes, starting from the design's swing. The bench prints how far the last pass
 and V2 (void above 0.1 %), and the sum of the element currents at each node as a share of the
 capacitor current there (void above 2 %). That sum is the residual of the fixed point, since at
 its own limit cycle the core's node currents cancel. The next table gives the parameters and
-the agreement at each corner (CI run of commit 024f25f, every leaf extracted).
+the agreement at each corner (CI run of commit 2de69b3, every leaf extracted, presco_mcap under
+the kit's rules as in every bench of `signoff/presco.toml`).
 
-| corner | G (µS) | G_A / G_B (µS) | Gh (µS) | vL (mV) | C1 (pF) | C2 (pF) | C12 (fF) | C21 (fF) | model f (MHz) | transistor f (MHz) | error (%) | model V1 (mV) | transistor V1 (mV) | residual V1 / V2 (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.519 | 12.602 / 12.437 | 28.622 | 110.7 | 2.3108 | 1.6527 | 747.2 | −50.6 | 1.00709 | 1.00393 | 0.315 | 158.7 | 158.9 | 1.46 / 0.68 |
-| ss_cold | 11.734 | 11.787 / 11.681 | 26.729 | 95.2 | 2.2361 | 1.5795 | 737.6 | −71.3 | 0.97848 | 0.97555 | 0.300 | 138.1 | 138.7 | 1.38 / 0.47 |
-| ff_hot | 12.724 | 12.891 / 12.559 | 28.311 | 118.5 | 2.3660 | 1.7441 | 730.9 | −15.1 | 0.99125 | 0.99124 | 0.002 | 152.3 | 151.2 | 1.61 / 1.31 |
+| corner | G (µS) | G_A / G_B (µS) | Gh (µS) | vL (mV) | C1 (pF) | C2 (pF) | C12 (fF) | C21 (fF) | model f (MHz) | transistor f (MHz) | error (%) | residual V1 / V2 (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.541 | 12.622 / 12.461 | 28.730 | 111.0 | 2.3464 | 1.7000 | 726.4 | −58.0 | 0.98653 | 0.98360 | 0.298 | 1.49 / 0.66 |
+| ss_cold | 11.760 | 11.812 / 11.708 | 26.850 | 95.3 | 2.2718 | 1.6290 | 717.9 | −74.6 | 0.95799 | 0.95549 | 0.262 | 1.40 / 0.46 |
+| ff_hot | 12.744 | 12.907 / 12.583 | 28.415 | 119.1 | 2.4092 | 1.7885 | 712.2 | −30.2 | 0.97015 | 0.96983 | 0.033 | 1.64 / 1.29 |
 
-The last pass moved f, V1 and V2 by 0.011 % at most.
+The last pass moved f, V1 and V2 by 0.009 % at most.
 
-The model agrees with the transistors within 0.32 % at the three corners, against the 3 % of
-the row model_agree. It runs 0.3 % fast at tt and ss_cold and agrees to 0.002 % at ff_hot, and
-its V1 is within 0.8 % of the transistors'. The earlier parameters, DC slopes and C-V tables
+The model agrees with the transistors within 0.30 % at the three corners, against the 3 % of
+the row model_agree. It runs 0.3 % fast at tt and ss_cold and agrees to 0.03 % at ff_hot. The earlier parameters, DC slopes and C-V tables
 stepped over one node at a time, left it 3.5–6.0 % fast (`doc/attempts/model_agree-1.md` to
 `-4.md`, `doc/notes/model-describing-function.md`). The model's decks take the wire loads of the
 SPICE levels from those files (`doc/notes/model-wire-load-copy.md`). Over temperature the model
@@ -266,19 +265,20 @@ devices in straight rows with source/drain and gate tracks in the channels betwe
 rings and tap stripes, and metal3 spines that carry the nets out of the rows. The drawing
 procedures are shared (`layout/draw.tcl`), and each script holds its cell's placement, matching
 and ports. The leaves use metal1 to metal3 only. The next table lists the cells with their
-matching, their areas and their wiring capacitance from the CI run of commit 024f25f.
+matching, their areas and their wiring capacitance from the CI run of commit 2de69b3, under the
+corrected rules but for presco_sce_cap and presco_mcap (kit rules, section 9.5).
 
 | cell | script | matching | area (µm²) | wiring (fF) |
 |---|---|---|---|---|
-| presco_sce_core | `presco_sce.tcl` | both branches in one common-centroid array, dummies at the row ends | 35 996 | 1 855 |
-| presco_sce_amp | `presco_sce.tcl` | input pair and folding sinks ABBA, dummies | 23 734 | 987 |
-| presco_mirror | `presco_mirror.tcl` | all 49 PB-gated copies of I_X (both reference legs, T_AMP, T_LINA, T_LINB, T_NL, T_I0, T_I80) in one row, mirror-symmetric about its centre with a dummy at each end, the cascodes in a row of their own in the same order; the PBL group (T_C1, the PBL diode, the decoupling, T_C2 last) in its own VDD ring at the far end | 43 230 | 1 900 |
-| presco_interp | `presco_interp.tcl` | each input pair common-centroid (A1 A2 A1 A2 A2 A1 A2 A1 between dummies), the output mirrors interdigitated in two rows, the NMOS mirror mirror-symmetric | 5 554 | 216 |
+| presco_sce_core | `presco_sce.tcl` | both branches in one common-centroid array, dummies at the row ends | 35 996 | 1 391 |
+| presco_sce_amp | `presco_sce.tcl` | input pair and folding sinks ABBA, dummies | 23 734 | 728 |
+| presco_mirror | `presco_mirror.tcl` | all 49 PB-gated copies of I_X (both reference legs, T_AMP, T_LINA, T_LINB, T_NL, T_I0, T_I80) in one row, mirror-symmetric about its centre with a dummy at each end, the cascodes in a row of their own in the same order; the PBL group (T_C1, the PBL diode, the decoupling, T_C2 last) in its own VDD ring at the far end | 43 230 | 1 676 |
+| presco_interp | `presco_interp.tcl` | each input pair common-centroid (A1 A2 A1 A2 A2 A1 A2 A1 between dummies), the output mirrors interdigitated in two rows, the NMOS mirror mirror-symmetric | 5 554 | 186 |
 | presco_sce_cap | `presco_sce_cap.tcl` | 4 rows of 8 units inside a ring of dummies, VCHW in the lower two rows and VREFF in the upper two with a VSS tap stripe between them | 11 414 | 455 |
-| presco_ota_lin (lin A, lin B) | `presco_ota_lin.tcl` | input strings ABBA, degeneration pair side by side between dummies, load mirror ABBA with dummies | 3 265 | 115 |
-| presco_ota_nl | `presco_ota_nl.tcl` | input pair ABBA, load mirror ABBA with dummies | 2 545 | 78 |
-| presco_mcap (on V1, on V2) | `presco_mcap.tcl` | five units in a row between dummies, a row of dummies above and below, all inside one VSS ring | 3 575 | 61 |
-| presco_comp | `presco_comp.tcl` | input pair ABBA in its own T_C1 well, mirror side by side between dummies, output stage in blocks of its own behind VSS rings | 3 315 | 80 |
+| presco_ota_lin (lin A, lin B) | `presco_ota_lin.tcl` | input strings ABBA, degeneration pair side by side between dummies, load mirror ABBA with dummies | 3 265 | 97 |
+| presco_ota_nl | `presco_ota_nl.tcl` | input pair ABBA, load mirror ABBA with dummies | 2 545 | 65 |
+| presco_mcap (on V1, on V2) | `presco_mcap.tcl` | five units in a row between dummies, a row of dummies above and below, all inside one VSS ring | 3 659 | 63 |
+| presco_comp | `presco_comp.tcl` | input pair common-centroid in its own T_C1 well, mirror side by side between dummies, CS, cascode and output stage in blocks of their own behind VSS rings | 3 497 | 85 |
 
 Every leaf has its own configuration of kind analog (`signoff/sce.toml`, `mirror.toml`,
 `interp.toml`, `sce_cap.toml`, `ota_lin.toml`, `ota_nl.toml`, `mcap.toml`, `comp.toml`), which
@@ -369,48 +369,58 @@ on 4 pF of decoupling).
 ### 9.4 Fully extracted top against the leaves
 
 `signoff/top.toml` runs the frequency, duty, swing, start-up, current, su_off and PB ripple rows
-on the flat extraction of presco_top, routing included. `signoff/presco.toml` runs them on the
-leaves' extractions with the wire loads above. The next table sets the two side by side (CI run
-of commit 024f25f).
+on the flat extraction of presco_top, routing included, under the corrected rules.
+`signoff/presco.toml` runs them on the leaves' extractions with the wire loads above, with
+presco_mcap and presco_sce_cap under the kit's rules (section 9.5). The next table sets the two
+side by side (CI run of commit 2de69b3).
 
 | row | limit | presco_top, flat | presco.toml, leaves | difference |
 |---|---|---|---|---|
-| freq_typ | 0.95–1.05 MHz | 1.00330 | 1.00393 | −0.063 % |
-| freq_max, at ff_hot 27 °C | ≤ 1.155 MHz | 1.00855 | 1.00999 | −0.142 % |
-| freq_min, at ss_cold 85 °C | ≥ 0.855 MHz | 0.96931 | 0.96916 | +0.015 % |
-| goal spread_pct | ≤ 10 % | 3.39 | 3.46 | |
-| freq_stretch (stretch) | 0.95–1.05 MHz | 0.96931–1.00855 | 0.96916–1.00999 | |
-| duty | 42–58 % | 49.04–51.93 | 48.99–51.88 | +0.05 to +0.08 points |
-| swing | ≥ 95 % | 100.12–100.17 | 100.12–100.17 | within 0.011 % |
-| idd | ≤ 50 µA | 43.50 | 43.50 | +0.003 % |
-| startup | ≤ 50 µs | 6.87–7.50 | 6.74–7.41 | +0.09 to +0.18 µs |
-| su_off | ≤ 250 mV | 9.3–26.3 | 9.2–26.3 | +0.01 to +0.06 mV |
-| pb_ripple | ≤ 0.7 mV | 0.047–0.111 | 0.043–0.106 | see below |
+| freq_typ | 0.95–1.05 MHz | 1.00176 | 0.98360 | −1.81 % |
+| freq_max, at ff_hot 27 °C | ≤ 1.155 MHz | 1.00626 | 0.98933 | −1.68 % |
+| freq_min, at ss_cold 85 °C | ≥ 0.855 MHz | 0.96814 | 0.94952 | −1.92 % |
+| goal spread_pct | ≤ 10 % | 3.36 | 3.46 | |
+| freq_stretch (stretch) | 0.95–1.05 MHz | 0.96814–1.00626 | 0.94952–0.98933 | missed on the leaves |
+| duty | 42–58 % | 49.46–51.41 | 49.42–51.32 | |
+| swing | ≥ 95 % | 100.18–100.44 | 100.18–100.43 | |
+| idd | ≤ 50 µA | 43.25 | 43.24 | |
+| startup | ≤ 50 µs | 6.70–7.43 | 6.01–7.28 | |
+| su_off | ≤ 250 mV | 9.3–26.4 | 9.3–26.3 | |
+| pb_ripple | ≤ 0.7 mV | 0.046–0.104 | not a row | |
 
-The frequency, duty, swing and current agree within 0.2 % (the frequency within 0.16 %, the
-flat top slightly slower at ff_hot), so the wire loads of section 9.3 stand for the routing.
-Three figures differ by more:
+The frequencies differ by the 38 fF of gate-area term that each presco_mcap carries in
+`signoff/presco.toml` and not in the flat top. Before the corrected rules the two agreed within
+0.16 % (CI run of 024f25f), so the wire loads still stand for the routing. The stretch row
+freq_stretch misses on the leaves at ss_cold, 85 °C by 0.05 % for that reason alone, and holds on
+the flat top. The top's routing of T_C2 now extracts 9.2 fF against the 10.6 fF that
+`spice/presco_top.spice` carries, since the comparator's cascode changed T_C2's wiring.
 
-- Start-up is 0.09–0.18 µs (1.3–2.5 %) later on the flat top, a tenth of a clock period against
-  a limit of 50 µs. The routing capacitance of the bias nets, which the leaves' runs do not
-  carry, is not the cause: the tt start-up deck of the leaves' run rerun by hand with that
-  capacitance added to VSS (PB 55, PBC 46, NB 30, NBC 33, VREFF 46, T_AMP 23, T_I0 30, T_I80 27,
-  VCHS 35, VCHW 50, EN 59 fF, the three core tails 30–36 fF, from `presco.wireload` on every
-  net) gave 6.7442 µs against 6.7443 µs. The rest of the difference lies in what the flat
-  extraction holds and the leaves with their wire loads do not, the routing's couplings between
-  nets; it was not separated further.
-- su_off is up to 0.06 mV (0.23 %) higher at ff_hot, −20 °C, on a figure of 26.3 mV against a
-  limit of 250 mV. Its cause was not separated.
-- The per-period PB ripple is 0.04–0.11 mV in both, and the two runs differ point by point by up
-  to 0.045 mV in both directions, as much as the figure itself, so the two cannot be told
-  apart at this level. The row's limit (0.7 mV) is six times the largest figure. The leaves' figure is printed by the osc bench of `signoff/presco.toml`, which
-  has no row on it.
+### 9.5 Extraction rules
 
-The extraction gives each MOS gate the gate poly's field capacitance on top of the device's own,
-about 47 fF on each presco_mcap (`doc/notes/layout-mcap-gate-area-cap.md`). The presco_mcap unit
-length was set to 8.4 µm so that the frequency is centred on the extracted core. A core without
-that extraction term would run about 2.3 % faster than the figures here (an estimate, not run),
-inside every frequency row.
+The kit's Magic rules give each MOS gate the gate poly's field-oxide area capacitance to the
+substrate or its well (87.433 aF/µm²) on top of the gate capacitance that the device model
+holds. Every simulated netlist is therefore extracted under a copy of those rules in which the
+area and well overlap lines of the gate poly skip the FET types (`make rules`, `make lean`,
+`doc/notes/layout-extraction-rules.md`). Each net pair loses exactly the area of the gates between
+its nets and nothing else moves, which `make lean` checks on every cell and the flat top and
+`make gatecap` shows on one presco_mcap unit (TOP to VSS 11.337 fF under the kit's rules and
+3.765 fF under the corrected ones, 7.572 fF apart, the unit's 86.6 µm² times 87.433 aF/µm²).
+The presco_mcap unit is 8.66 µm long, so that the frequency is centred on the flat top under
+the corrected rules. The next table gives freq_typ at tt, 27 °C on both rule sets.
+
+| netlist | rules | freq_typ (MHz) | run |
+|---|---|---|---|
+| presco_top, flat | corrected | 1.00176 | CI run of 2de69b3, `signoff/top.toml` |
+| presco_top, flat | kit | 0.97959 | single `signoff sim` run of the osc bench on the flat top of 2de69b3 under the kit's rules |
+| leaves with wire loads | corrected, presco_mcap and presco_sce_cap under the kit's rules | 0.98360 | CI run of 2de69b3, `signoff/presco.toml` |
+
+The rows of the specification use both configurations. signoff refuses the extraction of
+presco_mcap and presco_sce_cap under the corrected rules, because nearly all that the kit's rules
+give those capacitor arrays is the gate-area term and signoff takes the term for wiring
+("it holds 25.12 fF of wiring, under half of the 62.98 fF that Magic finds"). In
+`signoff/presco.toml` both cells are therefore simulated under the kit's rules, about 38 fF more
+on each core node than the silicon holds, so its frequencies read about 1.8 % below the flat
+top's. The item stands in `signoff/pending`.
 
 ## 10. Open rows
 
