@@ -12,7 +12,7 @@ over its main lobe (±4 bins), relative to the fundamental.
 
 The jitter estimate needs the output noise current of each transconductor. The extractor, the
 mirror, the interpolator, the three OTAs and the comparator are simulated together with the
-extractor's operating point from the 300 us operating-point transient that `xloop` uses
+extractor's operating point from a 300 us operating-point transient, as `xloop` then used
 (VCHS − VCHW = 2 uV). Each OTA's output, and every core input, is held at a noiseless copy of
 VREFF, and its output current is read through a 0 V source and a 1 Ohm CCVS. `.noise` runs from
 10 Hz to 100 MHz with the sparse solver (KLU off). Every device contribution is checked for a

@@ -19,7 +19,7 @@ to 42 us and 44 us: the 42 us window left f up to 0.068 % off in the ss_cold run
 the slowest-settling seed at +0.048 %, too near the 0.05 % that a changed record may move f. The
 startup record cut from 90 to 50 us: its final amplitude then comes from a window in which VREFF
 still drifts, and t_start moved by -0.81 us (tt) and +0.91 us (ss_cold), a whole period either
-way. startup keeps its 90 us record.
+way. startup kept its 90 us record then; it was later cut to 40 us (`ci-time-table.md`).
 
 **Fix.** Each change below was checked against the record it replaces, at tt, 27 C on the osc
 bench and at the slowest-settling ss_cold seed. The osc figures of a shorter record come from

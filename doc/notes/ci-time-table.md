@@ -137,3 +137,11 @@ time that each CI run spent outside presco.toml (22 s and 148 s), `.ci/run` take
 and about 1850 s (31 min) under the load of the 1992 s run. The osc runs alone, at 123
 core-minutes, fill the 8 cores for 15 min, so that load can only be met by fewer or shorter
 osc runs, which the rows and the settling of the core set.
+
+## 7. CI run with the new decks
+
+`.ci/run` in a fresh clone of 2de69b3 (empty HOME, no standard input) passed in 2576 s. Three
+ngspice runs of other work ran beside it for its first 15 minutes and a 4-job model sweep for
+its last 17, so the run is no measure of CI on a free machine. The spec check of presco.toml
+took 2399 s of rows and 129 s of faults, the top's rows 922 s. CI within 25 minutes on a free
+machine has not been shown; the estimate of section 6 stands unchecked.
