@@ -268,7 +268,7 @@ notes.
      - The model's temperature sweep was made on an older netlist
      - moderate
      - make sweep rerun on the netlist that CI simulates; the datasheet's model section and doc/freq_temp.png from it
-     - make sweep SWEEP_JOBS=4 on the sources of 2de69b3 (doc/model_sweep.csv, doc/freq_temp.png; datasheet sections 5 and 6)
+     - make sweep SWEEP_JOBS=4 on the sources of 2de69b3 (doc/model_sweep.csv, doc/freq_temp.png; datasheet sections 5 and 6): the model 0.03-0.31 % above the transistor points at -20, 27 and 85 C at every corner, the transistor points equal to the CI run's
    * - R37
      - The supply-ripple path grew with the drawing (2.45 ns p-p period on the flat top from 50 mV at 100 kHz on VDD, against 648 ps on the schematic-level core)
      - minor

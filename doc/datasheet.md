@@ -127,10 +127,11 @@ section 4, and the supply current and duty curves show the earlier comparator.
 
 Frequency against temperature at each corner, from the model (block parameters from the
 describing function at every 5 °C and at 27 °C, `doc/model_sweep.csv`), with the transistor
-points of the osc bench. The sweep (`make sweep SWEEP_JOBS=6`, 24 min) ran in a fresh clone of
-commit 8b86aa9, with six leaves drawn and extracted and the mirror, the interpolator and the
-filter from their schematics. It was not rerun with the nine leaves drawn. On that design the
-model lay 0.002–0.31 % above the transistor points at −20, 27 and 85 °C at every corner:
+points of the osc bench. The sweep (`make sweep SWEEP_JOBS=4`, 36 min with other work beside
+it) ran on the sources of commit 2de69b3, the netlist that CI simulates, with presco_mcap under
+the kit's rules as in every bench of `signoff/presco.toml`. Its transistor points equal those of
+the CI run to the printed digits. The model lies 0.03–0.31 % above them at −20, 27 and 85 °C at
+every corner:
 
 ![frequency against temperature](freq_temp.png)
 
@@ -211,8 +212,7 @@ the row model_agree. It runs 0.3 % fast at tt and ss_cold and agrees to 0.03 % a
 stepped over one node at a time, left it 3.5–6.0 % fast (`doc/attempts/model_agree-1.md` to
 `-4.md`, `doc/notes/model-describing-function.md`). The model's decks take the wire loads of the
 SPICE levels from those files (`doc/notes/model-wire-load-copy.md`). Over temperature the model
-held the transistors' points within 0.23 % at −20, 27 and 85 °C at every corner on the earlier
-design (section 5).
+holds the transistors' points within 0.31 % at −20, 27 and 85 °C at every corner (section 5).
 
 The `blocks` bench prints the parameters alone and carries the project rows blocks_g,
 blocks_gh, blocks_c1 and blocks_c2 on windows of 10 % about their tt values. A capacitor unit
