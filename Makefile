@@ -13,15 +13,20 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # xschem wants a ~/.xschem folder; CI runs with an empty HOME, so it gets its own.
 XHOME    := $(CURDIR)/build/xhome
 JOBS     ?= $(shell nproc)
+# the leaves' layout scripts, then the top assembly, which reads their GDS and pin files
+LAYOUTS := $(sort $(filter-out layout/presco_top.tcl,$(wildcard layout/presco_*.tcl))) \
+           $(wildcard layout/presco_top.tcl)
+LAYOUT_DONE := build/layout/.done
 
 .PHONY: all osc netlists model layout rules lean gatecap test check signoff couplings wireload pending junction crossings sweep long curves \
         curves-sweep pictures clean
 
 all: osc
 
+# The osc bench reads every leaf's lean extraction, so osc needs all that make lean writes.
 # signoff sim exits 1 when a row misses at this point although every figure was printed:
 # that still counts as a run. No figure, a void run or any other failure stops make.
-osc: netlists model layout
+osc: netlists model layout lean
 	@mkdir -p build
 	@set -o pipefail; status=0; \
 	signoff sim signoff/presco.toml osc --corner tt --samples 0 --at temp=27 | tee build/osc.log || status=$$?; \
@@ -59,7 +64,7 @@ build/model/presco_vdp.osdi: model/presco_vdp.va
 # Crossings, run once outside CI: each block's shortest bench at every crossing, at the
 # crossing's own temperature (doc/crossings.md).
 CROSSINGS := ss_hot:85 ff_cold:-20 ff_hot_3v0:85 ss_bcs:-20 ff_wcs:85
-crossings: netlists model layout
+crossings: netlists model layout lean
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do corner=$${c%%:*}; temp=$${c##*:}; \
 	  signoff sim signoff/crossings/presco_crossings.toml sce xloop ota mcap interp comp core osc \
@@ -72,7 +77,7 @@ crossings: netlists model layout
 # still leaves the figures, and presco.records refuses a file that lacks one.
 BLOCKS  := build/blocks/tt.log
 RECORDS := build/records
-long: netlists model layout
+long: netlists model layout lean
 	@mkdir -p doc/records $(dir $(BLOCKS))
 	signoff sim signoff/presco.toml blocks --corner tt --samples 0 > $(BLOCKS) || \
 	  echo "blocks: signoff sim exit $$?"
@@ -92,10 +97,10 @@ long: netlists model layout
 # Model frequency from -20 to 85 C in 5 C steps at each corner, block parameters taken at
 # each temperature, with the whole circuit at -20, 27 and 85 C (about an hour on two cores).
 SWEEP_JOBS ?= 2
-sweep: netlists model layout
+sweep: netlists model layout lean
 	python3 -m presco.sweep doc/model_sweep.csv --out build/sweep -j $(SWEEP_JOBS)
 
-junction: netlists model
+junction: netlists model layout lean
 	signoff sim signoff/presco.toml junction --corner tt --samples 0 --at temp=85
 
 test:
@@ -115,17 +120,21 @@ $(RULES)/ihp-sg13g2-extract.tech: presco/rules.py $(KIT_MAGIC)/ihp-sg13g2-extrac
 # netlists those capacitors (build/lean). signoff takes the area term for wiring and refuses
 # presco_mcap and presco_sce_cap without it, so those two are also written under the kit's rules
 # (build/lean_kit; signoff/pending). presco.lean leaves out every dummy whose four terminals are
-# one net.
+# one net. It runs again only when a layout, a netlist, the rules or its scripts change.
 LEAN_CELLS := $(CELLS) presco_top
 KIT_CELLS  := presco_mcap presco_sce_cap
 RECAP      := python3 -m presco.recap --rc $(RULES)/ihp-sg13g2.magicrc
-lean: netlists layout rules
+LEAN_DONE  := build/lean/.done
+lean: $(LEAN_DONE)
+$(LEAN_DONE): $(LAYOUT_DONE) $(NETLISTS) build/netlist/presco_top.spice $(RULES)/ihp-sg13g2-extract.tech \
+              signoff/extract/presco_extract.toml presco/recap.py presco/lean.py presco/wave.py
 	@mkdir -p build/logs
 	@signoff extract signoff/extract/presco_extract.toml > build/logs/extract.log 2>&1 || { cat build/logs/extract.log; exit 1; }
 	$(RECAP) --work build/rules cells --matched build/signoff/presco_extract.extract/cells \
 	  --named build/extracted --out build/corrected $(LEAN_CELLS)
 	python3 -m presco.lean build/corrected build/lean $(LEAN_CELLS)
 	python3 -m presco.lean build/extracted build/lean_kit $(KIT_CELLS)
+	@touch $@
 
 # One presco_mcap unit extracted under both rule sets: the only change must be its gate area
 # times the area cap, from TOP to VSS.
@@ -178,36 +187,41 @@ pending:
 
 check: netlists model layout gatecap test signoff couplings wireload pending
 
-# Datasheet curves. The supply sweep (its 3.3 V run gives the start-up picture) and the C-V
-# bench run here; the histograms and the C-V markers read a finished sign-off run.
+# Datasheet curves. The top's curves (supply, start-up, supply current) come from the flat top
+# (signoff/top.toml); the histograms and the C-V markers read a finished sign-off run of
+# signoff/presco.toml, which alone has mismatch samples; the C-V curve is the schematic's.
 SPEC_RUN    ?= build/signoff/presco/spec
 COMMIT      := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
-SPEC_LABEL  ?= signoff run at $(COMMIT)
-RUN_LABEL   ?= signoff sim at $(COMMIT)
+SPEC_LABEL  ?= signoff run signoff/presco.toml at $(COMMIT)
+RUN_LABEL   ?= signoff sim signoff/top.toml at $(COMMIT)
+CV_LABEL    ?= signoff sim signoff/presco.toml --schematic at $(COMMIT)
 SWEEP_CSV   ?= doc/model_sweep.csv
 SWEEP_LABEL ?= make sweep at $(COMMIT)
 CURVE_JOBS  ?= 2
 CURVES      := python3 -m presco.curves
+VDD_RUNS    := build/curves/vdd/spec/osc
 
-# signoff sim exits 1 here because row amp misses at every point, so only a point without
-# figures stops make (presco.curves then checks every frequency itself).
-curves: netlists model layout
+# signoff sim exits 1 when a row misses at a point, so only a point without figures stops make
+# (presco.curves then checks every frequency itself).
+curves: netlists model layout lean
 	@mkdir -p build/curves
 	@status=0; \
-	signoff sim signoff/presco.toml osc --corner tt --samples 0 --at vdd=3.0,3.1,3.2,3.3,3.4,3.5,3.6 \
+	signoff sim signoff/top.toml osc --corner tt --samples 0 --at vdd=3.0,3.1,3.2,3.3,3.4,3.5,3.6 \
 	  --at temp=27 -j $(CURVE_JOBS) --out build/curves/vdd > build/curves/vdd.log 2>&1 || status=$$?; \
 	if [ $$status -ne 0 ] && { [ $$(grep -c '^osc tt' build/curves/vdd.log) -ne 7 ] \
 	     || grep -q '^row [^,]*, not measured' build/curves/vdd.log; }; then \
 	  tail -20 build/curves/vdd.log; echo "supply sweep failed (signoff sim exit $$status)"; exit 1; \
 	fi
-	signoff sim signoff/presco.toml mcap --corner tt --samples 0 --out build/curves/mcap \
+	signoff sim signoff/top.toml startup --corner tt --samples 0 --out build/curves/startup \
+	  > build/curves/startup.log 2>&1 || { tail -20 build/curves/startup.log; exit 1; }
+	signoff sim signoff/presco.toml mcap --corner tt --samples 0 --schematic --out build/curves/mcap \
 	  > build/curves/mcap.log 2>&1 || { tail -20 build/curves/mcap.log; exit 1; }
 	$(CURVES) vdd build/curves/vdd doc/freq_vdd.png --run "$(RUN_LABEL)"
-	$(CURVES) startup build/curves/vdd/spec/osc/tt_temp_27.0_vdd_3.3 doc/startup.png --run "$(RUN_LABEL)"
+	$(CURVES) startup build/curves/startup/spec/startup/tt doc/startup.png --run "$(RUN_LABEL)"
+	$(CURVES) idd $(VDD_RUNS)/$$(ls $(VDD_RUNS) | grep 'vdd_3.3$$') doc/idd.png --run "$(RUN_LABEL)"
 	$(CURVES) mismatch $(SPEC_RUN) doc/freq_mismatch.png --run "$(SPEC_LABEL)"
-	$(CURVES) idd $(SPEC_RUN)/osc/tt_temp_27 doc/idd.png --run "$(SPEC_LABEL)"
 	$(CURVES) cv build/curves/mcap/spec/mcap/tt/run.log $(SPEC_RUN) doc/mcap_cv.png \
-	  --run "$(RUN_LABEL)" --spec-run "$(SPEC_LABEL)"
+	  --run "$(CV_LABEL)" --spec-run "$(SPEC_LABEL)"
 
 # Layout pictures in doc/, drawn by KLayout from the GDS that make layout writes.
 pictures: layout
@@ -228,12 +242,10 @@ curves-sweep:
 clean:
 	rm -rf build
 
-# Magic runs every time (a few seconds a script), so a patched script always rebuilds. Each
-# script writes the GDS that its own `gds write` lines name.
-# the top assembly reads the leaves' GDS and pin files, so it runs last
-LAYOUTS := $(sort $(filter-out layout/presco_top.tcl,$(wildcard layout/presco_*.tcl))) \
-           $(wildcard layout/presco_top.tcl)
-layout:
+# Each script writes the GDS that its own `gds write` lines name. They run together, when any
+# script changes (a patched script is newer than the stamp), in the order of LAYOUTS.
+layout: $(LAYOUT_DONE)
+$(LAYOUT_DONE): $(LAYOUTS) layout/draw.tcl layout/extract_flat.tcl
 	@mkdir -p build/layout
 	@for script in $(LAYOUTS); do \
 	  name=$$(basename $$script .tcl); \
@@ -244,3 +256,4 @@ layout:
 	    test -s build/layout/$$gds || { echo "magic wrote no $$gds"; tail -20 build/layout/$$name.log; exit 1; }; \
 	  done; \
 	done
+	@touch $@

@@ -33,6 +33,7 @@ BAND = (0.95, 1.05)          # MHz, typical row and stretch row
 LIMITS = (0.855, 1.155)      # MHz, freq_min and freq_max
 SUPPLY_WINDOW = 0.015        # supply row, about f(3.3 V)
 AMP_TARGET = 0.1             # V, V1 peak about VREFF (DR3)
+TOP = "presco_top"           # the top cell, extracted flat in signoff/top.toml
 
 COLOURS = {"tt": "#1f5fa8", "ss_cold": "#2a9d5c", "ff_hot": "#c8412b"}
 WIDTH, HEIGHT, DPI = 6.4, 3.8, 110
@@ -198,9 +199,24 @@ def netlist_source(folder):
     drawn = [cell for cell, extracted in cells.items() if extracted]
     if not drawn:
         return "every block from its schematic"
+    if drawn == [TOP]:
+        return f"the flat {TOP} layout extracted (C only)"
     if len(drawn) == len(cells):
         return f"every cell extracted (C only): {', '.join(drawn)}"
     return f"{', '.join(drawn)} extracted (C only), other blocks schematic"
+
+
+def supply_ramp(folder):
+    """Rise time in s of the deck's VDD ramp from 0 V, `VDD vdd 0 PWL(0 0 T {vdd})`."""
+    deck = read_text(Path(folder) / "run.sp")
+    m = re.search(r"^VDD vdd 0 PWL\(0 0 (\S+) \{vdd\}\)", deck, re.M)
+    if not m:
+        raise InputError(f"{folder}/run.sp: no VDD ramp PWL(0 0 T {{vdd}})")
+    text = m.group(1)
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3}.get(text[-1], None)
+    if scale is None:
+        raise InputError(f"{folder}/run.sp: ramp time '{text}' is not in us, ns or ms")
+    return number(text[:-1], f"{folder}/run.sp ramp") * scale
 
 
 # ---------------------------------------------------------------------------------------------
@@ -358,30 +374,34 @@ def plot_vdd(folder, png, label):
 
 
 def plot_startup(folder, png, label):
+    """The startup bench's run: VDD, V1 - VREFF and CLK, with VDD's 3.0 V point and the
+    start-up time that the bench printed."""
     folder = Path(folder)
     corner, vdd_set, temp = run_point(folder)
-    d = read_table(folder / "osc.dat", ["vdd", "clk", "v1", "vreff"])
+    ramp = supply_ramp(folder)
+    d = read_table(folder / "startup.dat", ["vdd", "v1", "vreff", "clk"])
+    t3 = figure(folder / "post.log", "t3_us")
+    t_start = figure(folder / "post.log", "t_start_us")
     t = d["time"] * 1e6
-    w = settled_clock(d["time"], d["vdd"], d["clk"])
-    if isinstance(w, str):
-        raise InputError(f"{folder}/osc.dat: no settled window: {w}")
-    start, end = w[0][0] * 1e6, w[0][-1] * 1e6
+    ready = t3 + t_start
 
     core = 1e3 * (d["v1"] - d["vreff"])
-    settled = core[(t >= start) & (t <= end)]
     fig, axes = new_figure(height=4.6, rows=3, sharex=True)
     traces = [(d["vdd"], "VDD (V)"), (core, "V1 - VREFF (mV)"), (d["clk"], "CLK (V)")]
     for ax, (y, name) in zip(axes, traces):
         ax.plot(t, y, color=COLOURS["tt"], linewidth=0.6)
-        ax.axvspan(start, end, color="#e8f0e0", zorder=0)
-        ax.axvline(start, color="#2a9d5c", linewidth=1.0)
+        ax.axvspan(t3, ready, color="#e8f0e0", zorder=0)
+        ax.axvline(t3, color="#888888", linewidth=0.9, linestyle="--")
+        ax.axvline(ready, color="#2a9d5c", linewidth=1.0)
         ax.set_ylabel(name, fontsize=8)
         grid(ax)
-    axes[0].text(start, 0.3, f" settled window from {start:.1f} us\n ({N_PERIODS} periods)",
+    axes[0].text(ready, 0.3, f" t_start {t_start:.2f} us from VDD = 3.0 V\n"
+                             f" (core at 90 % amplitude, CLK toggling)",
                  fontsize=7, color="#2a9d5c")
 
-    # Clip the core trace to its settled swing, because VREFF lags V1 while the bias starts
+    # Clip the core trace to its final swing, because VREFF lags V1 while the bias starts
     # and the difference then peaks near 1.7 V, which would flatten the oscillation.
+    settled = core[t >= ready]
     reach = 2.5 * max(abs(settled.min()), abs(settled.max()))
     if core.max() > reach or core.min() < -reach:
         axes[1].set_ylim(-reach, reach)
@@ -390,9 +410,10 @@ def plot_startup(folder, png, label):
                      fontsize=7, va="top")
     axes[-1].set_xlabel("time (us)", fontsize=9)
     axes[-1].set_xlim(t[0], t[-1])
-    source = netlist_source(folder)
-    finish(fig, png, f"Transistors ({source}): osc bench at {corner}, {vdd_set:g} V, "
-                     f"{temp:g} C, 10 us supply ramp. {label}.", "startup")
+    print(f"startup t3 {t3:.3f} us, t_start {t_start:.3f} us")
+    finish(fig, png, f"Transistors ({netlist_source(folder)}): startup bench at {corner}, "
+                     f"{vdd_set:g} V, {temp:g} C, {ramp * 1e6:g} us supply ramp from 0 V. "
+                     f"{label}.", "startup")
 
 
 def plot_idd(folder, png, label):
@@ -470,7 +491,8 @@ def plot_cv(mcap_log, spec, png, label, spec_label):
     ax.set_ylim(0, None)
     ax.legend(fontsize=7, loc="lower right", frameon=False)
     grid(ax)
-    finish(fig, png, f"presco_mcap schematic, mcap bench at tt, 27 C, small-signal C. {label}. "
+    source = netlist_source(Path(mcap_log).parent)
+    finish(fig, png, f"presco_mcap ({source}): mcap bench at tt, 27 C, small-signal C. {label}. "
                      f"VREFF (sce bench, tt) and V1 half peak-to-peak (row amp, tt, 27 C): "
                      f"{spec_label}.", "cv")
 
@@ -496,8 +518,8 @@ def parser():
          ("csv", "the sweep's CSV"))
     kind("vdd", "frequency against VDD at tt, 27 C",
          ("folder", "signoff sim --out folder of the osc runs at 3.0 to 3.6 V"))
-    kind("startup", "start-up waveform of one osc run",
-         ("folder", "one osc run folder (osc.dat, run.sp, cells.spice)"))
+    kind("startup", "start-up waveform of one startup run",
+         ("folder", "one startup run folder (startup.dat, post.log, run.sp, cells.spice)"))
     kind("idd", "supply current over two settled periods of one osc run",
          ("folder", "one osc run folder (osc.dat, run.sp, cells.spice)"))
     kind("mismatch", "frequency histograms of the mismatch samples",

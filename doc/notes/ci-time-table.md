@@ -106,7 +106,39 @@ about VREFF: at ss_cold the 90 us record's waveform cut at 55, 60 and 70 us give
 give the 90 us figure within 0.05 us at every point checked, so 40 us was taken. The KLU runs
 give the sparse solver's waveform: cut at 35 to 45 us they match it to four digits.
 
-## 5. Tried and rejected
+## 5. Integration rule and largest step (kept)
+
+The whole-circuit transients of the osc, supply, enable and startup benches now integrate by the
+trapezoidal rule with a 20 ns largest step, in place of the Gear rule of `[spice] options` with
+a 10 ns step (`.options klu method=trap` in each deck, which comes after signoff's options line;
+reltol stays 1e-4). The Gear rule's numerical damping shifts the phase of each step, so its f
+depends on the step: at tt, 27 °C Gear at 10 ns gives 0.983603 MHz and Gear at 5 ns 0.98425 MHz
+(+0.066 %), and the trapezoidal rule gives 0.98426 MHz at 10 ns and 0.98369 MHz at 20 ns. The
+trapezoidal rule at 20 ns thus carries the error of Gear at 10 ns, in 38 % fewer time points.
+Each bench was checked against the record that it replaces at tt, ss_cold and ff_hot, and the
+osc bench also at ss_cold, 85 °C and over six ss_cold mismatch seeds (runs on the netlist of
+a9a6bf9, `signoff sim` with a scratch copy of presco.toml naming the new deck; folders
+build/scratch/e1_*, ent_*, stt_*, supt_* and the references ref_*, enref_*, stref_*, sup_gear,
+t_gear of that work):
+
+| bench | point | before (Gear, 10 ns) | after (trapezoidal, 20 ns) | time points | wall time |
+|---|---|---|---|---|---|
+| osc | tt, 27 °C | f 0.983603 MHz, duty 50.555 %, idd 43.236 uA | 0.98369 MHz (+0.009 %), 50.542 %, 43.247 uA | 7833 to 4830 | 137 to 108.5 s, run side by side on an idle machine |
+| osc | ss_cold, -20 °C | 0.95549 MHz, 51.306 % | 0.95558 MHz (+0.009 %), 51.285 % | | |
+| osc | ss_cold, 85 °C | 0.949520 MHz | 0.94959 MHz (+0.007 %) | | |
+| osc | ff_hot, 27 °C | 0.98933 MHz, 50.574 % | 0.98940 MHz (+0.007 %), 50.577 % | | |
+| osc | ss_cold, -20 °C, seeds 1-6 | f 0.937732-0.954905 MHz, duty 51.035-53.089 %, t_settle 11.60-16.22 us | f +0.007 to +0.009 % each, duty -0.001 to -0.014 points, t_settle within 0.02 us | | |
+| supply | tt | f 0.98327 / 0.98360 / 0.98407 MHz at 3.0 / 3.3 / 3.6 V, fchange 0.08129 % | 0.98337 / 0.98369 / 0.98417 MHz, 0.08147 % | | 506 to 346 s under changing load |
+| enable | tt | t_restart 12.917 / 11.814 us, ioff 0.007030 uA | 12.919 / 11.815 us, 0.007084 uA | 27427 to 15931 | 541 to 403 s, six runs side by side |
+| enable | ss_cold | 12.176 / 11.059 us, 0.003327 uA | 12.171 / 11.071 us, 0.003351 uA | 27115 to 15652 | 524 to 413 s |
+| enable | ff_hot | 15.548 / 16.103 us, 0.011721 uA | 15.550 / 16.114 us, 0.011745 uA | 26487 to 15182 | 516 to 381 s |
+| startup | tt / ss_cold / ff_hot | t_start 6.0065 / 6.6389 / 7.2784 us | 6.0093 / 6.6427 / 7.2753 us | | 163 / 158 / 161 s to 130 / 129 / 120 s, six runs side by side |
+
+The osc and supply windows still open after the envelope has settled: t_settle is unchanged to
+0.02 us wherever it was read. The enable bench gains most, because its 100 us stretch with EN
+low runs at the largest step.
+
+## 6. Tried and rejected
 
 - comp: CLK read from 22 us in place of 25 us, record 32 to 28.5 us. Duty moved by -0.009
   points at tt and +0.003 at ss_cold, but from 48.003 to 47.992 % at ff_hot (runs
@@ -123,7 +155,38 @@ give the sparse solver's waveform: cut at 35 to 45 us they match it to four digi
 - The enable bench's 100 us EN-low stretch still takes about 10 000 steps of 10 ns: ngspice holds
   one largest step for a whole transient, and the stretch must stay 100 us long.
 
-## 6. Estimated CI time
+- A faster supply ramp in the osc bench, 1, 3 and 5 us in place of 10 us (tt, 27 °C; ss_cold at
+  -20 and 85 °C; ff_hot, 27 °C; runs of the earlier work on this netlist, folders not kept).
+  The envelope does not settle sooner: after a 1 us ramp the core falls to 24 mV and grows
+  again, and after 3 or 5 us records cut at 40-42 us still leave f 0.05-0.13 % off its 45 us
+  value. What sets the record is a slow ringing of the envelope with VREFF and PB, about 12 us
+  in period, which the violent start excites: at tt the envelope runs to 1.66 V during the ramp,
+  falls to 123 mV at 12 us, rises to 152 mV at 18 us and holds 147.6 mV within 0.1 % only from
+  about 28 us (run build/signoff/presco.sim.osc of `make`, Gear at 10 ns). Records of 38-40 us
+  moved f by +0.08 to +0.21 %.
+- A start from the operating point, with no `uic` and an `.ic` on V1 as the kick. Gmin and
+  source stepping fail and ngspice falls back to a transient operating point, which drops the
+  `.ic`; the envelope then settles by about 16 us and a 34 us record lies within 0.02 % of its
+  own 45 us record (tt, 27 °C: 0.983896 MHz; ss_cold, 85 °C: 0.949615 MHz at 45 us), but the
+  operating point alone took 28-41 s, so a run took 143-159 s for 45 us (earlier work, folders
+  not kept).
+- The transient operating point alone (`optran 0 0 0 100n 10u 0`, VDD at its value from the
+  start, a 350 fC kick into V1): at tt the core already oscillates at the start of the record
+  and its envelope holds 0.1 % from about 16 us (f 0.98375 MHz at 45 us), but the 10 us of the
+  operating-point transient cost more than the record they save (260 s at tt against 174-189 s
+  for the Gear records at ss_cold and ff_hot run beside it), and at ss_cold, -20 °C the operating point failed with
+  "Transient op failed, timestep too small" (runs a_tt_27, a_ff_hot_27, a_ss_cold_-20).
+- The trapezoidal rule at 10 ns (0.98426 MHz, the converged f of Gear at 5 ns, but only 14 %
+  fewer points and f +0.067 %) and at 15 ns (0.98400 MHz, +0.04 %, 5447 points): the change that
+  keeps f where the record it replaces put it is the 20 ns step.
+- reltol raised with the trapezoidal rule at 20 ns: 3e-4 gave CLK's swing 103.19 % (overshoot at
+  its edges), 1e-3 the duty 50.068 % against 50.555 % and the swing 103.91 %, in 3490 and 2636
+  points (runs r3_tt, r10_tt). reltol stays 1e-4.
+- The enable bench with Gear and a larger largest step: 50 ns moved t_restart by +0.06 us at tt
+  (12.979 / 11.873 us) in 13938 points, and 100 ns stopped at 183 us with "Timestep too small
+  ... trouble with node en" (runs en50_tt, en100_tt).
+
+## 7. Estimated CI time
 
 The estimate comes from a schedule model of `make signoff`: every run of section 1 as a process
 of its single-run wall time, the 8 cores shared equally among the processes that run, each
@@ -138,7 +201,7 @@ and about 1850 s (31 min) under the load of the 1992 s run. The osc runs alone, 
 core-minutes, fill the 8 cores for 15 min, so that load can only be met by fewer or shorter
 osc runs, which the rows and the settling of the core set.
 
-## 7. CI run with the new decks
+## 8. CI run with the shorter decks
 
 `.ci/run` in a fresh clone of 2de69b3 (empty HOME, no standard input) passed in 2576 s. Three
 ngspice runs of other work ran beside it for its first 15 minutes and a 4-job model sweep for
