@@ -120,7 +120,9 @@ $(RULES)/ihp-sg13g2-extract.tech: presco/rules.py $(KIT_MAGIC)/ihp-sg13g2-extrac
 # netlists those capacitors (build/lean). signoff takes the area term for wiring and refuses
 # presco_mcap and presco_sce_cap without it, so those two are also written under the kit's rules
 # (build/lean_kit; signoff/pending). presco.lean leaves out every dummy whose four terminals are
-# one net. It runs again only when a layout, a netlist, the rules or its scripts change.
+# one net and joins the units of an array that share their nets and sizes into one device with m
+# (the kit scales its mismatch by 1/sqrt(m W L), as for m units). It runs again only when a
+# layout, a netlist, the rules or its scripts change.
 LEAN_CELLS := $(CELLS) presco_top
 KIT_CELLS  := presco_mcap presco_sce_cap
 RECAP      := python3 -m presco.recap --rc $(RULES)/ihp-sg13g2.magicrc

@@ -1,6 +1,10 @@
 # ==============================================================================
-# lean.py   extracted netlists without their inert dummies
+# lean.py   extracted netlists without their inert dummies, parallel devices merged
 # ==============================================================================
+# A drawn array extracts as one instance a unit. Units on the same four nets with the same
+# parameters are one device with m units: the kit's model scales every current and charge by m
+# and its mismatch sigma by 1/sqrt(m W L), as for m separate units, and the simulator evaluates
+# the device once.
 
 import argparse
 import sys
@@ -17,6 +21,51 @@ def inert(words):
     if len(plain) < 6 or plain[5].lower() not in DEVICES:
         return False
     return len({n.lower() for n in plain[1:5]}) == 1
+
+
+def unit_key(element):
+    """The nets, model and parameters of a one-line kit MOS instance without m, or None."""
+    if len(element) != 1:
+        return None
+    words = element[0].split()
+    plain = [w for w in words if "=" not in w]
+    if (words[0][:1].lower() != "x" or len(plain) != 6 or plain[5].lower() not in DEVICES
+            or any(w.lower().startswith("m=") for w in words)):
+        return None
+    return tuple(w.lower() for w in words[1:])
+
+
+def merge(text):
+    """(text with the parallel units of each subcircuit joined, devices before, after)."""
+    elements = []
+    for line in text.splitlines():
+        if line.strip().startswith("+") and elements:
+            elements[-1].append(line)
+        else:
+            elements.append([line])
+    out, slots = [], {}
+    before = 0
+    for element in elements:
+        if element[0].strip().lower().startswith((".subckt", ".ends")):
+            slots = {}
+        key = unit_key(element)
+        if key is None:
+            out.append(element)
+            continue
+        before += 1
+        if key in slots:
+            slots[key]["m"] += 1
+        else:
+            slots[key] = {"line": element[0].rstrip(), "m": 1}
+            out.append(slots[key])
+    lines, after = [], 0
+    for item in out:
+        if isinstance(item, dict):
+            after += 1
+            lines.append(item["line"] + (f" m={item['m']}" if item["m"] > 1 else ""))
+        else:
+            lines.extend(item)
+    return "\n".join(lines) + "\n", before, after
 
 
 def lean(text, source):
@@ -49,7 +98,8 @@ def lean(text, source):
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m presco.lean",
                                 description="Copy extracted netlists, leaving out every MOS "
-                                            "device whose four terminals are one net.")
+                                            "device whose four terminals are one net and "
+                                            "joining parallel units into one device with m.")
     p.add_argument("source", help="folder of extracted netlists (CELL.spice)")
     p.add_argument("target", help="folder to write to")
     p.add_argument("cells", nargs="+")
@@ -62,8 +112,10 @@ def main(argv=None):
             if not path.is_file():
                 raise InputError(f"{path}: no such netlist")
             text, dropped = lean(path.read_text(), path)
+            text, before, after = merge(text)
             (target / f"{cell}.spice").write_text(text)
-            print(f"{cell}: {dropped} inert devices left out of {path}")
+            print(f"{cell}: {dropped} inert devices left out of {path}, {before} devices "
+                  f"joined into {after}")
     except (InputError, OSError) as err:
         print(f"presco.lean: error: {err}", file=sys.stderr)
         return 2

@@ -652,7 +652,8 @@ def wireload_cases():
 
 def lean_cases():
     """An extracted cell with two inert dummies (one of them continued on a '+' line), a device
-    with drain and source on one net, and a capacitor on the dummies' net."""
+    with drain and source on one net, and a capacitor on the dummies' net; a cell with parallel
+    units."""
     body = [
         "* presco_demo, extracted by Magic",
         spice_banner("presco_demo.spice"),
@@ -665,9 +666,30 @@ def lean_cases():
         "Cw0 A VSS 1.5e-15",
         ".ends presco_demo",
     ]
+    # three units of one array on the same nets, a fourth with another width, a fifth continued
+    # on a '+' line and a sixth that already carries m, none of which three may join them; the
+    # same unit again in a second subcircuit stays apart from the first
+    parallel = [
+        "* presco_par, extracted by Magic",
+        spice_banner("presco_par.spice"),
+        ".subckt presco_par VDD VSS A Y",
+        "X0 Y A VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.5u",
+        "X1 Y A VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.5u",
+        "X2 Y A VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u",
+        "X3 Y A VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.5u",
+        "X4 Y A VSS VSS sg13_hv_nmos ad=1p pd=4u",
+        "+ as=1p ps=4u w=1u l=0.5u",
+        "X5 Y A VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.5u m=2",
+        "Cw0 A VSS 1.5e-15",
+        ".ends presco_par",
+        ".subckt presco_par2 A Y VSS",
+        "X0 Y A VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.5u",
+        ".ends presco_par2",
+    ]
     return {
         "lean/presco_demo.spice": "\n".join(body) + "\n",
         "lean/no_subckt.spice": "\n".join([spice_banner("no_subckt.spice")] + body[3:5]) + "\n",
+        "lean/presco_par.spice": "\n".join(parallel) + "\n",
     }
 
 

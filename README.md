@@ -58,7 +58,8 @@ alone, which is set out of reach, and the ten configurations of kind analog (the
 leaves) each end `SIGNOFF PASS`. Every simulated netlist is extracted under a copy of the kit's
 Magic rules that leaves out the gate-area capacitance which the device models already hold
 (datasheet, section 9.5). In every bench of `signoff/presco.toml` the leaves are simulated from
-their extraction (capacitance only, the inert dummies left out, `make lean`) and the SPICE levels
+their extraction (capacitance only, the inert dummies left out and parallel units joined, `make
+lean`) and the SPICE levels
 add the wire loads of the top's routing. signoff refuses presco_mcap and presco_sce_cap under the
 corrected rules, so `signoff/presco.toml` simulates those two under the kit's rules, about 38 fF
 too much on each core node, and its frequencies read about 1.8 % below the flat top's
@@ -169,7 +170,8 @@ corner, sample count or temperature was cut.
 
 ## Set-up and use
 
-    make            # netlists and layout, then the osc bench at typical, 27 C; names the rows it misses
+    make            # netlists, layout and the lean extractions, then the osc bench at typical, 27 C;
+                    # names the rows it misses
     make check      # what CI runs: netlists, model, layout, the lean netlists, the extraction rules'
                     # check on one capacitor unit, pytest, `signoff run` on
                     # each configuration, the couplings from CLK and T_C2 inside presco_comp and in the
@@ -179,7 +181,8 @@ Other targets: `make netlists`, `make layout` (Magic writes `build/layout/*.gds`
 LEF abstract `build/layout/presco_top.lef`), `make rules` (a copy of the kit's Magic folder in
 `build/magic/` whose gate poly area and well overlap lines leave out the FET types, whose
 capacitance the device models hold), `make lean` (every drawn cell and the top matched by
-`signoff extract`, extracted again under those rules, and copied without their inert dummies into
+`signoff extract`, extracted again under those rules, and copied without their inert dummies and
+with the parallel units of each array joined into one device with m into
 `build/lean/`, which the configurations simulate; `build/lean_kit/` holds presco_mcap and
 presco_sce_cap under the kit's rules, which signoff takes instead), `make gatecap` (one
 presco_mcap unit under both rule sets), `make wireload` (the routing capacitance of V1, V2, T_C2
@@ -188,14 +191,18 @@ and CLK: the top's extraction less the leaves'), `make test`
 crossings` (each block's shortest bench at the five crossings of `doc/crossings.md`, outside CI),
 `make sweep` (the model from -20 to 85 C in 5 C steps and at 27 C at each corner, with the
 transistor points, into `doc/model_sweep.csv`), `make long` (10 000 periods of the model at tt and the
-jitter estimate, into `doc/records/`) and `make curves` (the supply sweep and the C-V bench into
-`build/curves/`, then the datasheet PNGs in `doc/`, reading the sign-off run folder `SPEC_RUN`,
-by default the one that `make check` leaves). `make curves-sweep` plots `doc/model_sweep.csv`, and `make pictures` draws the layout
+jitter estimate, into `doc/records/`) and `make curves` (the supply sweep, the start-up and the
+supply current on the flat top of `signoff/top.toml` and the C-V bench on the presco_mcap
+schematic into `build/curves/`, then the datasheet PNGs in `doc/`; the mismatch histograms and
+the C-V markers read the sign-off run folder `SPEC_RUN`, by default the one that `make check`
+leaves). `make layout` and `make lean` run again only when a layout script, a netlist, the
+rules or their scripts change. `make curves-sweep` plots `doc/model_sweep.csv`, and `make pictures` draws the layout
 pictures in `doc/` from the GDS.
 One bench at one corner while designing: `signoff sim signoff/presco.toml BENCH --corner tt
 --samples 0`. CI is `.ci/run`: it installs what it uses (Debian `make` and `patch` if missing,
-`requirements.txt` with pip) and calls `make check`; it passes with an empty HOME (xschem gets its
-own HOME under `build/`).
+`requirements.txt` with pip), then runs `make` and `make check` in that order, so that a
+prerequisite that the main job lacks fails CI; it passes with an empty HOME (xschem gets its own
+HOME under `build/`).
 
 Tools the project needs: the IHP SG13G2 kit under `$PDK_ROOT` (sg13_hv devices, ngspice models,
 the xschem symbols and the Magic technology), xschem, ngspice (45, OSDI PSP models), Magic,
@@ -213,7 +220,7 @@ stands in `signoff/pending`, which CI prints.
 | `spice/` | the SPICE levels above the leaves |
 | `layout/` | `draw.tcl` (the drawing procedures), `extract_flat.tcl` (Magic's flat extraction under the corrected rules), `presco_sce.tcl`, `presco_mirror.tcl`, `presco_interp.tcl`, `presco_sce_cap.tcl`, `presco_ota_lin.tcl`, `presco_ota_nl.tcl`, `presco_mcap.tcl`, `presco_comp.tcl` (Magic, a script a leaf), `presco_top.tcl` (the top assembly and its abstract), `png.py` (the layout pictures) |
 | `benches/` | plain ngspice decks: `osc`, `supply`, `startup`, `enable`, `xstart`, `xloop`, `sce` (judged by signoff); `ota`, `mcap_vreff`, `comp`, `mirror_tails`, `interp_steer`, `sce_cap` (judged in the leaves' configurations); `osc` and `startup` also run on the top in `signoff/top.toml`; `mcap`, `core`, `interp`, `junction` (block benches); `inputs.inc`, `loads.inc` |
-| `presco/` | product Python: `couplings.py` (couplings between nets of an extracted cell, against their budgets), `wireload.py` (routing capacitance of a top net: the flat top extraction less each leaf's own), `lean.py` (extracted netlists without their inert dummies), `rules.py` (the kit's extraction rules without the gate-area term), `recap.py` (the named netlists with the capacitors of those rules, each net pair checked against its gates' area), `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches: the core's describing function at the model's limit cycle), `fit.py` (fundamentals, load split and limiter fit), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
+| `presco/` | product Python: `couplings.py` (couplings between nets of an extracted cell, against their budgets), `wireload.py` (routing capacitance of a top net: the flat top extraction less each leaf's own), `lean.py` (extracted netlists without their inert dummies, parallel units joined), `rules.py` (the kit's extraction rules without the gate-area term), `recap.py` (the named netlists with the capacitors of those rules, each net pair checked against its gates' area), `measure.py` (frequency, duty, amplitude, swing, supply change, start-up, phase margin, restart), `wave.py` (strict readers), `acm.py` (ACM equations 2, 10-13 of the reference), `model.py` (the model and blocks benches: the core's describing function at the model's limit cycle), `fit.py` (fundamentals, load split and limiter fit), `sweep.py` (make sweep), `records.py` (long records and jitter estimate), `curves.py` (datasheet curves) |
 | `tests/` | pytest for `presco`, `cases/` (the synthetic input records that the tests read, written by `make_cases.py`, rerun with `python3 -m tests.make_cases` and compared byte for byte by a test) and `faults/` (the planted faults). There is no `fixtures/`, because no test input is taken from elsewhere. |
 | `signoff/` | `presco.toml` (cells, layout, benches, project rows, faults), `presco.limits.toml` (the locked limits, an equal copy), `top.toml` (the top assembly, kind analog), `sce.toml`, `mirror.toml`, `interp.toml`, `sce_cap.toml`, `ota_lin.toml`, `ota_nl.toml`, `mcap.toml`, `comp.toml` (the leaves, kind analog, one configuration a drawn block), `extract/` (the extraction-only configuration of `make lean`), `crossings/` and `records/` (run outside CI), `pending` |
 | `model/` | `presco_vdp.va`, the Van der Pol model (OpenVAF, compiled by `make model` into `build/model/`) |

@@ -15,7 +15,9 @@ and after the changes of section 4. The wall times are single runs made for this
 (`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`, on 569657b with and without the
 new decks), two of them at a time, with one to four ngspice runs of other work beside them on
 the 8 cores; they scatter by about 15 % with that load. Runs are named by their folders under
-`build/scratch/` of that work (osc_tt, enable_new_sscold and so on).
+`build/scratch/` of that work (osc_tt, enable_new_sscold and so on). The largest steps are
+those of the Gear rule; section 5 moved the osc, supply, startup and enable decks to the
+trapezoidal rule at 20 ns.
 
 | configuration | bench | record / largest step | runs | one run before (s) | one run after (s) |
 |---|---|---|---|---|---|
@@ -68,8 +70,8 @@ which rerun xloop and blocks at the three corners (about 100 s with most cores i
 it is the 69 osc runs that its rows need, each 45 us long: the slowest ss_cold seed settles by
 about 21 us and the rows read the 20 periods after it (`doc/notes/ci-time-records.md`). One osc
 run spends 85 % of its time evaluating devices, with 3.25 Newton iterations per time point and
-21 % of its 10 287 time points rejected (run var/osc_tt_acct, `rusage all`), so no deck option
-that keeps the accuracy shortens it. The lane ends 1.4 min (024f25f) to 3.3 min (model, new
+21 % of its 10 287 time points rejected (run var/osc_tt_acct, `rusage all`, Gear at 10 ns), so
+no solver option that keeps the accuracy shortens it; the integration rule does (section 5). The lane ends 1.4 min (024f25f) to 3.3 min (model, new
 decks) before presco.toml.
 
 ## 4. Changes kept
@@ -137,6 +139,29 @@ t_gear of that work):
 The osc and supply windows still open after the envelope has settled: t_settle is unchanged to
 0.02 us wherever it was read. The enable bench gains most, because its 100 us stretch with EN
 low runs at the largest step.
+
+### 5.1 Parallel units joined (kept)
+
+The lean netlists now join the units of each drawn array that share their four nets and every
+parameter into one instance with m (presco.lean, `make lean`): 505 MOS devices of the whole
+circuit become 283 (sce_core 146 to 104, mirror 166 to 56, sce_cap 32 to 3, interp 35 to 22,
+sce_amp 61 to 47, comp 15 to 12, ota_nl 12 to 10, each presco_mcap 5 to 1; the flat top 505 to
+283). The kit's model scales every current and charge by m and its mismatch sigma by
+1/sqrt(m W L), which is the spread of the mean of m units, so a joined device stands for its m
+units in the nominal runs and draws the same spread in the mismatch runs, one draw in place of
+m (the samples are new draws, not the same ones). presco_mcap in presco.toml is signoff's own
+extraction and keeps its units. Against the unjoined lean netlists, with the trapezoidal decks
+(runs mg_* and nm_*):
+
+| point | unjoined | joined | wall time |
+|---|---|---|---|
+| tt, 27 °C | f 0.98369 MHz, duty 50.542 %, idd 43.247 uA | 0.98374 MHz (+0.005 %), 50.555 %, 43.245 uA | 95.8 to 57.9 s, side by side |
+| ss_cold, -20 °C | 0.95558 MHz, 51.285 % | 0.95562 MHz (+0.004 %), 51.299 % | 78-83 to 44-49 s, seven runs side by side |
+| ff_hot, 27 °C | 0.98940 MHz, 50.577 %, swing 100.23 % | 0.98946 MHz (+0.006 %), 50.563 %, 100.20 % | |
+
+The figures move by no more than the step pattern moves them (f within 0.006 %, duty within
+0.014 points). The leaves' configurations mirror, ota_nl and sce_cap ran whole on the joined
+netlists and ended SIGNOFF PASS (DRC, LVS, rows and faults).
 
 ## 6. Tried and rejected
 
