@@ -5,7 +5,8 @@ The table holds every finding of the plan reviews (DR1-DR12 and the two cases P1
 second plan review), of the review of the first cut (R1-R14) and of the review of the drawn
 extractor, the model and the datasheet with its two follow-ups (R15-R26), and of the review of
 the whole-IP drawing plan with its follow-up (R27-R32), of the review of the whole IP drawn
-(R33-R37) and of the plan of the modes (R38-R45, not built yet), with its severity, the fix and the test
+(R33-R37), of the plan of the modes (R38-R45, not built yet) and of the review of the extraction
+re-centred and the comparator's margins (R46-R48), with its severity, the fix and the test
 or run that covers it. "In CI" names rows judged by ``signoff run`` in
 ``.ci/run``. Figures marked schematic or by hand come from single bench runs named in the
 notes.
@@ -263,7 +264,7 @@ notes.
      - CI passed its 30-minute aim before the modes add to it
      - moderate
      - doc/notes/ci-time-table.md: each bench's record, runs and wall time, each configuration's time, the critical path (the 69 osc runs of presco.toml, 63 % of the simulation); cuts, each checked against the record it replaces: startup 90 to 40 us with KLU (t_start within 0.045 us), enable's pulses 15 us sooner and 35 us less record (restart within 0.045 us), xloop's operating-point transient 300 to 100 us (phase margin equal to 1e-7 deg), xstart's 1 ms ramp at 500 ns steps (t_ready within 0.03 us); a shorter comp and supply record and other job splits tried and rejected; no row, corner, sample count or temperature cut
-     - .ci/run in a fresh clone of 2de69b3, empty HOME: green, 2576 s, with three ngspice runs of other work beside it for its first 15 min and a 4-job model sweep for its last 17 (spec check 2399 s of rows); within 25 min on a free machine not shown, the table's schedule model gives about 22 min (an estimate); open
+     - .ci/run in a fresh clone of 2de69b3, empty HOME: green, 2576 s, with three ngspice runs of other work beside it; then within 25 min on a free machine by R48: .ci/run in a fresh clone of 1da6eae, empty HOME, idle machine, green in 1385 s
    * - R36
      - The model's temperature sweep was made on an older netlist
      - moderate
@@ -314,3 +315,18 @@ notes.
      - minor
      - in the plan of the modes: the bound per ratio (2^DIV periods plus the synchroniser), the stop exercised at divide by eight
      - not built yet
+   * - R46
+     - The README's main job failed in a fresh clone: make stopped at the osc bench for want of build/lean, which only make check built
+     - serious
+     - osc (and crossings, long, sweep, junction, curves) depends on lean; .ci/run runs make in its clean clone before make check; layout and lean are stamped file targets, so make check does not redo them; doc/notes/make-fresh-clone.md
+     - .ci/run in a fresh clone of 1da6eae, empty HOME: make ended 77 s after the start with the osc figures at tt, 27 C (freq_mhz 0.98374, duty 50.555 %, idd 43.245 uA; amp missed, pending), then make check; green
+   * - R47
+     - The datasheet's curves were from an older netlist (before the corrected rules, the 8.66 um units and the redrawn comparator)
+     - moderate
+     - make curves takes the top's curves (supply, start-up from the startup bench, supply current) from the flat top of signoff/top.toml, the mismatch histograms and C-V markers from the sign-off run of signoff/presco.toml, the C-V curve from the presco_mcap schematic (--schematic, which its caption had claimed before); each caption names its run and its netlist; datasheet section 5
+     - make curves in the clone of the CI run of 1da6eae: flat top 1.0019 MHz at 3.3 V, 0.082 % over 3.0-3.6 V; start-up 6.94 us from VDD = 3.0 V; 43.26 uA mean (40.2 / 46.2 uA with CLK low / high); mismatch sigma 0.89 % (tt) and 1.08 % (ss_cold); the temperature sweep stays that of 2de69b3 (transistor points 0.01-0.02 % below this run's), not rerun
+   * - R48
+     - CI could not reach 25 minutes by packing: 1892 s, 194 core-minutes, the osc runs 63 % of them
+     - moderate
+     - the whole-circuit decks (osc, supply, startup, enable) by the trapezoidal rule at a 20 ns largest step (the f of Gear at 10 ns within 0.01 %, 38 % fewer points); the lean netlists join each array's parallel units into one device with m (505 MOS devices into 283, f within 0.006 %, 40 % less time a run); a faster ramp, the operating-point start, the transient operating point, other steps and reltol tried and rejected; no row, corner, sample count or temperature cut; doc/notes/ci-time-table.md sections 5, 6 and 9
+     - single runs against the records they replace at tt, ss_cold (-20 and 85 C, six mismatch seeds) and ff_hot, named in the table; .ci/run in a fresh clone of 1da6eae, empty HOME, idle 8-core machine: green in 1385 s (make 77 s, presco.toml 907 s of rows, the lane last at 1384 s)

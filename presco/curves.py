@@ -492,7 +492,9 @@ def plot_cv(mcap_log, spec, png, label, spec_label):
     ax.legend(fontsize=7, loc="lower right", frameon=False)
     grid(ax)
     source = netlist_source(Path(mcap_log).parent)
-    finish(fig, png, f"presco_mcap ({source}): mcap bench at tt, 27 C, small-signal C. {label}. "
+    cell = ("presco_mcap schematic" if source == "every block from its schematic"
+            else f"presco_mcap ({source})")
+    finish(fig, png, f"{cell}: mcap bench at tt, 27 C, small-signal C. {label}. "
                      f"VREFF (sce bench, tt) and V1 half peak-to-peak (row amp, tt, 27 C): "
                      f"{spec_label}.", "cv")
 

@@ -52,8 +52,8 @@ levels stand for the top's routing and come from its flat extraction (datasheet,
 The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the
 curves, the model, the layout, the jitter estimate and the porting note. The table below holds
 each row's worst figure. Every figure comes from one CI run: `.ci/run` in a fresh clone of commit
-2de69b3 (2026-12-24, empty HOME, no standard input; exit 0 after 2576 s, with other simulations
-beside it, section CI time). `signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp
+1da6eae (2026-12-25, empty HOME, no standard input; exit 0 after 1385 s on an otherwise idle
+8-core machine, section CI time). `signoff run signoff/presco.toml` ends `SIGNOFF OPEN` on the row amp
 alone, which is set out of reach, and the ten configurations of kind analog (the top and the nine
 leaves) each end `SIGNOFF PASS`. Every simulated netlist is extracted under a copy of the kit's
 Magic rules that leaves out the gate-area capacitance which the device models already hold
@@ -71,32 +71,32 @@ corrected rules, and the frequency is centred there. The model rows come from th
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| freq_typ | 0.95-1.05 MHz | 0.9836 MHz (1.00176 MHz on the flat top) | tt, 27 C | met |
-| freq_max | <= 1.155 MHz | 0.98933 MHz | ff_hot, 27 C | met |
-| freq_min | >= 0.855 MHz | 0.94952 MHz | ss_cold, 85 C | met |
-| goal spread_pct | <= 10 % | 3.46 % | all corners and temperatures | met |
-| freq_stretch (stretch) | 0.95-1.05 MHz | 0.94952-0.98933 MHz (0.96814-1.00626 MHz on the flat top) | ss_cold, 85 C | missed here by 0.05 %, because presco_mcap carries the kit's gate-area term; met on the flat top |
-| supply | <= 1.5 % | 0.081 % | tt, 27 C | met |
-| sigma | <= 3 % | 0.85 % | tt, 30 samples | met |
-| sigma_stretch (stretch) | <= 1.5 % | 0.85 % | tt, 30 samples | met |
-| duty | 42-58 % | 49.42-51.32 % | all | met |
+| freq_typ | 0.95-1.05 MHz | 0.9837 MHz (1.0019 MHz on the flat top) | tt, 27 C | met |
+| freq_max | <= 1.155 MHz | 0.98946 MHz | ff_hot, 27 C | met |
+| freq_min | >= 0.855 MHz | 0.94962 MHz | ss_cold, 85 C | met |
+| goal spread_pct | <= 10 % | 3.47 % | all corners and temperatures | met |
+| freq_stretch (stretch) | 0.95-1.05 MHz | 0.94962-0.98946 MHz (0.96825-1.00639 MHz on the flat top) | ss_cold, 85 C | missed here by 0.04 %, because presco_mcap carries the kit's gate-area term; met on the flat top |
+| supply | <= 1.5 % | 0.080 % | tt, 27 C | met |
+| sigma | <= 3 % | 0.89 % | tt, 30 samples | met |
+| sigma_stretch (stretch) | <= 1.5 % | 0.89 % | tt, 30 samples | met |
+| duty | 42-58 % | 49.42-51.30 % | all | met |
 | swing | >= 95 % | 100.18 % | ff_hot, 85 C | met |
-| idd | <= 50 uA | 43.24 uA | tt, 27 C | met |
+| idd | <= 50 uA | 43.25 uA | tt, 27 C | met |
 | startup | <= 50 us | 7.28 us | ff_hot | met |
-| xloop_pm | >= 45 deg | 65.81 deg | tt (66.80 at most) | met |
+| xloop_pm | >= 45 deg | 65.81 deg | tt (66.79 at most) | met |
 | xstart | <= 50 us | 5.34 us | ff_hot, 10 us ramp (0 with the 1 ms ramp) | met |
-| model_agree | <= 3 % | 0.298 % (0.033-0.298 %) | tt | met |
-| duty_mc (project) | 42-58 % in every sample | 48.14-52.51 % | tt, 30 samples | met |
-| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.58 %, sigma 1.08 %: 48.35 to 54.82 % | ss_cold, 30 samples | met |
+| model_agree | <= 3 % | 0.283 % (0.024-0.283 %) | tt | met |
+| duty_mc (project) | 42-58 % in every sample | 48.39-52.69 % | tt, 30 samples | met |
+| duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.19 %, sigma 0.96 %: 48.31 to 54.08 % | ss_cold, 30 samples | met |
 | sigma_cold (project) | <= 3 % | 1.08 % | ss_cold, 30 samples | met |
 | sce_if (project) | 0.8-1.25 | 1.011-1.027 | all | met |
 | enable_restart (project) | <= 50 us | 16.10 us | ff_hot | met |
 | enable_ioff (project) | <= 1 uA | 0.0117 uA | ff_hot | met |
-| amp (project) | <= 100 mV | 138.4-163.8 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
+| amp (project) | <= 100 mV | 138.3-163.8 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
 | su_off (project) | <= 250 mV | 26.3 mV | ff_hot, -20 C | met |
 | blocks_g (project) | 11.29-13.80 uS | 11.760-12.744 uS | ss_cold / ff_hot | met |
 | blocks_gh (project) | 25.86-31.60 uS | 26.85-28.73 uS | ss_cold / tt | met |
-| blocks_c1 (project) | 2.112-2.581 pF | 2.2718-2.4092 pF | ss_cold / ff_hot | met |
+| blocks_c1 (project) | 2.112-2.581 pF | 2.2717-2.4092 pF | ss_cold / ff_hot | met |
 | blocks_c2 (project) | 1.530-1.870 pF | 1.6290-1.7885 pF | ss_cold / ff_hot | met |
 
 The top's own configuration runs the frequency, duty, swing, start-up, current, su_off and PB
@@ -105,13 +105,13 @@ abstract (datasheet, section 9).
 
 | row (signoff/top.toml) | limit | worst figure | where | status |
 |---|---|---|---|---|
-| freq_typ | 0.95-1.05 MHz | 1.00176 MHz | tt, 27 C | met |
-| freq_max / freq_min | <= 1.155 / >= 0.855 MHz | 1.00626 / 0.96814 MHz | ff_hot 27 C / ss_cold 85 C | met |
+| freq_typ | 0.95-1.05 MHz | 1.00190 MHz | tt, 27 C | met |
+| freq_max / freq_min | <= 1.155 / >= 0.855 MHz | 1.00639 / 0.96825 MHz | ff_hot 27 C / ss_cold 85 C | met |
 | goal spread_pct (from the top's own three) | <= 10 % | 3.36 % | all | met |
-| freq_stretch (stretch) | 0.95-1.05 MHz | 0.96814-1.00626 MHz | all | met |
-| duty | 42-58 % | 49.46-51.41 % | all | met |
+| freq_stretch (stretch) | 0.95-1.05 MHz | 0.96825-1.00639 MHz | all | met |
+| duty | 42-58 % | 49.47-51.40 % | all | met |
 | swing | >= 95 % | 100.18 % | ff_hot, 85 C | met |
-| idd | <= 50 uA | 43.25 uA | tt, 27 C | met |
+| idd | <= 50 uA | 43.26 uA | tt, 27 C | met |
 | startup | <= 50 us | 7.43 us | ff_hot | met |
 | su_off (project) | <= 250 mV | 26.4 mV | ff_hot, -20 C | met |
 | pb_ripple (project, per-period PB ripple that moves f by 0.1 %) | <= 0.7 mV | 0.104 mV | ss_cold, 85 C | met |
@@ -134,7 +134,7 @@ The comparator holds its duty row at least 1.48 points inside the window and the
 mismatch 3.18 points inside (`doc/notes/comp-duty-margin.md`). No coupling from CLK or T_C2 onto
 V1, V2, PB or VREFF is extracted in the flat top, nor onto INP or INN inside presco_comp
 (budgets 0.3, 0.3, 0.5 and 2.5 fF, `make couplings`). The top's routing adds 23.2 fF to V1,
-15.8 fF to V2, 9.2 fF to T_C2 and 3.6 fF to CLK (`make wireload`, CI run of 2de69b3). The SPICE
+15.8 fF to V2, 9.2 fF to T_C2 and 3.6 fF to CLK (`make wireload`, CI run of 1da6eae). The SPICE
 levels carry 23.0, 15.7, 10.6 and 3.6 fF, the T_C2 load from before the comparator's cascode.
 
 The model takes G, Gh, vL, C1, C2, C12 and C21 from the core's describing function at its own
@@ -156,17 +156,19 @@ model's long records and jitter estimate in `doc/records.md`.
 
 ## CI time
 
-`make check` runs every configuration at once under one limit of 8 jobs: the spec check of
-`signoff/presco.toml` on 6, and beside it one lane on 2 that runs `signoff/top.toml` and then
-the eight leaves' configurations one after another. The CI run of 2de69b3 took 2576 s (42 min
-56 s), with three ngspice runs of other work beside it for its first 15 minutes and a 4-job
-model sweep for its last 17 (spec check of presco.toml 2399 s of rows, faults 129 s). It is not
-a measure of CI on a free machine, and CI within 25 minutes has not been shown. Where the time
-goes is tabled in `doc/notes/ci-time-table.md`: the 69 osc runs of the spec check are 63 % of
-the simulation. The startup, enable, xloop and xstart records were shortened there, each checked
-against the record it replaces, which takes the simulation from 213 to 194 core-minutes; that
-note's schedule model gives about 22 minutes on a free machine (an estimate, not run). No row,
-corner, sample count or temperature was cut.
+`.ci/run` runs `make` and then `make check`. `make check` runs every configuration at once
+under one limit of 8 jobs: the spec check of `signoff/presco.toml` on 6, and beside it one lane
+on 2 that runs `signoff/top.toml` and then the eight leaves' configurations one after another.
+The CI run of 1da6eae took 1385 s (23 min 5 s) in a fresh clone with an empty HOME on an
+otherwise idle 8-core machine: `make` 77 s (its osc run at tt, 27 C about 49 s), the spec check
+of presco.toml 907 s of rows and 84 s of faults, ending 1076 s after the start, and the lane
+ending with the last leaf at 1384 s. Two changes brought it there from 1892 s, each checked
+against the record it replaces at tt, ss_cold and ff_hot (`doc/notes/ci-time-table.md`,
+section 5): the whole-circuit decks (osc, supply, startup, enable) integrate by the trapezoidal
+rule at a 20 ns largest step, which gives the f of the Gear rule at 10 ns within 0.01 % in 38 %
+fewer time points, and the lean netlists join each array's parallel units into one device with
+m, 505 MOS devices into 283. A faster supply ramp and a start from the operating point were
+tried and rejected there. No row, corner, sample count or temperature was cut.
 
 ## Set-up and use
 

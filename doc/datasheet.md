@@ -65,96 +65,108 @@ passives and temperature were run once outside CI (`doc/crossings.md`).
 ## 4. Electrical characteristics
 
 Every figure in the next table comes from one CI run: `.ci/run` in a fresh clone of commit
-2de69b3 (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
+1da6eae (`signoff run signoff/presco.toml`, which also runs the `model` and `blocks` benches).
 All nine leaf cells are simulated from their extracted layout (capacitance only, the inert
-dummies left out, section 9) in every bench, and the SPICE levels above them carry the wire
-loads of the top's routing. The extraction leaves out the gate-area term of the kit's rules
-(section 9.5), but for presco_mcap and presco_sce_cap, which signoff takes only under the kit's
-rules. The frequencies here therefore read about 1.8 % below those of the flat top, whose
-figures section 9.4 gives and on which freq_typ is centred. Min and max are taken over the
-corners and temperatures that each row names, and typ is tt at 27 °C.
+dummies left out and the parallel units of each array joined into one device, section 9) in
+every bench, and the SPICE levels above them carry the wire loads of the top's routing. The
+extraction leaves out the gate-area term of the kit's rules (section 9.5), but for presco_mcap
+and presco_sce_cap, which signoff takes only under the kit's rules. The frequencies here
+therefore read about 1.8 % below those of the flat top, whose figures section 9.4 gives and on
+which freq_typ is centred. Min and max are taken over the corners and temperatures that each
+row names, and typ is tt at 27 °C.
 
 | parameter | row | limit | min | typ | max | unit | where min / max |
 |---|---|---|---|---|---|---|---|
-| frequency, typical | freq_typ | 0.95–1.05 | | 0.9836 | | MHz | tt, 27 °C |
-| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.94952 | 0.9836 | 0.98933 | MHz | ss_cold 85 °C / ff_hot 27 °C |
-| spread about typical | goal spread_pct | ≤ 10 | | | 3.46 | % | ss_cold 85 °C |
-| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.94952 | 0.9836 | 0.98933 | MHz | missed at ss_cold 85 °C, met on the flat top (0.96814) |
-| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.081 | | % | tt, 27 °C |
-| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 0.85 | | % | tt, 27 °C |
+| frequency, typical | freq_typ | 0.95–1.05 | | 0.9837 | | MHz | tt, 27 °C |
+| frequency over corners and temperature | freq_min, freq_max | 0.855–1.155 | 0.94962 | 0.9837 | 0.98946 | MHz | ss_cold 85 °C / ff_hot 27 °C |
+| spread about typical | goal spread_pct | ≤ 10 | | | 3.47 | % | ss_cold 85 °C |
+| frequency within ±5 % (stretch) | freq_stretch | 0.95–1.05 | 0.94962 | 0.9837 | 0.98946 | MHz | missed at ss_cold 85 °C, met on the flat top (0.96825) |
+| frequency change, 3.0–3.6 V | supply | ≤ 1.5 | | 0.080 | | % | tt, 27 °C |
+| frequency sigma/mean, 30 samples | sigma, sigma_stretch | ≤ 3, ≤ 1.5 | | 0.89 | | % | tt, 27 °C |
 | frequency sigma/mean, 30 samples, cold | sigma_cold | ≤ 3 | | | 1.08 | % | ss_cold |
-| duty cycle | duty | 42–58 | 49.42 | 50.55 | 51.32 | % | ss_cold 85 °C / ff_hot −20 °C |
-| duty cycle, 30 samples | duty_mc | 42–58 | 48.14 | | 52.51 | % | tt, 27 °C |
-| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 48.35 | 51.58 | 54.82 | % | ss_cold |
+| duty cycle | duty | 42–58 | 49.42 | 50.55 | 51.30 | % | ss_cold 85 °C / tt −20 °C |
+| duty cycle, 30 samples | duty_mc | 42–58 | 48.39 | | 52.69 | % | tt, 27 °C |
+| duty cycle, 30 samples, cold, mean ± 3σ | duty_cold_mean, duty_cold_sigma | 42–58 | 48.31 | 51.19 | 54.08 | % | ss_cold |
 | CLK swing as a share of VDD | swing | ≥ 95 | 100.18 | | 100.43 | % | ff_hot 85 °C |
-| supply current | idd | < 50 | | 43.24 | | µA | tt, 27 °C |
-| start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.01 | | 7.28 | µs | ff_hot at most |
+| supply current | idd | < 50 | | 43.25 | | µA | tt, 27 °C |
+| start-up, VDD = 3.0 V to 90 % amplitude with CLK toggling | startup | ≤ 50 | 6.02 | | 7.28 | µs | ff_hot at most |
 | extractor start-up, 10 µs ramp | xstart | ≤ 50 | | | 5.34 | µs | ff_hot |
 | extractor start-up, 1 ms ramp | xstart | ≤ 50 | | 0 | | µs | every corner |
-| extractor loop phase margin | xloop_pm | ≥ 45 | 65.81 | 65.81 | 66.80 | deg | tt |
+| extractor loop phase margin | xloop_pm | ≥ 45 | 65.81 | 65.81 | 66.79 | deg | tt |
 | restart after EN low | enable_restart | ≤ 50 | 12.18 | | 16.10 | µs | ff_hot at most |
-| supply current, EN low | enable_ioff | ≤ 1 | 0.0033 | | 0.0117 | µA | ff_hot at most |
+| supply current, EN low | enable_ioff | ≤ 1 | 0.0034 | | 0.0117 | µA | ff_hot at most |
 | strong-branch inversion level, simulated over predicted | sce_if | 0.8–1.25 | 1.011 | | 1.027 | | ff_hot / ss_cold |
 | start-up gate over the settled window | su_off | ≤ 250 | 9.3 | | 26.3 | mV | ff_hot −20 °C at most |
-| V1 peak about VREFF | amp | ≤ 100 | 138.4 | | 163.8 | mV | not met, see section 10 |
-| model frequency against transistors | model_agree | ≤ 3 | 0.033 | 0.298 | 0.298 | % | ff_hot / tt |
+| V1 peak about VREFF | amp | ≤ 100 | 138.3 | | 163.8 | mV | not met, see section 10 |
+| model frequency against transistors | model_agree | ≤ 3 | 0.024 | 0.283 | 0.283 | % | ff_hot / tt |
 | G of lin A and lin B, model parameter | blocks_g | 11.29–13.80 | 11.760 | 12.541 | 12.744 | µS | ss_cold / ff_hot |
 | Gh of the limiter, model parameter | blocks_gh | 25.86–31.60 | 26.85 | 28.73 | 28.73 | µS | ss_cold / tt |
-| C1, model parameter | blocks_c1 | 2.112–2.581 | 2.2718 | 2.3464 | 2.4092 | pF | ss_cold / ff_hot |
+| C1, model parameter | blocks_c1 | 2.112–2.581 | 2.2717 | 2.3465 | 2.4092 | pF | ss_cold / ff_hot |
 | C2, model parameter | blocks_c2 | 1.530–1.870 | 1.6290 | 1.7000 | 1.7885 | pF | ss_cold / ff_hot |
 
 The frequency over temperature is, in MHz:
 
 | corner | −20 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| tt | 0.96533 | 0.98360 | 0.96046 |
-| ss_cold | 0.95549 | 0.97310 | 0.94952 |
-| ff_hot | 0.97013 | 0.98933 | 0.96983 |
+| tt | 0.96546 | 0.98374 | 0.96055 |
+| ss_cold | 0.95562 | 0.97323 | 0.94962 |
+| ff_hot | 0.97027 | 0.98946 | 0.96991 |
 
-The osc bench reads the last 20 clock periods of a 45 µs record. The blocks windows sit 10 %
-either side of the tt values of this design. The comparator was redrawn for duty margin
-(`doc/notes/comp-duty-margin.md`): the cold duty under mismatch now reaches 54.82 % at mean + 3σ,
-3.18 points inside its limit, against 56.97 % before.
+The osc bench reads the last 20 clock periods of a 45 µs record, integrated by the trapezoidal
+rule at a 20 ns largest step (`doc/notes/ci-time-table.md`, section 5). The blocks windows sit
+10 % either side of the tt values of this design. The comparator was redrawn for duty margin
+(`doc/notes/comp-duty-margin.md`): the cold duty under mismatch reaches 54.08 % at mean + 3σ in
+this run, 3.92 points inside its limit (56.97 % before the redraw). The mismatch samples of this
+run are new draws: the joined units draw one spread for their m units (section 9.1), so the
+sample-by-sample figures differ from earlier runs, while their spread is that of the m units.
 
 ## 5. Typical curves
 
-Each curve names its run and its source in its caption line. They are generated by
-`make curves` (`presco/curves.py`) from the CI run of commit e8fb996 and single runs at the same
-commit, with all nine leaves extracted, and the temperature sweep by `make sweep`. The curves of
-`make curves` predate the corrected extraction rules, the longer presco_mcap units and the
-redrawn comparator, and were not made again: their frequencies sit about 2 % above those of
-section 4, and the supply current and duty curves show the earlier comparator.
+Each curve names its run and its netlist in its caption line. `make curves`
+(`presco/curves.py`) made them on commit 1da6eae, in the clone of its CI run: the curves of the
+top (supply, start-up, supply current) from single `signoff sim` runs of `signoff/top.toml`,
+that is the flat extraction of presco_top with its routing under the corrected rules, on which
+freq_typ is centred; the mismatch histograms from that CI run of `signoff/presco.toml`, the one
+configuration with mismatch samples (the leaves' extractions with the wire loads, presco_mcap and
+presco_sce_cap under the kit's rules, so about 1.8 % below the flat top); and the C–V curve from
+the presco_mcap schematic. The temperature sweep comes from `make sweep` (below).
 
 Frequency against temperature at each corner, from the model (block parameters from the
 describing function at every 5 °C and at 27 °C, `doc/model_sweep.csv`), with the transistor
 points of the osc bench. The sweep (`make sweep SWEEP_JOBS=4`, 36 min with other work beside
-it) ran on the sources of commit 2de69b3, the netlist that CI simulates, with presco_mcap under
-the kit's rules as in every bench of `signoff/presco.toml`. Its transistor points equal those of
-the CI run to the printed digits. The model lies 0.03–0.31 % above them at −20, 27 and 85 °C at
-every corner:
+it) ran on the sources of commit 2de69b3, with presco_mcap under the kit's rules as in every
+bench of `signoff/presco.toml`. Its transistor points equal those of the CI run of 2de69b3 to
+the printed digits; the trapezoidal decks and the joined units since then move them by +0.01 to
++0.02 % (section 4 against that run), which the plot does not show. The model lies
+0.03–0.31 % above them at −20, 27 and 85 °C at every corner:
 
 ![frequency against temperature](freq_temp.png)
 
-Frequency against supply at tt, 27 °C, with the ±1.5 % window of the supply row:
+Frequency against supply at tt, 27 °C on the flat top, with the ±1.5 % window of the supply
+row: 1.0019 MHz at 3.3 V, 0.082 % change from 3.0 to 3.6 V:
 
 ![frequency against supply](freq_vdd.png)
 
-Start-up at tt, 27 °C, from a 10 µs supply ramp:
+Start-up of the flat top at tt, 27 °C, from a 10 µs supply ramp (the startup bench): VDD
+reaches 3.0 V at 9.09 µs, and the core holds 90 % of its amplitude with CLK toggling 6.94 µs
+later:
 
 ![start-up](startup.png)
 
-Supply current over two settled periods at tt, 27 °C. The comparator's common-source stage
-conducts while CLK is high, so the current steps from 40.6 µA with CLK low to 46.3 µA with it
-high, with spikes up to 93.9 µA at the rising edges. The mean is 43.50 µA and the component at
-the clock frequency 4.48 µA peak:
+Supply current of the flat top over two settled periods at tt, 27 °C. The comparator's
+common-source stage conducts while CLK is high, so the current steps from 40.2 µA with CLK low
+to 46.2 µA with it high, with spikes up to 91.4 µA at the rising edges. The mean is 43.26 µA and
+the component at the clock frequency 4.34 µA peak:
 
 ![supply current](idd.png)
 
-Frequency under mismatch, 30 fixed-seed samples at tt and at ss_cold:
+Frequency under mismatch, 30 fixed-seed samples at tt (mean 0.9829 MHz, sigma 0.89 %) and at
+ss_cold (mean 0.9546 MHz, sigma 1.08 %):
 
 ![mismatch histogram](freq_mismatch.png)
 
-C–V curve of presco_mcap with the bias point and the swing:
+C–V curve of presco_mcap (schematic, tt, 27 °C) with the bias point VREFF (813 mV, sce bench)
+and the V1 swing at tt, 27 °C (row amp) of the CI run:
 
 ![MOS capacitor](mcap_cv.png)
 
@@ -196,19 +208,19 @@ passes, starting from the design's swing. The bench prints how far the last pass
 and V2 (void above 0.1 %), and the sum of the element currents at each node as a share of the
 capacitor current there (void above 2 %). That sum is the residual of the fixed point, since at
 its own limit cycle the core's node currents cancel. The next table gives the parameters and
-the agreement at each corner (CI run of commit 2de69b3, every leaf extracted, presco_mcap under
-the kit's rules as in every bench of `signoff/presco.toml`).
+the agreement at each corner (CI run of commit 1da6eae, every leaf extracted, presco_mcap under
+the kit's rules as in every bench of `signoff/presco.toml`; ff_hot at 85 °C).
 
 | corner | G (µS) | G_A / G_B (µS) | Gh (µS) | vL (mV) | C1 (pF) | C2 (pF) | C12 (fF) | C21 (fF) | model f (MHz) | transistor f (MHz) | error (%) | residual V1 / V2 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.541 | 12.622 / 12.461 | 28.730 | 111.0 | 2.3464 | 1.7000 | 726.4 | −58.0 | 0.98653 | 0.98360 | 0.298 | 1.49 / 0.66 |
-| ss_cold | 11.760 | 11.812 / 11.708 | 26.850 | 95.3 | 2.2718 | 1.6290 | 717.9 | −74.6 | 0.95799 | 0.95549 | 0.262 | 1.40 / 0.46 |
-| ff_hot | 12.744 | 12.907 / 12.583 | 28.415 | 119.1 | 2.4092 | 1.7885 | 712.2 | −30.2 | 0.97015 | 0.96983 | 0.033 | 1.64 / 1.29 |
+| tt | 12.541 | 12.622 / 12.461 | 28.730 | 111.0 | 2.3465 | 1.7000 | 726.4 | −57.9 | 0.98652 | 0.98374 | 0.283 | 1.49 / 0.66 |
+| ss_cold | 11.760 | 11.812 / 11.708 | 26.849 | 95.3 | 2.2717 | 1.6290 | 717.9 | −74.6 | 0.95800 | 0.95562 | 0.250 | 1.40 / 0.46 |
+| ff_hot | 12.744 | 12.907 / 12.583 | 28.415 | 119.2 | 2.4092 | 1.7885 | 712.2 | −30.1 | 0.97015 | 0.96991 | 0.024 | 1.64 / 1.29 |
 
 The last pass moved f, V1 and V2 by 0.009 % at most.
 
-The model agrees with the transistors within 0.30 % at the three corners, against the 3 % of
-the row model_agree. It runs 0.3 % fast at tt and ss_cold and agrees to 0.03 % at ff_hot. The earlier parameters, DC slopes and C-V tables
+The model agrees with the transistors within 0.29 % at the three corners, against the 3 % of
+the row model_agree. It runs 0.25–0.28 % fast at tt and ss_cold and agrees to 0.03 % at ff_hot. The earlier parameters, DC slopes and C-V tables
 stepped over one node at a time, left it 3.5–6.0 % fast (`doc/attempts/model_agree-1.md` to
 `-4.md`, `doc/notes/model-describing-function.md`). The model's decks take the wire loads of the
 SPICE levels from those files (`doc/notes/model-wire-load-copy.md`). Over temperature the model
@@ -288,7 +300,12 @@ Every leaf has its own configuration of kind analog (`signoff/sce.toml`, `mirror
 judges DRC (0 errors), LVS (match) and rows on the cell alone at every corner (README,
 Results). `signoff/sce.toml` judges the extractor's loop on the core, the amplifier, the filter
 and the mirror, all four extracted. Every bench of `signoff/presco.toml` simulates the nine
-extractions.
+extractions. The simulated netlists leave out the inert dummies and join the units of each
+array that share their four nets and sizes into one device with m, 505 devices into 283 for
+the whole circuit (`make lean`); the kit scales a device's currents and charges by m and its
+mismatch sigma by 1/sqrt(m W L), the spread of the mean of m units, so nominal figures move by
+no more than the simulator's step pattern moves them (f within 0.006 %) and the mismatch
+runs draw one spread for the m units (`doc/notes/ci-time-table.md`, section 5.1).
 
 ### 9.2 Top assembly
 
@@ -375,26 +392,26 @@ on 4 pF of decoupling).
 on the flat extraction of presco_top, routing included, under the corrected rules.
 `signoff/presco.toml` runs them on the leaves' extractions with the wire loads above, with
 presco_mcap and presco_sce_cap under the kit's rules (section 9.5). The next table sets the two
-side by side (CI run of commit 2de69b3).
+side by side (CI run of commit 1da6eae).
 
 | row | limit | presco_top, flat | presco.toml, leaves | difference |
 |---|---|---|---|---|
-| freq_typ | 0.95–1.05 MHz | 1.00176 | 0.98360 | −1.81 % |
-| freq_max, at ff_hot 27 °C | ≤ 1.155 MHz | 1.00626 | 0.98933 | −1.68 % |
-| freq_min, at ss_cold 85 °C | ≥ 0.855 MHz | 0.96814 | 0.94952 | −1.92 % |
-| goal spread_pct | ≤ 10 % | 3.36 | 3.46 | |
-| freq_stretch (stretch) | 0.95–1.05 MHz | 0.96814–1.00626 | 0.94952–0.98933 | missed on the leaves |
-| duty | 42–58 % | 49.46–51.41 | 49.42–51.32 | |
-| swing | ≥ 95 % | 100.18–100.44 | 100.18–100.43 | |
-| idd | ≤ 50 µA | 43.25 | 43.24 | |
-| startup | ≤ 50 µs | 6.70–7.43 | 6.01–7.28 | |
+| freq_typ | 0.95–1.05 MHz | 1.00190 | 0.98374 | −1.81 % |
+| freq_max, at ff_hot 27 °C | ≤ 1.155 MHz | 1.00639 | 0.98946 | −1.68 % |
+| freq_min, at ss_cold 85 °C | ≥ 0.855 MHz | 0.96825 | 0.94962 | −1.92 % |
+| goal spread_pct | ≤ 10 % | 3.36 | 3.47 | |
+| freq_stretch (stretch) | 0.95–1.05 MHz | 0.96825–1.00639 | 0.94962–0.98946 | missed on the leaves |
+| duty | 42–58 % | 49.47–51.40 | 49.42–51.30 | |
+| swing | ≥ 95 % | 100.18–100.43 | 100.18–100.43 | |
+| idd | ≤ 50 µA | 43.26 | 43.25 | |
+| startup | ≤ 50 µs | 6.70–7.43 | 6.02–7.28 | |
 | su_off | ≤ 250 mV | 9.3–26.4 | 9.3–26.3 | |
 | pb_ripple | ≤ 0.7 mV | 0.046–0.104 | not a row | |
 
 The frequencies differ by the 38 fF of gate-area term that each presco_mcap carries in
 `signoff/presco.toml` and not in the flat top. Before the corrected rules the two agreed within
 0.16 % (CI run of 024f25f), so the wire loads still stand for the routing. The stretch row
-freq_stretch misses on the leaves at ss_cold, 85 °C by 0.05 % for that reason alone, and holds on
+freq_stretch misses on the leaves at ss_cold, 85 °C by 0.04 % for that reason alone, and holds on
 the flat top. The top's routing of T_C2 now extracts 9.2 fF against the 10.6 fF that
 `spice/presco_top.spice` carries, since the comparator's cascode changed T_C2's wiring.
 
@@ -413,9 +430,9 @@ the corrected rules. The next table gives freq_typ at tt, 27 °C on both rule se
 
 | netlist | rules | freq_typ (MHz) | run |
 |---|---|---|---|
-| presco_top, flat | corrected | 1.00176 | CI run of 2de69b3, `signoff/top.toml` |
-| presco_top, flat | kit | 0.97959 | single `signoff sim` run of the osc bench on the flat top of 2de69b3 under the kit's rules |
-| leaves with wire loads | corrected, presco_mcap and presco_sce_cap under the kit's rules | 0.98360 | CI run of 2de69b3, `signoff/presco.toml` |
+| presco_top, flat | corrected | 1.00190 | CI run of 1da6eae, `signoff/top.toml` |
+| presco_top, flat | kit | 0.97959 | single `signoff sim` run of the osc bench on the flat top of 2de69b3 under the kit's rules (Gear at 10 ns, units not joined) |
+| leaves with wire loads | corrected, presco_mcap and presco_sce_cap under the kit's rules | 0.98374 | CI run of 1da6eae, `signoff/presco.toml` |
 
 The rows of the specification use both configurations. signoff refuses the extraction of
 presco_mcap and presco_sce_cap under the corrected rules, because nearly all that the kit's rules
@@ -427,7 +444,7 @@ top's. The item stands in `signoff/pending`.
 
 ## 10. Open rows
 
-The V1 peak (row amp, 100 mV) is missed with 138.4–163.8 mV (CI run of 2de69b3). The MOS capacitor leaves strong
+The V1 peak (row amp, 100 mV) is missed with 138.3–163.8 mV (CI run of 1da6eae). The MOS capacitor leaves strong
 inversion on the low half-cycle, so the frequency and the duty follow the amplitude. Three
 recorded attempts at the limiter (`doc/attempts/amp-1.md` to `amp-3.md`) reached 103.7 mV at
 tt, 27 °C at best, and each moved the frequency by about 6 %. A fourth moved capacitance from
@@ -441,8 +458,9 @@ signoff refuses the extraction of presco_mcap and presco_sce_cap under the corre
 (section 9.5), so `signoff/presco.toml`, `mcap.toml`, `sce_cap.toml` and `sce.toml` simulate those
 two cells under the kit's rules. This item stands in `signoff/pending` with a reason that starts
 with "tool:". In `signoff/presco.toml` it takes every frequency about 1.8 % low, and the stretch
-row freq_stretch reads 0.94952 MHz at ss_cold, 85 °C, 0.05 % under its 0.95 MHz. The flat top,
-simulated whole under the corrected rules, holds that row with 0.96814 MHz.
+row freq_stretch reads 0.94962 MHz at ss_cold, 85 °C, 0.04 % under its 0.95 MHz (CI run of
+1da6eae). The flat top, simulated whole under the corrected rules, holds that row with
+0.96825 MHz.
 
 ## 11. Porting note
 

@@ -1,11 +1,12 @@
 # CI time: where it goes, and the records cut to shorten it
 
-`make check` runs the spec check of `signoff/presco.toml` on 6 jobs beside one lane on 2 jobs
-that runs `signoff/top.toml` and then the eight leaf configurations one after another. Every
-configuration is bound by ngspice time, and the whole-circuit osc runs are about two thirds of
-it: 69 in presco.toml, 9 in top.toml and 3 more inside the model bench. The spec check of
-presco.toml sets the CI time. `.ci/run` took 1450 s in the CI run of 024f25f and 1992 s and
-2003 s in two later runs of the same work, so the machine's other load moves it by a third.
+`.ci/run` runs `make` and then `make check`, which runs the spec check of `signoff/presco.toml`
+on 6 jobs beside one lane on 2 jobs that runs `signoff/top.toml` and then the eight leaf
+configurations one after another. Every configuration is bound by ngspice time, and the
+whole-circuit osc runs were about two thirds of it: 69 in presco.toml, 9 in top.toml and 3 more
+inside the model bench. `.ci/run` took 1450 s in the CI run of 024f25f, 1992 s and 2003 s in two
+later runs of the same work (the machine's other load moves it by a third), 1892 s in the CI run
+of a9a6bf9, and 1385 s in the CI run of 1da6eae, after the changes of section 5 (section 9).
 
 ## 1. Benches and runs
 
@@ -211,7 +212,7 @@ netlists and ended SIGNOFF PASS (DRC, LVS, rows and faults).
   (12.979 / 11.873 us) in 13938 points, and 100 ns stopped at 183 us with "Timestep too small
   ... trouble with node en" (runs en50_tt, en100_tt).
 
-## 7. Estimated CI time
+## 7. Estimated CI time (before section 5)
 
 The estimate comes from a schedule model of `make signoff`: every run of section 1 as a process
 of its single-run wall time, the 8 cores shared equally among the processes that run, each
@@ -233,3 +234,26 @@ ngspice runs of other work ran beside it for its first 15 minutes and a 4-job mo
 its last 17, so the run is no measure of CI on a free machine. The spec check of presco.toml
 took 2399 s of rows and 129 s of faults, the top's rows 922 s. CI within 25 minutes on a free
 machine has not been shown; the estimate of section 6 stands unchecked.
+
+## 9. CI runs with the trapezoidal decks and the joined units
+
+Both runs are `.ci/run` in a fresh clone with an empty HOME and no standard input, nothing else
+running on the 8 cores; both exit 0, with presco.toml SIGNOFF OPEN on the row amp alone and
+the top and the eight leaves SIGNOFF PASS.
+
+| run | change | `.ci/run` | `make` | presco.toml rows / faults | presco.toml ends | lane ends |
+|---|---|---|---|---|---|---|
+| 03ce184 | trapezoidal decks, `make` first in CI, layout and lean as stamped targets | 2153 s | 147 s (osc 107 s) | 1859 s / 132 s | 2150 s | 2102 s |
+| 1da6eae | and the joined units | 1385 s | 77 s (osc 49 s) | 907 s / 84 s | 1076 s | 1384 s |
+
+In the run of 03ce184 the osc runs of presco.toml took 103 s each on average under the full
+load (57 of them timed from their folders), and the spec check 1859 s of rows against 1715 s in
+the run of a9a6bf9: the trapezoidal rule, 21 % faster than Gear in runs side by side, did not
+show under the full load of that machine, whose speed also moved between the runs of this work
+(the same Gear run at tt, 27 °C took 137 to 189 s by the load beside it). Joining the units cut
+each run by 40 % in runs side by side and halved the spec check. With presco.toml ending at
+1076 s, the lane is now the critical path: its leaves after the top ran from 366 s (top done) to
+1384 s, comp taking 408 s of it with its DRC waiting for cores, the others 35 to 160 s each. The
+job split stays 6 and 2; `make check` after `make` no longer redraws or re-extracts (`make
+layout` 17 s and `make lean` 46 s measured under load before the stamps).
+

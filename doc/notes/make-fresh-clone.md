@@ -12,7 +12,7 @@ netlists, the model and the layouts but not on `lean`, so it held only in a tree
 
 **Fix.** `osc` depends on `lean` as well (and so do `crossings`, `long`, `sweep`, `junction` and
 `curves`, which read the same configuration). `.ci/run` runs `make` in its clean clone before
-`make check`, so a prerequisite that the main job lacks fails CI. In a fresh clone `make` now
-ends with the osc figures at tt, 27 °C (freq_mhz 0.9836, duty_pct 50.555, idd_ua 43.236; row
-amp missed there, as listed in `signoff/pending`), in 3 min 20 s on an idle machine, of which
-the osc run was about 150 s.
+`make check`, so a prerequisite that the main job lacks fails CI. In the fresh clone of the CI
+run of 1da6eae, `make` ended with the osc figures at tt, 27 °C (freq_mhz 0.98374, duty_pct
+50.555, idd_ua 43.245; row amp missed there, as listed in `signoff/pending`) 77 s after the
+start, and `make check` followed.
