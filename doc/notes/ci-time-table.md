@@ -130,7 +130,7 @@ t_gear of that work):
 | osc | ss_cold, -20 °C | 0.95549 MHz, 51.306 % | 0.95558 MHz (+0.009 %), 51.285 % | | |
 | osc | ss_cold, 85 °C | 0.949520 MHz | 0.94959 MHz (+0.007 %) | | |
 | osc | ff_hot, 27 °C | 0.98933 MHz, 50.574 % | 0.98940 MHz (+0.007 %), 50.577 % | | |
-| osc | ss_cold, -20 °C, seeds 1-6 | f 0.937732-0.954905 MHz, duty 51.035-53.089 %, t_settle 11.60-16.22 us | f +0.007 to +0.009 % each, duty -0.001 to -0.014 points, t_settle within 0.02 us | | |
+| osc | ss_cold, -20 °C, seeds 1-6 | f 0.937732-0.954905 MHz, duty 51.035-53.089 %, t_settle 11.60-16.22 us | f +0.007 to +0.009 % each, duty -0.001 to -0.014 points, t_settle within 0.03 us | | |
 | supply | tt | f 0.98327 / 0.98360 / 0.98407 MHz at 3.0 / 3.3 / 3.6 V, fchange 0.08129 % | 0.98337 / 0.98369 / 0.98417 MHz, 0.08147 % | | 506 to 346 s under changing load |
 | enable | tt | t_restart 12.917 / 11.814 us, ioff 0.007030 uA | 12.919 / 11.815 us, 0.007084 uA | 27427 to 15931 | 541 to 403 s, six runs side by side |
 | enable | ss_cold | 12.176 / 11.059 us, 0.003327 uA | 12.171 / 11.071 us, 0.003351 uA | 27115 to 15652 | 524 to 413 s |
@@ -138,7 +138,7 @@ t_gear of that work):
 | startup | tt / ss_cold / ff_hot | t_start 6.0065 / 6.6389 / 7.2784 us | 6.0093 / 6.6427 / 7.2753 us | | 163 / 158 / 161 s to 130 / 129 / 120 s, six runs side by side |
 
 The osc and supply windows still open after the envelope has settled: t_settle is unchanged to
-0.02 us wherever it was read. The enable bench gains most, because its 100 us stretch with EN
+0.03 us wherever it was read. The enable bench gains most, because its 100 us stretch with EN
 low runs at the largest step.
 
 ### 5.1 Parallel units joined (kept)
