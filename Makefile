@@ -148,17 +148,20 @@ gatecap: rules
 	$(RECAP) --work build/rules/unit unit --kit-rc $(KIT_MAGIC)/ihp-sg13g2.magicrc \
 	  build/rules/unit/mcap_unit.gds mcap_unit
 
-# Every configuration runs at once under one limit of JOBS cores: the spec check on all but
-# LANE_JOBS of them, and beside it one lane that runs the top's configuration and then the
-# leaves' one after another on LANE_JOBS. A configuration's log goes to build/logs.
-LANE_JOBS ?= 2
+# Every configuration runs at once: the spec check on SPEC_JOBS, and beside it one lane that runs
+# the top's configuration and then the leaves' one after another on LANE_JOBS. A leaf runs its
+# bench at three corners, which three jobs finish in one round; while both run, the two take one
+# job more than JOBS (doc/notes/ci-time-table.md, section 9). A configuration's log goes to
+# build/logs.
+LANE_JOBS ?= 3
+SPEC_JOBS ?= $(shell echo $$(( $(JOBS) > 3 ? $(JOBS) - 2 : 1 )))
 LEAVES    := $(filter-out signoff/presco.toml signoff/top.toml,$(CONFIGS))
 signoff: netlists model layout lean
 	@mkdir -p build/logs
 	@( status=0; for c in signoff/top.toml $(LEAVES); do \
 	     signoff run $$c -j $(LANE_JOBS) > build/logs/$$(basename $$c .toml).log 2>&1 || { echo "signoff run $$c failed"; status=1; }; \
 	   done; exit $$status ) & lane=$$!; \
-	signoff run signoff/presco.toml -j $$(( $(JOBS) > $(LANE_JOBS) ? $(JOBS) - $(LANE_JOBS) : 1 )) > build/logs/presco.log 2>&1; main=$$?; \
+	signoff run signoff/presco.toml -j $(SPEC_JOBS) > build/logs/presco.log 2>&1; main=$$?; \
 	wait $$lane; others=$$?; \
 	for c in signoff/presco.toml signoff/top.toml $(LEAVES); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
 	[ $$main -eq 0 ] || echo "signoff run signoff/presco.toml failed"; \
