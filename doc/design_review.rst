@@ -264,7 +264,7 @@ notes.
      - CI passed its 30-minute aim before the modes add to it
      - moderate
      - doc/notes/ci-time-table.md: each bench's record, runs and wall time, each configuration's time, the critical path (the 69 osc runs of presco.toml, 63 % of the simulation); cuts, each checked against the record it replaces: startup 90 to 40 us with KLU (t_start within 0.045 us), enable's pulses 15 us sooner and 35 us less record (restart within 0.045 us), xloop's operating-point transient 300 to 100 us (phase margin equal to 1e-7 deg), xstart's 1 ms ramp at 500 ns steps (t_ready within 0.03 us); a shorter comp and supply record and other job splits tried and rejected; no row, corner, sample count or temperature cut
-     - .ci/run in a fresh clone of 2de69b3, empty HOME: green, 2576 s, with three ngspice runs of other work beside it; then within 25 min on a free machine by R48: .ci/run in a fresh clone of 1da6eae, empty HOME, idle machine, green in 1385 s
+     - .ci/run in a fresh clone of 2de69b3, empty HOME: green, 2576 s, with three ngspice runs of other work beside it; then within 25 min on a free machine by R48: .ci/run in fresh clones of 1da6eae and cf5c329, empty HOME, idle machine, green in 1385 s and 1144 s (1790 s for e665992, the machine a third slower, the lane still on 2 jobs)
    * - R36
      - The model's temperature sweep was made on an older netlist
      - moderate
@@ -329,4 +329,4 @@ notes.
      - CI could not reach 25 minutes by packing: 1892 s, 194 core-minutes, the osc runs 63 % of them
      - moderate
      - the whole-circuit decks (osc, supply, startup, enable) by the trapezoidal rule at a 20 ns largest step (the f of Gear at 10 ns within 0.01 %, 38 % fewer points); the lean netlists join each array's parallel units into one device with m (505 MOS devices into 283, f within 0.006 %, 40 % less time a run); a faster ramp, the operating-point start, the transient operating point, other steps and reltol tried and rejected; no row, corner, sample count or temperature cut; doc/notes/ci-time-table.md sections 5, 6 and 9
-     - single runs against the records they replace at tt, ss_cold (-20 and 85 C, six mismatch seeds) and ff_hot, named in the table; .ci/run in a fresh clone of 1da6eae, empty HOME, idle 8-core machine: green in 1385 s (make 77 s, presco.toml 907 s of rows, the lane last at 1384 s)
+     - single runs against the records they replace at tt, ss_cold (-20 and 85 C, six mismatch seeds) and ff_hot, named in the table; .ci/run in a fresh clone of 1da6eae, empty HOME, idle 8-core machine: green in 1385 s (make 77 s, presco.toml 907 s of rows, the lane last at 1384 s); the same decks in the run of e665992 took 1790 s on the machine a third slower (osc runs 71.3 s against 52.4 s), so the lane went to 3 jobs beside the spec check on 6: .ci/run in a fresh clone of cf5c329, green in 1144 s, the same figures

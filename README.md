@@ -156,19 +156,21 @@ model's long records and jitter estimate in `doc/records.md`.
 
 ## CI time
 
-`.ci/run` runs `make` and then `make check`. `make check` runs every configuration at once
-under one limit of 8 jobs: the spec check of `signoff/presco.toml` on 6, and beside it one lane
-on 2 that runs `signoff/top.toml` and then the eight leaves' configurations one after another.
-The CI run of 1da6eae took 1385 s (23 min 5 s) in a fresh clone with an empty HOME on an
-otherwise idle 8-core machine: `make` 77 s (its osc run at tt, 27 C about 49 s), the spec check
-of presco.toml 907 s of rows and 84 s of faults, ending 1076 s after the start, and the lane
-ending with the last leaf at 1384 s. Two changes brought it there from 1892 s, each checked
-against the record it replaces at tt, ss_cold and ff_hot (`doc/notes/ci-time-table.md`,
-section 5): the whole-circuit decks (osc, supply, startup, enable) integrate by the trapezoidal
-rule at a 20 ns largest step, which gives the f of the Gear rule at 10 ns within 0.01 % in 38 %
-fewer time points, and the lean netlists join each array's parallel units into one device with
-m, 505 MOS devices into 283. A faster supply ramp and a start from the operating point were
-tried and rejected there. No row, corner, sample count or temperature was cut.
+`.ci/run` runs `make` and then `make check`. `make check` runs every configuration at once: the
+spec check of `signoff/presco.toml` on JOBS - 2 jobs (6 on 8 cores), and beside it one lane on 3
+that runs `signoff/top.toml` and then the eight leaves' configurations one after another. The
+CI run of cf5c329 took 1144 s (19 min 4 s) in a fresh clone with an empty HOME on an otherwise
+idle 8-core machine: `make` 85 s, the spec check of presco.toml 964 s of rows and 86 s of faults,
+ending 1142 s after the start, the lane at 967 s. The same machine runs a third slower at times:
+the run of e665992, with the lane still on 2 jobs, took 1790 s, its osc runs 71.3 s each against
+52.4 s in the run of 1da6eae (1385 s, the figures above) and 57.5 s in that of cf5c329. Two
+changes brought CI there from 1892 s, each checked against the record it replaces at tt, ss_cold
+and ff_hot (`doc/notes/ci-time-table.md`, section 5): the whole-circuit decks (osc, supply,
+startup, enable) integrate by the trapezoidal rule at a 20 ns largest step, which gives the f of
+the Gear rule at 10 ns within 0.01 % in 38 % fewer time points, and the lean netlists join each
+array's parallel units into one device with m, 505 MOS devices into 283. A faster supply ramp
+and a start from the operating point were tried and rejected there. No row, corner, sample count
+or temperature was cut. The three runs printed the same figures.
 
 ## Set-up and use
 

@@ -11,9 +11,10 @@ run beside it), against 119 s for the same bench on the leaves' extractions
 (`signoff/presco.toml`). The flat netlist holds 656 devices and 1213 capacitors. The top's
 DRC took 22–25 s alone, its LVS 7–9 s, its extraction 7 s and the abstract 1 s.
 
-**In CI.** `make check` runs every configuration at once under one limit of 8 jobs: the spec
-check on 6, and beside it one lane on 2 that runs the top's configuration and then the eight
-leaves' one after another. The next table gives each run's time in the CI run of commit
+**In CI.** `make check` ran every configuration at once under one limit of 8 jobs: the spec
+check on 6, and beside it one lane on 2 that ran the top's configuration and then the eight
+leaves' one after another (the lane runs on 3 jobs since cf5c329, `ci-time-table.md`,
+section 9). The next table gives each run's time in the CI run of commit
 e8fb996 (1710 s in all), from `signoff run`'s own lines and the log files' times.
 
 | configuration | jobs | time | of which |

@@ -1,12 +1,13 @@
 # CI time: where it goes, and the records cut to shorten it
 
 `.ci/run` runs `make` and then `make check`, which runs the spec check of `signoff/presco.toml`
-on 6 jobs beside one lane on 2 jobs that runs `signoff/top.toml` and then the eight leaf
-configurations one after another. Every configuration is bound by ngspice time, and the
+on 6 jobs beside one lane on 3 jobs (2 before cf5c329) that runs `signoff/top.toml` and then the
+eight leaf configurations one after another. Every configuration is bound by ngspice time, and the
 whole-circuit osc runs were about two thirds of it: 69 in presco.toml, 9 in top.toml and 3 more
 inside the model bench. `.ci/run` took 1450 s in the CI run of 024f25f, 1992 s and 2003 s in two
 later runs of the same work (the machine's other load moves it by a third), 1892 s in the CI run
-of a9a6bf9, and 1385 s in the CI run of 1da6eae, after the changes of section 5 (section 9).
+of a9a6bf9, and 1385 s, 1790 s and 1144 s in the CI runs of 1da6eae, e665992 and cf5c329, after
+the changes of section 5 and with the lane on 3 jobs in the last (section 9).
 
 ## 1. Benches and runs
 
@@ -245,6 +246,8 @@ the top and the eight leaves SIGNOFF PASS.
 |---|---|---|---|---|---|---|
 | 03ce184 | trapezoidal decks, `make` first in CI, layout and lean as stamped targets | 2153 s | 147 s (osc 107 s) | 1859 s / 132 s | 2150 s | 2102 s |
 | 1da6eae | and the joined units | 1385 s | 77 s (osc 49 s) | 907 s / 84 s | 1076 s | 1384 s |
+| e665992 | documents only, same decks and netlists | 1790 s | 117 s | 1217 s / 97 s | 1444 s | 1788 s |
+| cf5c329 | the lane on 3 jobs, the spec check on 6 | 1144 s | 85 s | 964 s / 86 s | 1142 s | 967 s |
 
 In the run of 03ce184 the osc runs of presco.toml took 103 s each on average under the full
 load (57 of them timed from their folders), and the spec check 1859 s of rows against 1715 s in
@@ -253,7 +256,17 @@ show under the full load of that machine, whose speed also moved between the run
 (the same Gear run at tt, 27 °C took 137 to 189 s by the load beside it). Joining the units cut
 each run by 40 % in runs side by side and halved the spec check. With presco.toml ending at
 1076 s, the lane is now the critical path: its leaves after the top ran from 366 s (top done) to
-1384 s, comp taking 408 s of it with its DRC waiting for cores, the others 35 to 160 s each. The
-job split stays 6 and 2; `make check` after `make` no longer redraws or re-extracts (`make
-layout` 17 s and `make lean` 46 s measured under load before the stamps).
+1384 s, comp taking 408 s of it with its DRC waiting for cores, the others 35 to 160 s each. `make check` after `make` no longer redraws or re-extracts (`make layout` 17 s and `make lean`
+46 s measured under load before the stamps).
+
+The run of e665992 simulated the same decks and netlists as that of 1da6eae and printed the
+same figures to the last digit, but its osc runs took 71.3 s on average against 52.4 s, and
+`make` 117 s against 77 s: the machine ran about a third slower throughout, and `.ci/run` took
+1790 s, over the 25 minutes. In both runs a leaf's three corners took two rounds on the lane's
+2 jobs while cores that presco.toml had freed stood idle. The lane now runs on 3 jobs beside
+the spec check on JOBS - 2 = 6, nine processes on 8 cores while both run; a leaf's corners then
+take one round. The run of cf5c329 took 1144 s (osc runs 57.5 s on average, the machine between
+the two speeds above), with the lane done at 967 s and presco.toml, the critical path again, at
+1142 s; every figure equal to those of 1da6eae. Scaled by the osc runs' time to the speed of the
+run of e665992, it would take about 1420 s (an estimate, not run).
 
