@@ -204,7 +204,6 @@ SWEEP_CSV   ?= doc/model_sweep.csv
 SWEEP_LABEL ?= make sweep at $(COMMIT)
 CURVE_JOBS  ?= 2
 CURVES      := python3 -m presco.curves
-VDD_RUNS    := build/curves/vdd/spec/osc
 
 # signoff sim exits 1 when a row misses at a point, so only a point without figures stops make
 # (presco.curves then checks every frequency itself).
@@ -223,7 +222,7 @@ curves: netlists model layout lean
 	  > build/curves/mcap.log 2>&1 || { tail -20 build/curves/mcap.log; exit 1; }
 	$(CURVES) vdd build/curves/vdd doc/freq_vdd.png --run "$(RUN_LABEL)"
 	$(CURVES) startup build/curves/startup/spec/startup/tt doc/startup.png --run "$(RUN_LABEL)"
-	$(CURVES) idd $(VDD_RUNS)/$$(ls $(VDD_RUNS) | grep 'vdd_3.3$$') doc/idd.png --run "$(RUN_LABEL)"
+	$(CURVES) idd build/curves/vdd/spec/osc/tt_temp_27.0_vdd_3.3 doc/idd.png --run "$(RUN_LABEL)"
 	$(CURVES) mismatch $(SPEC_RUN) doc/freq_mismatch.png --run "$(SPEC_LABEL)"
 	$(CURVES) cv build/curves/mcap/spec/mcap/tt/run.log $(SPEC_RUN) doc/mcap_cv.png \
 	  --run "$(CV_LABEL)" --spec-run "$(SPEC_LABEL)"

@@ -8,7 +8,7 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 VEN en_s 0 PWL(0 0 10u {vdd} 35u {vdd} 35.01u 0 35.2u 0 35.21u {vdd} 65u {vdd} 65.01u 0 165u 0 165.01u {vdd})
 REN en_s en 10k
 * The trapezoidal rule at a 20 ns largest step, as in osc.sp: the restart
-* times of Gear at 10 ns within 0.012 us in 43 % fewer steps, most of them in
+* times of Gear at 10 ns within 0.012 us in 42-43 % fewer steps, most of them in
 * the 100 us stretch with EN low (doc/notes/ci-time-table.md).
 .include $ROOT/benches/inputs.inc
 .options klu method=trap

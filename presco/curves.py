@@ -491,10 +491,12 @@ def plot_cv(mcap_log, spec, png, label, spec_label):
     ax.set_ylim(0, None)
     ax.legend(fontsize=7, loc="lower right", frameon=False)
     grid(ax)
-    source = netlist_source(Path(mcap_log).parent)
+    folder = Path(mcap_log).parent
+    corner, _, temp = run_point(folder)
+    source = netlist_source(folder)
     cell = ("presco_mcap schematic" if source == "every block from its schematic"
             else f"presco_mcap ({source})")
-    finish(fig, png, f"{cell}: mcap bench at tt, 27 C, small-signal C. {label}. "
+    finish(fig, png, f"{cell}: mcap bench at {corner}, {temp:g} C, small-signal C. {label}. "
                      f"VREFF (sce bench, tt) and V1 half peak-to-peak (row amp, tt, 27 C): "
                      f"{spec_label}.", "cv")
 

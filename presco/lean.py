@@ -15,12 +15,18 @@ from presco.wave import InputError
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
-def inert(words):
-    """A kit MOS instance whose drain, gate, source and bulk are one net (a dummy)."""
+def kit_mos(words):
+    """The plain words (name, four nets, model) of a kit MOS instance, or None."""
     plain = [w for w in words if "=" not in w]
     if len(plain) < 6 or plain[5].lower() not in DEVICES:
-        return False
-    return len({n.lower() for n in plain[1:5]}) == 1
+        return None
+    return plain
+
+
+def inert(words):
+    """A kit MOS instance whose drain, gate, source and bulk are one net (a dummy)."""
+    plain = kit_mos(words)
+    return plain is not None and len({n.lower() for n in plain[1:5]}) == 1
 
 
 def unit_key(element):
@@ -28,8 +34,8 @@ def unit_key(element):
     if len(element) != 1:
         return None
     words = element[0].split()
-    plain = [w for w in words if "=" not in w]
-    if (words[0][:1].lower() != "x" or len(plain) != 6 or plain[5].lower() not in DEVICES
+    plain = kit_mos(words)
+    if (plain is None or len(plain) != 6 or words[0][:1].lower() != "x"
             or any(w.lower().startswith("m=") for w in words)):
         return None
     return tuple(w.lower() for w in words[1:])

@@ -576,6 +576,14 @@ def curves_cases():
     out.update(no_row)
     out.update(vdd_folder("good", VDD_POINTS))
     out.update(vdd_folder("missing_point", VDD_POINTS[:-1]))
+    # the top's runs: the flat top as the one extracted cell, and a deck with and without the
+    # supply ramp that the start-up caption names
+    out["top/cells.spice"] = (f"{spice_banner('cells.spice')}\n* presco_top, extracted by the "
+                              "project\n.subckt presco_top A\n.ends\n")
+    out["top/ramp/run.sp"] = (f"* run at tt, 3.3 V, 27 C\n{spice_banner('run.sp')}\n"
+                              "VDD vdd 0 PWL(0 0 10u {vdd})\n")
+    out["top/no_ramp/run.sp"] = (f"* run at tt, 3.3 V, 27 C\n{spice_banner('run.sp')}\n"
+                                 "VDD vdd 0 {vdd}\n")
     return out
 
 

@@ -165,15 +165,11 @@ def test_sweep_empty_model_cell_on_the_grid_fails():
 # Captions of the top's curves
 
 
-def test_caption_names_the_flat_top(tmp_path):
-    (tmp_path / "cells.spice").write_text(
-        "* presco_top, extracted by the project\n.subckt presco_top A\n.ends\n")
-    assert curves.netlist_source(tmp_path) == "the flat presco_top layout extracted (C only)"
+def test_caption_names_the_flat_top():
+    assert curves.netlist_source(case("top")) == "the flat presco_top layout extracted (C only)"
 
 
-def test_supply_ramp_read_from_the_deck(tmp_path):
-    (tmp_path / "run.sp").write_text("* run at tt, 3.3 V, 27 C\nVDD vdd 0 PWL(0 0 10u {vdd})\n")
-    assert curves.supply_ramp(tmp_path) == pytest.approx(10e-6)
-    (tmp_path / "run.sp").write_text("* run at tt, 3.3 V, 27 C\nVDD vdd 0 {vdd}\n")
+def test_supply_ramp_read_from_the_deck():
+    assert curves.supply_ramp(case("top", "ramp")) == pytest.approx(10e-6)
     with pytest.raises(InputError, match="no VDD ramp"):
-        curves.supply_ramp(tmp_path)
+        curves.supply_ramp(case("top", "no_ramp"))

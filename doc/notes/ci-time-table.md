@@ -163,7 +163,7 @@ extraction and keeps its units. Against the unjoined lean netlists, with the tra
 
 The figures move by no more than the step pattern moves them (f within 0.006 %, duty within
 0.014 points). The leaves' configurations mirror, ota_nl and sce_cap ran whole on the joined
-netlists and ended SIGNOFF PASS (DRC, LVS, rows and faults).
+netlists and ended SIGNOFF PASS (DRC, LVS and rows, and ota_nl's planted fault caught).
 
 ## 6. Tried and rejected
 
