@@ -5,11 +5,11 @@ The table holds every finding of the plan reviews (DR1-DR12 and the two cases P1
 second plan review), of the review of the first cut (R1-R14) and of the review of the drawn
 extractor, the model and the datasheet with its two follow-ups (R15-R26), and of the review of
 the whole-IP drawing plan with its follow-up (R27-R32), of the review of the whole IP drawn
-(R33-R37), of the plan of the modes (R38-R45, not built yet) and of the review of the extraction
-re-centred and the comparator's margins (R46-R48), with its severity, the fix and the test
-or run that covers it. "In CI" names rows judged by ``signoff run`` in
-``.ci/run``. Figures marked schematic or by hand come from single bench runs named in the
-notes.
+(R33-R37), of the plan of the modes (R38-R45, not built yet), of the review of the extraction
+re-centred and the comparator's margins (R46-R48) and of the datasheet's EN edge and CLK pin
+(R49), with its severity, the fix and the test or run that covers it. "In CI" names rows judged
+by ``signoff run`` in ``.ci/run``. Figures marked schematic or by hand come from single bench
+runs named in the notes.
 
 .. list-table::
    :header-rows: 1
@@ -330,3 +330,8 @@ notes.
      - moderate
      - the whole-circuit decks (osc, supply, startup, enable) by the trapezoidal rule at a 20 ns largest step (the f of Gear at 10 ns within 0.01 %, 38 % fewer points); the lean netlists join each array's parallel units into one device with m (505 MOS devices into 283, f within 0.006 %, 40 % less time a run); a faster ramp, the operating-point start, the transient operating point, other steps and reltol tried and rejected; no row, corner, sample count or temperature cut; doc/notes/ci-time-table.md sections 5, 6 and 9
      - single runs against the records they replace at tt, ss_cold (-20 and 85 C, six mismatch seeds) and ff_hot, named in the table; .ci/run in a fresh clone of 1da6eae, empty HOME, idle 8-core machine: green in 1385 s (make 77 s, presco.toml 907 s of rows, the lane last at 1384 s); the same decks in the run of e665992 took 1790 s on the machine a third slower (osc runs 71.3 s against 52.4 s), so the lane went to 3 jobs beside the spec check on 6: .ci/run in a fresh clone of cf5c329, green in 1144 s, the same figures
+   * - R49
+     - A 20 us EN edge left the core resting, held by comparator kickback; CLK pin row missed the abstract
+     - moderate
+     - datasheet: EN rise within 10 ns; CLK row from the abstract
+     - enable bench (10 ns edges) in CI; presco_top.lef

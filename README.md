@@ -90,7 +90,7 @@ corrected rules, and the frequency is centred there. The model rows come from th
 | duty_cold_mean, duty_cold_sigma (project) and goals | mean +- 3 sigma within 42-58 % | mean 51.19 %, sigma 0.96 %: 48.31 to 54.08 % | ss_cold, 30 samples | met |
 | sigma_cold (project) | <= 3 % | 1.08 % | ss_cold, 30 samples | met |
 | sce_if (project) | 0.8-1.25 | 1.011-1.027 | all | met |
-| enable_restart (project) | <= 50 us | 16.10 us | ff_hot | met |
+| enable_restart (project) | <= 50 us | 16.10 us | 10 ns EN edges, ff_hot at most | met |
 | enable_ioff (project) | <= 1 uA | 0.0117 uA | ff_hot | met |
 | amp (project) | <= 100 mV | 138.3-163.8 mV | ff_hot, 27 C worst | unmet, out of reach with four recorded attempts; pending |
 | su_off (project) | <= 250 mV | 26.3 mV | ff_hot, -20 C | met |

@@ -39,7 +39,7 @@ The pins of `presco_top` are listed in port order.
 |---|---|---|---|
 | VDD | supply | 3.0–3.6 V | supply |
 | VSS | ground | 0 V | the only ground, every substrate tie |
-| EN | input | CMOS, 0 / VDD | high runs; low turns the bias off, holds CLK low and leaves leakage only |
+| EN | input | CMOS, 0 / VDD, rising within 10 ns | high runs; low turns the bias off, holds CLK low and leaves leakage only |
 | VPTAT | input | 4.0 mV/K · T (1.013 V at −20 °C, 1.433 V at 85 °C) | temperature channel of the sensor, gate input |
 | VT0 | input | 1.0926 V | VPTAT at 0 °C, lower crossover of the correction, gate input |
 | VT80 | input | 1.4126 V | VPTAT at 80 °C, upper crossover of the correction, gate input |
@@ -56,6 +56,10 @@ The figures of this datasheet hold under the conditions in the next table.
 | CLK load | | 200 | | fF |
 | source resistance of EN, VPTAT, VT0, VT80 | | 10 | | kΩ |
 | VDD ramp from 0 V | 10 µs | | 1 ms | |
+| EN rise time, 0 to VDD | | | 10 | ns |
+
+The restart is shown for EN edges of 10 ns. Slower EN edges were seen to fail: the core can stay
+at its rest point while CLK gives short irregular pulses, and the clock does not restart.
 
 Three corners are judged: tt (typical devices, 3.3 V, 27 °C), ss_cold (slow devices with wcs
 passives, 3.0 V, −20 °C) and ff_hot (fast devices with bcs passives, 3.6 V, 85 °C). Rows over
@@ -93,7 +97,7 @@ row names, and typ is tt at 27 °C.
 | extractor start-up, 10 µs ramp | xstart | ≤ 50 | | | 5.34 | µs | ff_hot |
 | extractor start-up, 1 ms ramp | xstart | ≤ 50 | | 0 | | µs | every corner |
 | extractor loop phase margin | xloop_pm | ≥ 45 | 65.81 | 65.81 | 66.79 | deg | tt |
-| restart after EN low | enable_restart | ≤ 50 | 12.18 | | 16.10 | µs | ff_hot at most |
+| restart after EN low | enable_restart | ≤ 50 | 12.18 | | 16.10 | µs | 10 ns EN edges, ff_hot at most |
 | supply current, EN low | enable_ioff | ≤ 1 | 0.0034 | | 0.0117 | µA | ff_hot at most |
 | strong-branch inversion level, simulated over predicted | sce_if | 0.8–1.25 | 1.011 | | 1.027 | | ff_hot / ss_cold |
 | start-up gate over the settled window | su_off | ≤ 250 | 9.3 | | 26.3 | mV | ff_hot −20 °C at most |
@@ -342,7 +346,7 @@ abstract (`build/layout/presco_top.lef`), with the origin at the lower left corn
 | VPTAT | Metal5 | (428.39, 0) to (428.79, 48.42) | bottom |
 | VT0 | Metal5 | (427.19, 0) to (427.59, 49.22) | bottom |
 | VT80 | Metal5 | (429.59, 0) to (429.99, 67.09) | bottom |
-| CLK | Metal4 | (580.18, 333.03) to (618.40, 333.43) | right |
+| CLK | Metal4 | (579.25, 338.425) to (618.40, 338.825) | right |
 
 ![layout of presco_top](layout_top.png)
 
